@@ -4,11 +4,14 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel pullup receiver delay_line bias level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := pullup receiver delay_line
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+PYTHON_EXE ?= python3
 CONFIG := signoff/moorbus.toml
 
-.PHONY: all deps netlists logic pattern test ci clean
+.PHONY: all deps netlists logic layout pattern test ci clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +20,14 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@
+
+# KLayout builds the kit's PCells one at a time, so no parallel runs here
+.NOTPARALLEL: layout
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
 
 logic: build/column_fsm
 
