@@ -4,8 +4,8 @@
 // and a collision flag is set whenever both rails of a pair are active until
 // nrech falls. Each address is published once with an event pulse, after
 // which nrech goes low for two cycles. A column that stays busy without a
-// strobe is cleared by further recharge pulses, and pd sends every state to
-// SLEEP at once.
+// strobe is cleared by further recharge pulses, waking starts with one, and
+// pd sends every state to SLEEP at once.
 module column_fsm (
     input  logic       clk,
     input  logic       rst_n,
@@ -138,10 +138,14 @@ module column_fsm (
     end
 
     // State, counter and outputs
-    // ready is high while the column waits armed in IDLE.
+    // ready is high while the column waits armed in IDLE. SETTLE opens with a
+    // recharge pulse of two cycles, so a pixel that fired while asleep is
+    // re-armed by MR instead of by its slow quench device.
     logic publish;
+    logic wake_pulse;
 
-    assign publish = (state == COLLECT) && (next == RECHARGE);
+    assign publish    = (state == COLLECT) && (next == RECHARGE);
+    assign wake_pulse = (next == SETTLE) && (state == SLEEP || count == 4'd0);
 
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
@@ -162,7 +166,7 @@ module column_fsm (
                 count <= count + 4'd1;
 
             arm     <= (next == IDLE) || (next == COLLECT) || (next == RELEASE);
-            nrech   <= (next != RECHARGE);
+            nrech   <= !(next == RECHARGE || wake_pulse);
             event_o <= publish;
 
             // A pair with neither rail latched is flagged as well, since
