@@ -173,7 +173,7 @@ C {lab_pin.sym} 1120 -300 0 1 {name=l61 lab=vdd}
 N 1120 -270 1120 -240 {lab=cc}
 N 1120 -240 980 -240 {lab=cc}
 C {lab_wire.sym} 1060 -240 0 0 {name=l62 lab=cc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=M5 l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=M5 l=1u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 N 1240 -300 1240 -360 {lab=cc}
 N 1240 -360 940 -360 {lab=cc}
 N 940 -360 940 -300 {lab=cc}
@@ -182,7 +182,8 @@ C {lab_pin.sym} 1280 -300 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 1280 -270 0 1 {name=l65 lab=idl}
 T {M21: 4x the unit width, so M20 keeps headroom at 1.08 V.
 M24: minimum, holds the idl mirror off in power-down.
-M5: two of M21, 7.4 uA into the delay line} 760 -560 0 0 0.2 0.2 {}
+M5: three of M21, 11 uA into the delay line,
+which puts code 10 near 1.2 ns at typ once extracted} 760 -560 0 0 0.2 0.2 {}
 T {ipu mirror} 1380 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -300 0 0 {name=M13 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -300 0 0 {name=M23 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
