@@ -1,6 +1,7 @@
 Moorbus idle: supply current in power-down
 .include $ROOT/column/column.spice
 .include $ROOT/benches/lib/spad.spice
+.include $ROOT/benches/lib/logic_inputs.spice
 .include $ROOT/benches/lib/column_logic.spice
 
 .param idle_pd_rise = 162n

@@ -1,6 +1,7 @@
 Moorbus modes: photons at awkward moments of the event cycle
 .include $ROOT/column/column.spice
 .include $ROOT/benches/lib/spad.spice
+.include $ROOT/benches/lib/logic_inputs.spice
 .include $ROOT/benches/lib/column_logic.spice
 
 .param settle_photon = 45n

@@ -1,6 +1,7 @@
 Moorbus power: one event in a 1 us window at 1 Mevent/s
 .include $ROOT/column/column.spice
 .include $ROOT/benches/lib/spad.spice
+.include $ROOT/benches/lib/logic_inputs.spice
 .include $ROOT/benches/lib/column_logic.spice
 
 * Supplies

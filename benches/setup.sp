@@ -1,29 +1,34 @@
 Moorbus setup: address at the latch ahead of the strobe, pixels 0000 and 1111
 .include $ROOT/column/column.spice
 .include $ROOT/benches/lib/spad.spice
-.include $ROOT/benches/lib/column_logic.spice
-
-* One mismatch sample at -40 C found no operating point without a shunt to ground
-.option rshunt=1e12
+.include $ROOT/benches/lib/logic_inputs.spice
 
 * Supplies
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 vvlogic vlogic 0 {vdd}
 
-* Control, through 1 kOhm with 100 ps edges
-vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+* Power-down released at 2 ns through 1 kOhm
+* The column starts asleep because its operating point with the bias running
+* does not converge at the slow corner. It is awake well before 80 ns.
+vpd pd_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rpd pd_source pd 1k
-vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
-rreset reset_source rst_n 1k
 
-* Column, its SPADs and its logic
+* Recharge pulse between the two avalanches
+* The state machine is left out, because the figure is analog. The bench
+* drives nrech through the same kit buffer as the logic wrapper, two clock
+* cycles low about 26 ns after the first strobe.
+vnrech nrech_source 0 pwl(0 {vdd} 108n {vdd} 108.1n 0 116n 0 116.1n {vdd})
+xnrech nrech nrech_source vlogic 0 sg13g2_buf_4
+
+* Column, its SPADs and the logic's input gates
 .include $ROOT/benches/lib/testbed.spice
-xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 column_logic
+xinputs strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd vlogic
++ strobe_n out_n a0_n a1_n a2_n a3_n ab0_n ab1_n ab2_n ab3_n pd_n rst_n_n vlogic 0 logic_inputs
 
 * Avalanches, nearest and farthest pixel
-vtrigger0 trigger0 0 pwl(0 0 100n 0 100.05n 1 100.25n 1 100.3n 0)
-vtrigger15 trigger15 0 pwl(0 0 160n 0 160.05n 1 160.25n 1 160.3n 0)
+vtrigger0 trigger0 0 pwl(0 0 80n 0 80.05n 1 80.25n 1 80.3n 0)
+vtrigger15 trigger15 0 pwl(0 0 140n 0 140.05n 1 140.25n 1 140.3n 0)
 vtrigger1 trigger1 0 0
 vtrigger2 trigger2 0 0
 vtrigger3 trigger3 0 0
@@ -45,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) v(strobe) v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(trigger0) v(trigger15)
-tran 0.25n 200n
+tran 0.5n 155n
 wrdata setup.txt v(vdd) v(vddh) v(strobe) v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(trigger0) v(trigger15)
 .endc
 .end

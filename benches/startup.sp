@@ -1,4 +1,4 @@
-Moorbus startup: both supplies from zero, then VDDH ahead of VDD with a photon
+Moorbus startup: supply ramps, VDDH without VDD, and the bias after pd falls
 .include $ROOT/column/column.spice
 .include $ROOT/benches/lib/spad.spice
 
@@ -6,10 +6,12 @@ Moorbus startup: both supplies from zero, then VDDH ahead of VDD with a photon
 vvdd vdd 0 pwl(0 0 10u {vdd})
 vvddh vddh 0 pwl(0 0 10u {vddh})
 
-* Logic at rest: pd low and nrech high on the logic supply, which follows VDD
-vpd pd_source 0 0
+* Logic at rest on the logic supply, which follows VDD
+* nrech_gate pulses nrech low in the case where VDD falls.
+vpd pd_source 0 pwl(0 0)
 rpd pd_source pd 1k
-bnrech nrech_source 0 v = v(vdd)
+vnrech_gate nrech_gate 0 pwl(0 1)
+bnrech nrech_source 0 v = v(vdd) * v(nrech_gate)
 rnrech nrech_source nrech 1k
 
 * Column and its SPADs
@@ -31,24 +33,80 @@ vtrigger13 trigger13 0 0
 vtrigger14 trigger14 0 0
 vtrigger15 trigger15 0 0
 
+* Bias with its loads, for ipu and idl after pd falls
+* The 0 V sources only measure the currents. The loads are the column's
+* pull-up with 100 fF lines and its delay line at the default code, and vq_h
+* sees the 16 quench gates and their wire (about 300 fF).
+vpd_bias pd_bias_source 0 pwl(0 0)
+rpd_bias pd_bias_source pd_bias 1k
+xshift_bias pd_bias pd_h_bias vdd vddh 0 level_shifter
+xbias pd_bias pd_h_bias ipu_bias idl_bias vq_h_bias vdd vddh 0 bias
+vipu ipu_bias ipu_load 0
+vidl idl_bias idl_load 0
+xpullup_bias line0 line1 line2 line3 line4 line5 line6 line7 line8 ipu_load pd_h_bias vddh 0 pullup
+cline0 line0 0 100f
+cline1 line1 0 100f
+cline2 line2 0 100f
+cline3 line3 0 100f
+cline4 line4 0 100f
+cline5 line5 0 100f
+cline6 line6 0 100f
+cline7 line7 0 100f
+cline8 line8 0 100f
+xdelay_bias 0 strobe_bias 0 dly1 idl_load pd_bias vdd 0 delay_line
+cvq_bias vq_h_bias 0 300f
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger10) v(spad10) v(xcol.nrech_h_15)
+save v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger10) v(spad10) v(xcol.nrech_h_15) i(vipu) i(vidl) v(pd_bias)
 tran 10n 12u
 let nrech_h_far = v(xcol.nrech_h_15)
 wrdata startup.txt v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger10) v(spad10) nrech_h_far
 meas tran vdd_level find v(vdd) at=12u
 meas tran vddh_level find v(vddh) at=12u
+set vdd_level = "$&vdd_level"
+set vddh_level = "$&vddh_level"
+
+* Both supplies from zero in 100 ns
+alter @vvdd[pwl] = [ 0 0 100n $vdd_level ]
+alter @vvddh[pwl] = [ 0 0 100n $vddh_level ]
+tran 2n 1.5u
+let nrech_h_far = v(xcol.nrech_h_15)
+wrdata startup_fast.txt v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger10) v(spad10) nrech_h_far
 
 * VDDH alone for 12 us, a photon on 1010 at 11 us, then VDD from 14 us to 24 us
-alter @vvdd[pwl] = [ 0 0 14u 0 24u $&vdd_level ]
-alter @vvddh[pwl] = [ 0 0 10u $&vddh_level ]
+alter @vvdd[pwl] = [ 0 0 14u 0 24u $vdd_level ]
+alter @vvddh[pwl] = [ 0 0 10u $vddh_level ]
 alter @vtrigger10[pwl] = [ 0 0 11u 0 11.00005u 1 11.00025u 1 11.0003u 0 ]
 tran 10n 26u
 let nrech_h_far = v(xcol.nrech_h_15)
 wrdata startup_vddh.txt v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger10) v(spad10) nrech_h_far
+
+* VDD falls 2 ns into a recharge pulse, and 1010 fires 200 ns later
+* Both parts start asleep and wake at 5 ns, because their operating point
+* with the bias running does not converge at the slow corner.
+alter @vvdd[pwl] = [ 0 $vdd_level 102n $vdd_level 104n 0 ]
+alter @vvddh[pwl] = [ 0 $vddh_level ]
+alter @vpd[pwl] = [ 0 $vdd_level 5n $vdd_level 5.1n 0 ]
+alter @vpd_bias[pwl] = [ 0 $vdd_level 5n $vdd_level 5.1n 0 ]
+alter @vnrech_gate[pwl] = [ 0 1 100n 1 100.1n 0 108n 0 108.1n 1 ]
+alter @vtrigger10[pwl] = [ 0 0 304n 0 304.05n 1 304.25n 1 304.3n 0 ]
+tran 1n 700n
+let nrech_h_far = v(xcol.nrech_h_15)
+wrdata startup_drop.txt v(vdd) v(vddh) v(trigger10) v(spad10) nrech_h_far
+
+* pd falls at 20 ns with both supplies up, the column asleep
+alter @vvdd[pwl] = [ 0 $vdd_level ]
+alter @vpd[pwl] = [ 0 $vdd_level ]
+alter @vpd_bias[pwl] = [ 0 $vdd_level 20n $vdd_level 20.1n 0 ]
+alter @vnrech_gate[pwl] = [ 0 1 ]
+alter @vtrigger10[pwl] = [ 0 0 ]
+tran 0.5n 300n
+let ipu = -i(vipu)
+let idl = i(vidl)
+wrdata startup_pd.txt v(vdd) v(pd_bias) ipu idl
 .endc
 .end

@@ -1,6 +1,7 @@
 Moorbus wake: power-down release to the first correct address
 .include $ROOT/column/column.spice
 .include $ROOT/benches/lib/spad.spice
+.include $ROOT/benches/lib/logic_inputs.spice
 .include $ROOT/benches/lib/column_logic.spice
 
 * Supplies

@@ -9,6 +9,10 @@ from .waves import WaveError, crossings, settled_after
 TRIGGER_LEVEL = 0.5
 GROUP_NS = 30.0
 
+# An event pulse lasts one 4 ns clock cycle, so one that is still high this
+# close to the end of the run was cut by the run and is left out.
+CUT_PULSE_NS = 8.0
+
 
 @dataclass
 class Avalanche:
@@ -49,13 +53,15 @@ def groups(found, span=GROUP_NS * 1e-9):
 
 
 def events(waves, vdd):
-    """Pulses of event, with addr and collision read at the middle of each pulse."""
+    """Pulses of event, with addr and collision read at the middle of each pulse; a pulse cut by the end of the run is left out."""
     rises = crossings(waves.time, waves["event"], vdd / 2, 1)
     falls = crossings(waves.time, waves["event"], vdd / 2, -1)
     result = []
     for rise in rises:
         later = [f for f in falls if f > rise]
         if not later:
+            if waves.end - rise < CUT_PULSE_NS * 1e-9:
+                continue
             raise WaveError(f"event pulse at {rise * 1e9:.2f} ns never ends")
         middle = 0.5 * (rise + later[0])
         address = 0

@@ -21,6 +21,8 @@ POWER_WINDOW = (200e-9, 1200e-9)
 
 STARTUP_TAIL = 500e-9
 STARTUP_MIN_UA = 5.0
+RECOVERY_GUARD = 100e-9
+OVERSHOOT_TAIL = 50e-9
 
 # Windows of the modes deck: start, stop, events in order (address, collision), label.
 # A photon that lands before the column is armed after wake-up may be lost, but it must
@@ -68,6 +70,14 @@ def pattern(waves):
         raise WaveError("the pattern holds no isolated avalanche")
 
     low, lag = nrech_cycle(waves, vdd, vddh)
+    measured, worst = [], []
+    for group in grouped:
+        if len(group) > 1:
+            margin, phase_margin = pair_margin(waves, vdd, group)
+            measured.append(margin)
+            worst.append(phase_margin)
+    if not worst:
+        raise WaveError("the pattern holds no pair")
     figures = {
         "errors": errors,
         "events": len(published),
@@ -80,8 +90,38 @@ def pattern(waves):
         "nrech_low_max_ns": max(low) * 1e9,
         "strobe_to_nrech_min_ns": min(lag) * 1e9,
         "strobe_to_nrech_max_ns": max(lag) * 1e9,
+        "pair_margin_ns": min(measured) * 1e9,
+        "pair_margin_worst_phase_ns": min(worst) * 1e9,
     }
     return figures, notes
+
+
+def pair_margin(waves, vdd, group):
+    """Time by which a pair's clash beats the clock edge that ends the collision window.
+
+    The window closes at the edge that drops nrech, and it opens a fixed number of edges
+    after the first edge that sees the strobe. A strobe just ahead of an edge therefore
+    gives the shortest window, so the worst clock phase takes the strobe's wait for
+    that edge off the measured margin.
+    """
+    first, second = group[0], group[1]
+    edges = crossings(waves.time, waves["clock"], vdd / 2, 1)
+    strobe = first_crossing_after(waves, "strobe", vdd / 2, 1, first.time, second.time + 60e-9)
+    if strobe is None:
+        raise WaveError(f"no strobe for the pair at {first.time * 1e9:.1f} ns")
+    fall = first_crossing_after(waves, "nrech", vdd / 2, -1, strobe, strobe + 60e-9)
+    if fall is None:
+        raise WaveError(f"nrech never falls after the pair at {first.time * 1e9:.1f} ns")
+    closing = [e for e in edges if e < fall]
+    seeing = [e for e in edges if e >= strobe]
+    if not closing or not seeing:
+        raise WaveError("the clock does not cover the pair")
+    both = np.max([np.minimum(waves[f"a{bit}"], waves[f"ab{bit}"]) for bit in range(4)], axis=0)
+    clash = crossings(waves.time, both, vdd / 2, 1, second.time)
+    if not clash:
+        raise WaveError(f"the pair at {first.time * 1e9:.1f} ns never drives both rails of a pair")
+    margin = closing[-1] - clash[0]
+    return margin, margin - (seeing[0] - strobe)
 
 
 def nrech_cycle(waves, vdd, vddh):
@@ -226,46 +266,101 @@ def modes(waves):
     return figures, notes
 
 
-def startup(waves, vddh_first):
-    """Bias start-up from both supplies at 90%, and a photon while VDD is absent."""
+def startup(ramps, vddh_first, vdd_drop, pd_fall):
+    """Bias start-up from both ramps, the column with VDD absent, and the bias after pd falls."""
+    figures, notes = {}, []
+    starts = []
+    for label, waves in ramps:
+        start, final_vddh = start_time(waves)
+        figures[f"start_{label}_ns"] = start * 1e9
+        figures[f"vddh_{label}_ua"] = final_vddh * 1e6
+        starts.append(start)
+    figures["start_ns"] = max(starts) * 1e9
+
+    # VDDH first: nrech_h must stay high and the pixel must quench and re-arm without VDD
+    vddh = vddh_first["vddh"][-1]
+    vdd_rise = first_crossing_after(vddh_first, "vdd", 0.1 * vddh_first["vdd"][-1], 1, 0.0, vddh_first.end)
+    vddh_up = first_crossing_after(vddh_first, "vddh", 0.9 * vddh, 1, 0.0, vddh_first.end)
+    if vdd_rise is None or vddh_up is None or vddh_up > vdd_rise:
+        raise WaveError("the VDDH-first case does not bring VDDH up ahead of VDD")
+    share, rearm = without_vdd(vddh_first, vddh, vddh_up, vdd_rise, notes)
+    figures["vddh_first_nrech_h_share"] = share
+    figures["vddh_first_rearm_ns"] = rearm * 1e9
+
+    # VDD falls during a recharge pulse: nrech_h must come back up before the photon
+    vddh = vdd_drop["vddh"][-1]
+    vdd_fall = first_crossing_after(vdd_drop, "vdd", 0.1 * vdd_drop["vdd"][0], -1, 0.0, vdd_drop.end)
+    if vdd_fall is None:
+        raise WaveError("VDD never falls in the VDD-drop case")
+    low = crossings(vdd_drop.time, vdd_drop["nrech_h_far"], 0.5 * vddh, -1, 0.0, vdd_fall)
+    if not low:
+        raise WaveError("nrech_h is not low when VDD falls in the VDD-drop case")
+    back = first_crossing_after(vdd_drop, "nrech_h_far", 0.9 * vddh, 1, vdd_fall, vdd_drop.end)
+    if back is None:
+        notes.append("nrech_h never returns above 90% of VDDH after VDD falls")
+        back = vdd_drop.end
+    figures["vdd_drop_nrech_h_up_ns"] = (back - vdd_fall) * 1e9
+    share, rearm = without_vdd(vdd_drop, vddh, vdd_fall + RECOVERY_GUARD, vdd_drop.end, notes)
+    figures["vdd_drop_nrech_h_share"] = share
+    figures["vdd_drop_rearm_ns"] = rearm * 1e9
+    figures["no_vdd_nrech_h_share"] = min(figures["vddh_first_nrech_h_share"], share)
+    figures["no_vdd_rearm_ns"] = max(figures["vddh_first_rearm_ns"], figures["vdd_drop_rearm_ns"])
+
+    # Overshoot of ipu and idl after pd falls
+    release = first_crossing_after(pd_fall, "pd_bias", pd_fall["vdd"][0] / 2, -1, 0.0, pd_fall.end)
+    if release is None:
+        raise WaveError("pd never falls in the overshoot case")
+    overshoots = []
+    for name in ("ipu", "idl"):
+        final = mean(pd_fall, name, pd_fall.end - OVERSHOOT_TAIL, pd_fall.end)
+        if final <= 0:
+            raise WaveError(f"{name} has not started after pd falls")
+        after = pd_fall.time >= release
+        peak = float(np.max(pd_fall[name][after]))
+        overshoot = max(0.0, (peak - final) / final) * 100
+        figures[f"{name}_ua"] = final * 1e6
+        figures[f"{name}_overshoot_pct"] = overshoot
+        overshoots.append(overshoot)
+    figures["overshoot_pct"] = max(overshoots)
+    return figures, notes
+
+
+def start_time(waves):
+    """Both supplies at 90% to both supply currents within 10% of their final values."""
     vdd, vddh = waves["vdd"][-1], waves["vddh"][-1]
     up = max(
         first_crossing_after(waves, "vdd", 0.9 * vdd, 1, 0.0, waves.end) or waves.end,
         first_crossing_after(waves, "vddh", 0.9 * vddh, 1, 0.0, waves.end) or waves.end,
     )
-    figures, notes = {}, []
-    settled = []
-    for name, supply in (("i(vvdd)", "vdd"), ("i(vvddh)", "vddh")):
+    settled, finals = [], {}
+    for name in ("i(vvdd)", "i(vvddh)"):
         current = -waves[name]
         tail = waves.time >= waves.end - STARTUP_TAIL
         final = float(np.mean(current[tail]))
-        figures[f"{supply}_ua"] = final * 1e6
+        finals[name] = final
         band = np.abs(current - final) <= 0.1 * abs(final)
         back = ev.settled_after(waves.time, band, up, waves.end)
         settled.append(up if back is None and band[-1] else back)
-    if figures["vddh_ua"] < STARTUP_MIN_UA:
-        raise WaveError(f"VDDH draws {figures['vddh_ua']:.2f} uA at the end, so the bias has not started")
+    if finals["i(vvddh)"] * 1e6 < STARTUP_MIN_UA:
+        raise WaveError(f"VDDH draws {finals['i(vvddh)'] * 1e6:.2f} uA at the end, so the bias has not started")
     if any(t is None for t in settled):
         raise WaveError("a supply current never settled within 10%")
-    figures["start_ns"] = (max(settled) - up) * 1e9
+    return max(settled) - up, finals["i(vvddh)"]
 
-    # VDDH first: nrech_h must stay high and the pixel must quench and re-arm without VDD
-    vdd_rise = first_crossing_after(vddh_first, "vdd", 0.1 * vdd, 1, 0.0, vddh_first.end)
-    vddh_up = first_crossing_after(vddh_first, "vddh", 0.9 * vddh, 1, 0.0, vddh_first.end)
-    if vdd_rise is None or vddh_up is None or vddh_up > vdd_rise:
-        raise WaveError("the second case does not bring VDDH up ahead of VDD")
-    inside = (vddh_first.time >= vddh_up) & (vddh_first.time <= vdd_rise)
-    figures["vddh_first_nrech_h_min_v"] = float(np.min(vddh_first["nrech_h_far"][inside]))
-    photon = [a for a in ev.avalanches(vddh_first) if vddh_up <= a.time < vdd_rise]
+
+def without_vdd(waves, vddh, start, stop, notes):
+    """Lowest nrech_h over [start, stop] as a share of VDDH at that time, and the re-arming of the one photon there."""
+    inside = (waves.time >= start) & (waves.time <= stop)
+    share = float(np.min(waves["nrech_h_far"][inside] / waves["vddh"][inside]))
+    photon = [a for a in ev.avalanches(waves) if start <= a.time < stop]
     if len(photon) != 1:
         raise WaveError(f"{len(photon)} photons while VDD is absent, one expected")
     pixel = photon[0]
-    back = ev.settled_after(vddh_first.time, vddh_first[f"spad{pixel.pixel}"] > vddh - 0.25, pixel.time, vdd_rise)
+    back = ev.settled_after(waves.time, waves[f"spad{pixel.pixel}"] > vddh - 0.25, pixel.time, stop)
     if back is None:
-        notes.append("the pixel fired with VDD absent has not re-armed before VDD rises")
-        back = vdd_rise
-    figures["vddh_first_rearm_ns"] = (back - pixel.time) * 1e9
-    return figures, notes
+        notes.append(f"the pixel fired at {pixel.time * 1e9:.0f} ns with VDD absent has not re-armed")
+        back = stop
+    return share, back - pixel.time
 
 
 def mean(waves, name, start, stop):
@@ -312,7 +407,13 @@ def main(argv=None):
         path = Path(folder) / f"{bench}.txt"
     try:
         if bench == "startup":
-            figures, notes = startup(load(path), load(path.with_name("startup_vddh.txt")))
+            ramps = [("slow_ramp", load(path)), ("fast_ramp", load(path.with_name("startup_fast.txt")))]
+            figures, notes = startup(
+                ramps,
+                load(path.with_name("startup_vddh.txt")),
+                load(path.with_name("startup_drop.txt")),
+                load(path.with_name("startup_pd.txt")),
+            )
         else:
             figures, notes = BENCHES[bench](load(path))
         report(figures, notes)

@@ -5,7 +5,7 @@ import pytest
 
 from moorbus import post
 from moorbus.waves import WaveError, crossings, load
-from synth import Builder, write_wrdata
+from synth import EDGE, Builder, write_wrdata
 
 NS = 1e-9
 VDD, VDDH = 1.2, 3.3
@@ -14,7 +14,7 @@ LONE = {k: 200 * NS + 97 * NS * k for k in range(16)}
 PAIRS = [((0, 1800 * NS), (8, 1805 * NS)), ((15, 2000 * NS), (7, 2020 * NS))]
 
 
-def pattern_waves(dead=None, edge=None, address=None, flag=None, drop=(), extra=()):
+def pattern_waves(dead=None, edge=None, address=None, flag=None, drop=(), extra=(), clash_late=None):
     """A clean column run; dead and edge give per-pixel times in ns, the rest spoil it.
 
     address and flag are keyed by (pixel, paired), so a pair's first event is told apart
@@ -22,6 +22,7 @@ def pattern_waves(dead=None, edge=None, address=None, flag=None, drop=(), extra=
     """
     dead = dead or {}
     edge = edge or {}
+    clash_late = clash_late or {}
     address = address or {}
     flag = flag or {}
     wave = Builder(STOP)
@@ -64,6 +65,29 @@ def pattern_waves(dead=None, edge=None, address=None, flag=None, drop=(), extra=
     for pair in PAIRS:
         pixel, t = pair[1]
         cathode[pixel].append((t, pair[0][1] + 40 * NS))
+
+    # receiver outputs of both rails, the logic's nrech and a 250 MHz clock from 2 ns
+    rails = {f"a{b}": [] for b in range(4)} | {f"ab{b}": [] for b in range(4)}
+    for t, pixel, paired in sorted(starts):
+        d = edge.get(pixel, 1.5) * NS
+        for b in range(4):
+            rails[f"a{b}" if (pixel >> b) & 1 else f"ab{b}"].append((t + d, t + 30 * NS))
+    for index, pair in enumerate(PAIRS):
+        pixel, t = pair[1]
+        late = clash_late.get(index, 0.0) * NS
+        for b in range(4):
+            rails[f"a{b}" if (pixel >> b) & 1 else f"ab{b}"].append((t + 1.5 * NS + late, pair[0][1] + 30 * NS))
+    for name, spans in rails.items():
+        merged = []
+        for rise, fall in sorted(spans):
+            if merged and rise <= merged[-1][1]:
+                merged[-1] = (merged[-1][0], max(fall, merged[-1][1]))
+            else:
+                merged.append((rise, fall))
+        wave.pulses(name, 0.0, VDD, merged)
+    wave.dips("nrech", VDD, 0.0, [(t + 28 * NS, t + 36 * NS) for t, _, _ in starts])
+    cycles = int(STOP / (4 * NS))
+    wave.pulses("clock", 0.0, VDD, [(2 * NS + 4 * NS * i, 4 * NS + 4 * NS * i) for i in range(cycles)])
 
     wave.pulses("out", 0.0, VDD, out)
     wave.pulses("strobe", 0.0, VDD, strobe)
@@ -109,6 +133,27 @@ def test_worst_dead_time_and_edge_in_both_orders(order):
     assert figures["dead_ns"] == pytest.approx(39.0 + 0.25 * 15, abs=0.05)
     assert figures["edge_ns"] == pytest.approx(1.2 + 0.02 * 15, abs=0.005)
     assert figures["edge_spread_ps"] == pytest.approx(300.0, abs=5.0)
+
+
+def test_pair_margin_known_answer():
+    # pair B: clash at 2021.5 ns, window closes at the edge of 2026 ns, strobe at
+    # 2002.7 ns waits 3.3 ns for its edge
+    figures, _ = post.pattern(pattern_waves())
+    assert figures["pair_margin_ns"] == pytest.approx(4.5, abs=0.01)
+    assert figures["pair_margin_worst_phase_ns"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("late", [{0: 17.0}, {1: 2.0}])
+def test_pair_margin_takes_the_tighter_pair(late):
+    figures, _ = post.pattern(pattern_waves(clash_late=late))
+    tight = {0: 19.5 - 17.0, 1: 4.5 - 2.0}[next(iter(late))]
+    assert figures["pair_margin_ns"] == pytest.approx(tight, abs=0.01)
+    assert figures["pair_margin_worst_phase_ns"] == pytest.approx(tight - 3.3, abs=0.01)
+
+
+def test_pair_margin_goes_negative_after_the_window():
+    figures, _ = post.pattern(pattern_waves(clash_late={1: 6.0}))
+    assert figures["pair_margin_ns"] == pytest.approx(-1.5, abs=0.01)
 
 
 def test_dead_time_waits_for_the_slowest_condition():
@@ -195,7 +240,8 @@ def test_setup_goes_negative_when_the_strobe_is_early():
     assert figures["setup_ps"] == pytest.approx(-300.0, abs=2.0)
 
 
-def wake_waves(published):
+def wake_waves(published, cut=None):
+    """cut: a last event pulse that rises then and is still high when the run ends."""
     wave = Builder(240 * NS)
     wave.level("vdd", VDD)
     wave.level("vddh", VDDH)
@@ -212,6 +258,8 @@ def wake_waves(published):
         if flagged:
             collision.append((t - NS, t + 5 * NS))
     wave.pulses("event", 0.0, VDD, events)
+    if cut is not None:
+        wave.signals["event"][-1:] = [(cut - EDGE / 2, 0.0), (cut + EDGE / 2, VDD), (240 * NS, VDD)]
     wave.pulses("collision", 0.0, VDD, collision)
     for b in range(4):
         wave.pulses(f"addr{b}", 0.0, VDD, bits[b])
@@ -222,6 +270,17 @@ def test_wake_runs_to_the_first_correct_event():
     figures, _ = post.wake(wake_waves([(135 * NS, 0b1010, False), (180 * NS, 0b1010, False)]))
     assert figures["wake_ns"] == pytest.approx(95.0, abs=0.05)
     assert figures["ready_ns"] == pytest.approx(70.0, abs=0.05)
+
+
+@pytest.mark.parametrize("cut_at, fails", [(236.0, False), (220.0, True)])
+def test_event_cut_by_the_end_of_the_run(cut_at, fails):
+    waves = wake_waves([(135 * NS, 0b1010, False)], cut=cut_at * NS)
+    if fails:
+        with pytest.raises(WaveError):
+            post.wake(waves)
+    else:
+        figures, _ = post.wake(waves)
+        assert figures["wake_ns"] == pytest.approx(95.0, abs=0.05)
 
 
 @pytest.mark.parametrize("first", [(0b1011, False), (0b1010, True)])
@@ -291,20 +350,107 @@ def vddh_first_waves(nrech_dip=False):
     return wave.build()
 
 
+def fast_ramp_waves(settle_ns):
+    wave = Builder(1.5e-6)
+    wave.signals["vdd"] = [(0.0, 0.0), (100e-9, VDD), (1.5e-6, VDD)]
+    wave.signals["vddh"] = [(0.0, 0.0), (100e-9, VDDH), (1.5e-6, VDDH)]
+    settle = settle_ns * 1e-9
+    wave.signals["i(vvdd)"] = [(0.0, 0.0), (90e-9, -20e-6), (settle, -20e-6), (settle + 1e-9, -10e-6), (1.5e-6, -10e-6)]
+    wave.signals["i(vvddh)"] = [(0.0, 0.0), (90e-9, -33e-6), (1.5e-6, -33e-6)]
+    return wave.build()
+
+
+def vdd_drop_waves(nrech_up_ns=20.0, rearm_ns=110.0):
+    """nrech_up_ns or rearm_ns as None hold nrech_h or the cathode low to the end."""
+    wave = Builder(700e-9)
+    wave.signals["vdd"] = [(0.0, VDD), (102e-9, VDD), (104e-9, 0.0), (700e-9, 0.0)]
+    wave.level("vddh", VDDH)
+    if nrech_up_ns is None:
+        wave.signals["nrech_h_far"] = [(0.0, VDDH), (100e-9, VDDH), (100.05e-9, 0.0), (700e-9, 0.0)]
+    else:
+        wave.dips("nrech_h_far", VDDH, 0.0, [(100e-9, 103e-9 + nrech_up_ns * 1e-9)])
+    wave.pulses("trigger10", 0.0, 1.0, [(304e-9, 304.2e-9)])
+    if rearm_ns is None:
+        wave.signals["spad10"] = [(0.0, VDDH), (304e-9, VDDH), (304.05e-9, VDDH - 2.45), (700e-9, VDDH - 2.45)]
+    else:
+        wave.dips("spad10", VDDH, VDDH - 2.45, [(304e-9, 304e-9 + rearm_ns * 1e-9)])
+    return wave.build()
+
+
+def pd_fall_waves(ipu_peak, idl_peak):
+    wave = Builder(300e-9)
+    wave.level("vdd", VDD)
+    wave.signals["pd_bias"] = [(0.0, VDD), (20e-9, VDD), (20.1e-9, 0.0), (300e-9, 0.0)]
+    wave.signals["ipu"] = [(0.0, 0.0), (20e-9, 0.0), (40e-9, ipu_peak * 33e-6), (80e-9, 33e-6), (300e-9, 33e-6)]
+    wave.signals["idl"] = [(0.0, 0.0), (20e-9, 0.0), (40e-9, idl_peak * 7e-6), (80e-9, 7e-6), (300e-9, 7e-6)]
+    return wave.build()
+
+
+def run_startup(slow=(9.5, 9.8), fast=300.0, vddh_first=None, vdd_drop=None, peaks=(1.2, 1.05)):
+    ramps = [("slow_ramp", startup_waves(*slow)), ("fast_ramp", fast_ramp_waves(fast))]
+    return post.startup(ramps, vddh_first or vddh_first_waves(), vdd_drop or vdd_drop_waves(), pd_fall_waves(*peaks))
+
+
 @pytest.mark.parametrize("times", [(9.5, 9.8), (9.8, 9.5)])
 def test_startup_takes_the_later_supply(times):
-    figures, _ = post.startup(startup_waves(*times), vddh_first_waves())
-    # both supplies are at 90% at 9 us
+    figures, _ = run_startup(slow=times)
+    # both supplies are at 90% at 9 us, so the later current settles 800 ns after
+    assert figures["start_slow_ramp_ns"] == pytest.approx(800.0, abs=1.0)
     assert figures["start_ns"] == pytest.approx(800.0, abs=1.0)
     assert figures["vddh_first_rearm_ns"] == pytest.approx(120.0, abs=0.5)
-    assert figures["vddh_first_nrech_h_min_v"] == pytest.approx(VDDH, abs=1e-6)
+    assert figures["vddh_first_nrech_h_share"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("fast", [200.0, 990.0])
+def test_startup_takes_the_later_ramp(fast):
+    figures, _ = run_startup(fast=fast)
+    # the 100 ns ramp is at 90% at 90 ns, and the current is in its band from the sample 1 ns after fast
+    assert figures["start_fast_ramp_ns"] == pytest.approx(fast - 89.0, abs=0.01)
+    assert figures["start_ns"] == pytest.approx(max(800.0, fast - 89.0), abs=1.0)
 
 
 def test_startup_catches_a_dead_bias_and_a_falling_nrech():
     with pytest.raises(WaveError):
-        post.startup(startup_waves(9.5, 9.5, final_vddh=1e-6), vddh_first_waves())
-    figures, _ = post.startup(startup_waves(9.5, 9.5), vddh_first_waves(nrech_dip=True))
-    assert figures["vddh_first_nrech_h_min_v"] == pytest.approx(0.5, abs=1e-6)
+        post.startup([("slow_ramp", startup_waves(9.5, 9.5, final_vddh=1e-6))], vddh_first_waves(), vdd_drop_waves(), pd_fall_waves(1.0, 1.0))
+    figures, _ = run_startup(vddh_first=vddh_first_waves(nrech_dip=True))
+    assert figures["vddh_first_nrech_h_share"] == pytest.approx(0.5 / VDDH, abs=1e-6)
+    assert figures["no_vdd_nrech_h_share"] == pytest.approx(0.5 / VDDH, abs=1e-6)
+
+
+def test_vdd_drop_known_answer():
+    figures, notes = run_startup(vdd_drop=vdd_drop_waves(nrech_up_ns=20.0, rearm_ns=110.0))
+    # VDD is below 10% at 103.8 ns and nrech_h is back at 123 ns
+    assert figures["vdd_drop_nrech_h_up_ns"] == pytest.approx(19.2, abs=0.1)
+    assert figures["vdd_drop_rearm_ns"] == pytest.approx(110.0, abs=0.5)
+    assert figures["vdd_drop_nrech_h_share"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["no_vdd_rearm_ns"] == pytest.approx(120.0, abs=0.5)
+    assert not notes
+
+
+def test_vdd_drop_held_low_and_never_rearmed():
+    figures, notes = run_startup(vdd_drop=vdd_drop_waves(nrech_up_ns=None, rearm_ns=None))
+    assert figures["vdd_drop_nrech_h_share"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["no_vdd_rearm_ns"] == pytest.approx(700.0 - 304.0, abs=0.5)
+    assert len(notes) == 2
+
+
+@pytest.mark.parametrize("peaks", [(1.2, 1.05), (1.05, 1.2)])
+def test_overshoot_takes_the_worse_current(peaks):
+    figures, _ = run_startup(peaks=peaks)
+    assert figures["ipu_overshoot_pct"] == pytest.approx((peaks[0] - 1) * 100, abs=0.1)
+    assert figures["idl_overshoot_pct"] == pytest.approx((peaks[1] - 1) * 100, abs=0.1)
+    assert figures["overshoot_pct"] == pytest.approx(20.0, abs=0.1)
+    assert figures["ipu_ua"] == pytest.approx(33.0, abs=0.01)
+
+
+def test_startup_files_must_all_be_there(tmp_path):
+    write_wrdata(tmp_path / "startup.txt", startup_waves(9.5, 9.8))
+    write_wrdata(tmp_path / "startup_fast.txt", fast_ramp_waves(300.0))
+    write_wrdata(tmp_path / "startup_vddh.txt", vddh_first_waves())
+    write_wrdata(tmp_path / "startup_pd.txt", pd_fall_waves(1.1, 1.1))
+    assert post.main(["startup", str(tmp_path / "startup.txt")]) == 1
+    write_wrdata(tmp_path / "startup_drop.txt", vdd_drop_waves())
+    assert post.main(["startup", str(tmp_path / "startup.txt")]) == 0
 
 
 def modes_waves(drop_last=False, extra_train=None, settle=((60, 0b1010),)):

@@ -1,26 +1,14 @@
 * column_fsm under Icarus, with kit standard cells at its pins
 
-* The deck defines the parameter vdd and includes sg13g2_stdcell.spice.
+* The deck defines the parameter vdd and includes logic_inputs.spice.
 * first_edge is the time of the first rising clock edge, from 1 ps to 4 ns.
 .subckt column_logic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n
 + nrech addr0 addr1 addr2 addr3 event_o collision ready vlogic vss
 + first_edge=2n
 
 * Input pins
-* Each analog input is loaded by an inverter and inverted back at the d_cosim
-* port, which costs half the devices of a buffer.
-xin_strobe strobe_n strobe vlogic vss sg13g2_inv_1
-xin_out out_n out vlogic vss sg13g2_inv_1
-xin_a0 a0_n a0 vlogic vss sg13g2_inv_1
-xin_a1 a1_n a1 vlogic vss sg13g2_inv_1
-xin_a2 a2_n a2 vlogic vss sg13g2_inv_1
-xin_a3 a3_n a3 vlogic vss sg13g2_inv_1
-xin_ab0 ab0_n ab0 vlogic vss sg13g2_inv_1
-xin_ab1 ab1_n ab1 vlogic vss sg13g2_inv_1
-xin_ab2 ab2_n ab2 vlogic vss sg13g2_inv_1
-xin_ab3 ab3_n ab3 vlogic vss sg13g2_inv_1
-xin_pd pd_n pd vlogic vss sg13g2_inv_1
-xin_rst rst_n_n rst_n vlogic vss sg13g2_inv_1
+xinputs strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n
++ strobe_n out_n a0_n a1_n a2_n a3_n ab0_n ab1_n ab2_n ab3_n pd_n rst_n_n vlogic vss logic_inputs
 
 * Both thresholds sit at vdd/2, because an input between them reaches
 * Icarus as x and a clock edge through x counts twice.
@@ -32,6 +20,9 @@ abridge_in [strobe_n out_n a3_n a2_n a1_n a0_n ab3_n ab2_n ab1_n ab0_n pd_n rst_
 aclock %v(vss) clk clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[250meg 250meg] duty_cycle=0.5
 + init_phase={180 - 90*first_edge/1n} rise_delay=1p fall_delay=1p
+
+* Clock seen from the analog side, for figures that depend on its phase
+abridge_clock [clk] [clock_seen] to_analog
 
 * State machine
 * The ports follow column_fsm_cosim, most significant bit first.
@@ -66,4 +57,14 @@ xout_addr3 addr3 addr3_a vlogic vss sg13g2_buf_1
 xout_event event_o event_a vlogic vss sg13g2_buf_1
 xout_collision collision collision_a vlogic vss sg13g2_buf_1
 xout_ready ready ready_a vlogic vss sg13g2_buf_1
+
+* Next stage
+* Each output drives one kit inverter, as it would drive the chip's logic.
+xload_addr0 addr0_n addr0 vlogic vss sg13g2_inv_1
+xload_addr1 addr1_n addr1 vlogic vss sg13g2_inv_1
+xload_addr2 addr2_n addr2 vlogic vss sg13g2_inv_1
+xload_addr3 addr3_n addr3 vlogic vss sg13g2_inv_1
+xload_event event_n event_o vlogic vss sg13g2_inv_1
+xload_collision collision_n collision vlogic vss sg13g2_inv_1
+xload_ready ready_n ready vlogic vss sg13g2_inv_1
 .ends column_logic

@@ -1,5 +1,7 @@
-# No operating point for one cold mismatch sample
+# No operating point for the column at the slow corner
 
-In the first whole run, setup sample 18 at the slow corner (-40 C) found no operating point for the column in power-down: gmin stepping, source stepping and the transient operating point all failed, and the run gave no value. The noise bench failed the same way at slow. The cause inside the column was not isolated.
+In the first whole run, setup sample 18 at the slow corner (-40 C) found no operating point for the column in power-down, and the noise bench failed the same way at slow. Both decks then carried `rshunt=1e12`.
 
-The setup and noise decks now set `rshunt=1e12`, a 1 TOhm shunt from each node to ground, which is a common aid for operating points of circuits with many high-impedance nodes. With it all 20 slow setup samples ran (1157 ps to 1448 ps) and the noise bench found its operating point at slow. The shunt was first set for every bench, but then the startup bench lost its time step during the supply ramp at slow and fast, so it stays in those two decks only. It adds at most a few nA to any supply current.
+Looking for the floating node, we ran the operating point of the new setup deck at slow with the column awake and found no floating node to blame. The solution turned to NaN in every node, with and without the shunt, with and without mismatch, and at typ the same deck converged. Taking the nine receivers out, or putting the lone noise receiver in, made it converge or not, so it is a fragile Newton start with nine bistable Schmitt stages and sixteen SPAD models rather than a node with no DC path. With the column asleep the setup deck converged for all 20 slow mismatch samples without a shunt, but the noise deck asleep still failed at slow inside signoff.
+
+So no deck carries a shunt now. The setup deck starts asleep and releases `pd` at 2 ns (the column is awake well before its first avalanche at 80 ns). The noise deck powers the column up from 0 V in its transient, which gives a trivial operating point, and its lone receiver has supplies of its own. The cause inside the models was not isolated.
