@@ -9,7 +9,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
 CONFIG := signoff/moorbus.toml
 
-.PHONY: all deps netlists logic layout pattern test ci clean
+.PHONY: all deps netlists logic layout plots pattern test ci crossings clean
 
 all: netlists logic layout
 
@@ -28,6 +28,10 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
+
+# Pictures of the drawn blocks for the documentation, written into doc/
+plots: layout
+	$(PYTHON_EXE) tools/plot_layouts.py doc $(GDS)
 
 logic: build/column_fsm
 
@@ -49,6 +53,11 @@ test: all deps
 
 ci: all test
 	signoff run $(CONFIG)
+
+# Once-off runs at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_hot,fast_cold,rc_worst,rc_best
+crossings: all deps
+	signoff sim signoff/crossings/crossings.toml rise hysteresis delay setup wake startup --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 clean:
 	rm -rf build
