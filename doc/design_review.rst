@@ -3,11 +3,13 @@ Design review
 
 The plan of the column was reviewed before any circuit was drawn, with only the
 specification and the plan to hand, by working concrete cases through it by
-hand. A second reading of the plan added DR8 and DR9. Nothing was simulated in
-either review. The table gives each failing case, how bad it was, the fix that
-went into the plan or the design, and the bench that now covers it with what
-that bench showed. The figures are from the schematic netlists with estimated
-wire loads, in the ``signoff run`` whose results the README gives.
+hand. A second reading of the plan added DR8 and DR9, and a review of the plan's
+sections on corners, layout, model, logic, faults and CPU time added DR10 to
+DR16. Nothing was simulated in these reviews. The table gives each failing
+case, how bad it was, the fix that went into the plan or the design, and the
+bench that now covers it with what that bench showed. DR1 to DR9 quote the
+schematic runs of the first column. DR10 to DR16 quote the runs named in them,
+with the pull-up, receivers and delay line extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +101,151 @@ wire loads, in the ``signoff run`` whose results the README gives.
      - SETTLE arms nothing until all nine receiver outputs have been seen
        low together, and arming comes with the move to IDLE.
      - ``modes`` (photon in SETTLE). In ``modes`` a photon on 1010 lands 5 ns after the lines are up and before ``ready``. It came before the latch was armed, so it was dropped and cleared by a retry, and no flagged or wrong event was published. The bench accepts such a photon being lost, never a wrong or flagged event.
+   * - DR10
+     - 40 arrivals over 2 us. The state machine re-arms the latch at the edge
+       that enters RELEASE, while ``nrech_h`` rises 1.7 to 2.3 ns later. A
+       photon up to about 2 ns before that edge fires while MR is on, strobes
+       after the edge and is published, so a model that drops every arrival
+       in the recharge pulse miscounts.
+     - Breaks ``model_agreement``
+     - The model steps on the clock edges, places ``nrech_h`` at the edge plus
+       a measured offset, and publishes by where the strobe falls against the
+       arming edges.
+     - Not built yet: the model, its bench and its boundary tests stand in
+       ``signoff/pending``.
+   * - DR11
+     - Receiver with a feedback device at a quarter of its size. The delay
+       row from the low threshold to ``out`` still passes, so a fault planted
+       there catches nothing.
+     - A fault that catches nothing
+     - The receiver's row is its hysteresis from a slow sweep, at least
+       0.15 VDDH, and the planted fault wires a feedback gate to the line.
+     - ``signoff/receiver.toml``. Extracted, the hysteresis is 0.184, 0.204
+       and 0.170 VDDH at typ, slow and fast. With MPF's gate on the line in the
+       sheet and the layout it falls to 0.08 to 0.11 VDDH and the row fails at
+       every corner. MNF grew from 0.3 to 0.4 um on the way, because the slow
+       sweep gave only 0.155 VDDH at fast.
+   * - DR12
+     - The model fault (pull-up mirrored 1:1 instead of 1:3) moves the dead
+       time by only about 2 ns at slow and not at all at typ and fast.
+     - A fragile fault, breaks the CPU budget
+     - The slip inverts the mirror ratio, so ``model_dead_time`` fails at
+       every corner, and the budget carries its rerun.
+     - Not built yet: the model fault stands in ``signoff/pending``.
+   * - DR13
+     - CPU budget. Pattern, modes, model and the model fault came to about
+       157 CPU minutes before extraction, against 150.
+     - Breaks the CPU budget on 2 cores
+     - ``setup`` without the co-simulated state machine, about 150 ns a
+       sample. The pattern's lone events 61 ns apart from soon after
+       ``ready``. ``.ci/run`` prints its own CPU time.
+     - One ``setup`` sample takes 19 CPU seconds at typ and 20 at slow, so
+       the 60 samples take about 20 CPU minutes. The pattern simulates
+       1.27 us instead of 2.3 us. The CPU time of the whole ``.ci/run`` is in
+       the README.
+   * - DR14
+     - VDD falls during RECHARGE with ``out_h`` low. Both input devices of
+       the cross-coupled shifter turn off and the pair holds ``out_h`` low,
+       so all 16 MR stay on.
+     - Breaks the level-shifter row, endangers the SPAD
+     - The VDD side holds the low state against a long HV PMOS pull-up (MLP,
+       0.3/20 um), which draws current only while ``out_h`` is low.
+     - ``startup``, with VDD falling 2 ns into a recharge pulse and 1010
+       firing 200 ns later, and the project rows ``nrech_h_without_vdd`` and
+       ``rearm_without_vdd``. At slow ``nrech_h`` was back above 90% of VDDH
+       21 ns after VDD fell, and the pixel re-armed through MQ in 112 ns.
+   * - DR15
+     - Layout fault of a missing contact among several. Connections do not
+       change, LVS matches and no row moves.
+     - A fault that catches nothing
+     - The slip leaves out a finger or a finger's only gate contact.
+     - ``signoff/delay_line.toml``. The planted patch leaves one of MF1's
+       four fingers out of the matched row, and LVS reports MF1 at W=3 um in
+       the layout against 4 um in the schematic.
+   * - DR16
+     - A pull-up row of 6 ns against about 5 to 6 ns on the schematic, judged
+       after extraction, which only adds capacitance.
+     - A row with no margin
+     - 8 ns, from the dead-time budget.
+     - ``signoff/pullup.toml``. A released ``nout`` line with its wire and
+       sixteen pixel drains reaches 90% of VDDH in 4.47, 4.74 and 4.20 ns at
+       typ, slow and fast, extracted.
+
+Repairs after the first column
+------------------------------
+
+The first column was read once more as a design review, from its sheets, its
+netlists, its decks and the pattern waveforms at slow. Nine repairs came out of
+it. The table gives each with the run that shows it. Figures marked extracted
+come from runs with the pull-up, receivers and delay line extracted from their
+layouts and the pixel, bias and level shifter as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Finding
+     - Repair
+     - Run, and what it showed
+   * - 1
+     - The leaf sheets were written by a script as grids of devices joined
+       by labels.
+     - The six sheets are drawn in xschem with stacks, mirrors, the crossed
+       pairs and the Schmitt feedback in wires, ports at the edge and each
+       size's reason beside the device. The script and its test are gone.
+     - Each redrawn sheet was netlisted and compared with the netlist of the
+       generated one, device by device: pixel, bias, pull-up and delay line
+       are equal, the receiver differs only in MNF (0.4 um for its
+       hysteresis) and the level shifter only by the added MLP.
+   * - 2
+     - The level shifter kept ``nrech_h`` low if VDD fell while it was low.
+     - MLP holds the low state against the VDD side (DR14).
+     - ``startup`` at every corner, rows ``nrech_h_without_vdd`` and
+       ``rearm_without_vdd``.
+   * - 3
+     - ``noise`` had no estimate at typ and fast, with a gain of 8e-7 and
+       2e-7.
+     - Nodesets on every receiver node hold the stage on the branch of a
+       falling line, and the deck stops without a figure when the gain is
+       below 1 or moves by more than 10% in the noise run.
+     - ``noise`` extracted: gain 7.2, 5.4 and 9.4 and jitter 0.030, 0.034
+       and 0.027 ps at typ, slow and fast (an estimate).
+   * - 4
+     - ``setup`` and ``noise`` carried ``rshunt=1e12`` for an unexplained
+       operating point.
+     - No floating node was found. The operating point with the column
+       awake fails at slow with NaN in every node, with or without the shunt,
+       so ``setup`` starts asleep and ``noise`` powers the column up from 0 V,
+       and neither carries a shunt. ``startup`` carries one for a different
+       reason, a time step that collapsed on long ramps at some corners.
+     - ``setup`` at slow converged for all 20 mismatch samples. The note on
+       the cold operating point gives the cases tried.
+   * - 5
+     - The logic outputs drove open nodes and overshot VDD by 0.2 V at slow.
+     - Each output of the logic wrapper drives a kit inverter.
+     - Every bench with the state machine.
+   * - 6
+     - ``startup`` printed 0 ns at typ and fast, because the bias started
+       during the 10 us ramp.
+     - A 100 ns ramp, VDD falling during a recharge pulse, and the overshoot
+       of ``ipu`` and ``idl`` after ``pd`` falls. Start-up is now taken from
+       ``ipu`` and ``idl`` where they leave the bias, because after a fast
+       ramp the supply currents also carry the pixels' slow recharge.
+     - ``startup`` at typ, slow and fast, row ``bias_overshoot``.
+   * - 7
+     - Wake-up was 95.1 ns at slow, 5% short of the limit.
+     - SETTLE opens with a two-cycle recharge pulse, so a pixel fired while
+       asleep no longer re-arms through MQ while the column waits.
+     - ``wake`` at slow: 63.1 ns, extracted. The pattern prints the pair
+       margin, row ``collision_margin``.
+   * - 8
+     - The CI took 150 CPU minutes with half of the specification built.
+     - ``setup`` without co-simulation (155 ns a sample), the pattern in
+       1.27 us, and ``.ci/run`` prints its CPU time.
+     - One ``setup`` sample takes 19 to 20 CPU seconds. The README gives the
+       whole run.
+   * - 9
+     - The README's CI figures were not those of the fresh run.
+     - The README gives the figures of the final clean-clone run and names it.
+     - The README.

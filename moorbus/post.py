@@ -20,7 +20,7 @@ IDLE_WINDOW = 200e-9
 POWER_WINDOW = (200e-9, 1200e-9)
 
 STARTUP_TAIL = 500e-9
-STARTUP_MIN_UA = 5.0
+STARTUP_MIN_UA = 2.0
 RECOVERY_GUARD = 100e-9
 OVERSHOOT_TAIL = 50e-9
 
@@ -326,26 +326,30 @@ def startup(ramps, vddh_first, vdd_drop, pd_fall):
 
 
 def start_time(waves):
-    """Both supplies at 90% to both supply currents within 10% of their final values."""
+    """Both supplies at 90% to ipu and idl within 10% of their final values.
+
+    The bias currents are measured where they leave the bias, because the supply
+    currents also carry the pixels, whose cathodes recharge slowly through MQ
+    after a fast ramp.
+    """
     vdd, vddh = waves["vdd"][-1], waves["vddh"][-1]
     up = max(
         first_crossing_after(waves, "vdd", 0.9 * vdd, 1, 0.0, waves.end) or waves.end,
         first_crossing_after(waves, "vddh", 0.9 * vddh, 1, 0.0, waves.end) or waves.end,
     )
-    settled, finals = [], {}
-    for name in ("i(vvdd)", "i(vvddh)"):
-        current = -waves[name]
+    settled = []
+    for name in ("ipu", "idl"):
+        current = waves[name]
         tail = waves.time >= waves.end - STARTUP_TAIL
         final = float(np.mean(current[tail]))
-        finals[name] = final
-        band = np.abs(current - final) <= 0.1 * abs(final)
+        if final * 1e6 < STARTUP_MIN_UA:
+            raise WaveError(f"{name} is {final * 1e6:.2f} uA at the end, so the bias has not started")
+        band = np.abs(current - final) <= 0.1 * final
         back = ev.settled_after(waves.time, band, up, waves.end)
-        settled.append(up if back is None and band[-1] else back)
-    if finals["i(vvddh)"] * 1e6 < STARTUP_MIN_UA:
-        raise WaveError(f"VDDH draws {finals['i(vvddh)'] * 1e6:.2f} uA at the end, so the bias has not started")
-    if any(t is None for t in settled):
-        raise WaveError("a supply current never settled within 10%")
-    return max(settled) - up, finals["i(vvddh)"]
+        if back is None and not band[-1]:
+            raise WaveError(f"{name} never settled within 10%")
+        settled.append(up if back is None else back)
+    return max(settled) - up, float(np.mean(-waves["i(vvddh)"][waves.time >= waves.end - STARTUP_TAIL]))
 
 
 def without_vdd(waves, vddh, start, stop, notes):

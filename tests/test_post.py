@@ -327,13 +327,16 @@ def test_power_known_answer_and_one_event():
         post.power(waves)
 
 
-def startup_waves(settle_vdd_us, settle_vddh_us, final_vddh=33e-6):
+def startup_waves(settle_ipu_us, settle_idl_us, final_ipu=33e-6):
     wave = Builder(12e-6)
     wave.signals["vdd"] = [(0.0, 0.0), (10e-6, VDD), (12e-6, VDD)]
     wave.signals["vddh"] = [(0.0, 0.0), (10e-6, VDDH), (12e-6, VDDH)]
-    # currents overshoot to twice their final value and come back at the given time
-    wave.signals["i(vvdd)"] = [(0.0, 0.0), (9e-6, -20e-6), (settle_vdd_us * 1e-6, -20e-6), (settle_vdd_us * 1e-6 + 1e-9, -10e-6), (12e-6, -10e-6)]
-    wave.signals["i(vvddh)"] = [(0.0, 0.0), (9e-6, -2 * final_vddh), (settle_vddh_us * 1e-6, -2 * final_vddh), (settle_vddh_us * 1e-6 + 1e-9, -final_vddh), (12e-6, -final_vddh)]
+    # bias currents overshoot to twice their final value and come back at the given time
+    ipu, idl = settle_ipu_us * 1e-6, settle_idl_us * 1e-6
+    wave.signals["ipu"] = [(0.0, 0.0), (9e-6, 2 * final_ipu), (ipu, 2 * final_ipu), (ipu + 1e-9, final_ipu), (12e-6, final_ipu)]
+    wave.signals["idl"] = [(0.0, 0.0), (9e-6, 20e-6), (idl, 20e-6), (idl + 1e-9, 10e-6), (12e-6, 10e-6)]
+    wave.signals["i(vvdd)"] = [(0.0, 0.0), (12e-6, -20e-6)]
+    wave.signals["i(vvddh)"] = [(0.0, 0.0), (10e-6, -60e-6), (12e-6, -60e-6)]
     return wave.build()
 
 
@@ -355,8 +358,11 @@ def fast_ramp_waves(settle_ns):
     wave.signals["vdd"] = [(0.0, 0.0), (100e-9, VDD), (1.5e-6, VDD)]
     wave.signals["vddh"] = [(0.0, 0.0), (100e-9, VDDH), (1.5e-6, VDDH)]
     settle = settle_ns * 1e-9
-    wave.signals["i(vvdd)"] = [(0.0, 0.0), (90e-9, -20e-6), (settle, -20e-6), (settle + 1e-9, -10e-6), (1.5e-6, -10e-6)]
-    wave.signals["i(vvddh)"] = [(0.0, 0.0), (90e-9, -33e-6), (1.5e-6, -33e-6)]
+    wave.signals["ipu"] = [(0.0, 0.0), (90e-9, 20e-6), (settle, 20e-6), (settle + 1e-9, 33e-6), (1.5e-6, 33e-6)]
+    wave.signals["idl"] = [(0.0, 0.0), (90e-9, 10e-6), (1.5e-6, 10e-6)]
+    # the pixels' recharge through MQ keeps the supply current moving long after
+    wave.signals["i(vvdd)"] = [(0.0, 0.0), (1.5e-6, -20e-6)]
+    wave.signals["i(vvddh)"] = [(0.0, 0.0), (100e-9, -3e-3), (1.4e-6, -60e-6), (1.5e-6, -60e-6)]
     return wave.build()
 
 
@@ -394,7 +400,7 @@ def run_startup(slow=(9.5, 9.8), fast=300.0, vddh_first=None, vdd_drop=None, pea
 @pytest.mark.parametrize("times", [(9.5, 9.8), (9.8, 9.5)])
 def test_startup_takes_the_later_supply(times):
     figures, _ = run_startup(slow=times)
-    # both supplies are at 90% at 9 us, so the later current settles 800 ns after
+    # both supplies are at 90% at 9 us, so the later bias current settles 800 ns after
     assert figures["start_slow_ramp_ns"] == pytest.approx(800.0, abs=1.0)
     assert figures["start_ns"] == pytest.approx(800.0, abs=1.0)
     assert figures["vddh_first_rearm_ns"] == pytest.approx(120.0, abs=0.5)
@@ -411,7 +417,7 @@ def test_startup_takes_the_later_ramp(fast):
 
 def test_startup_catches_a_dead_bias_and_a_falling_nrech():
     with pytest.raises(WaveError):
-        post.startup([("slow_ramp", startup_waves(9.5, 9.5, final_vddh=1e-6))], vddh_first_waves(), vdd_drop_waves(), pd_fall_waves(1.0, 1.0))
+        post.startup([("slow_ramp", startup_waves(9.5, 9.5, final_ipu=1e-9))], vddh_first_waves(), vdd_drop_waves(), pd_fall_waves(1.0, 1.0))
     figures, _ = run_startup(vddh_first=vddh_first_waves(nrech_dip=True))
     assert figures["vddh_first_nrech_h_share"] == pytest.approx(0.5 / VDDH, abs=1e-6)
     assert figures["no_vdd_nrech_h_share"] == pytest.approx(0.5 / VDDH, abs=1e-6)
