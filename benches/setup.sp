@@ -3,22 +3,23 @@ Moorbus setup: address at the latch ahead of the strobe, pixels 0000 and 1111
 .include $ROOT/benches/lib/spad.spice
 .include $ROOT/benches/lib/logic_inputs.spice
 
-* Supplies
-vvdd vdd 0 {vdd}
-vvddh vddh 0 {vddh}
-vvlogic vlogic 0 {vdd}
-
-* Power-down released at 2 ns through 1 kOhm
-* The column starts asleep because its operating point with the bias running
-* does not converge at the slow corner. It is awake well before 80 ns.
-vpd pd_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* Supplies, up from zero in 1 ns
+* The operating point of the whole column does not always converge at the
+* slow corner, asleep or awake, while one with the column unpowered always
+* does. The bias starts through its own start-up branch and is settled long
+* before the first avalanche at 80 ns.
+vvdd vdd 0 pwl(0 0 1n {vdd})
+vvddh vddh 0 pwl(0 0 1n {vddh})
+vvlogic vlogic 0 pwl(0 0 1n {vdd})
+vpd pd_source 0 0
 rpd pd_source pd 1k
 
-* Recharge pulse between the two avalanches
+* Recharge pulses
 * The state machine is left out, because the figure is analog. The bench
-* drives nrech through the same kit buffer as the logic wrapper, two clock
-* cycles low about 26 ns after the first strobe.
-vnrech nrech_source 0 pwl(0 {vdd} 108n {vdd} 108.1n 0 116n 0 116.1n {vdd})
+* drives nrech through the same kit buffer as the logic wrapper. The first
+* pulse sets every cathode at VDDH during power-up, the second comes two clock
+* cycles long about 26 ns after the first strobe.
+vnrech nrech_source 0 pwl(0 0 10n 0 10.1n {vdd} 108n {vdd} 108.1n 0 116n 0 116.1n {vdd})
 xnrech nrech nrech_source vlogic 0 sg13g2_buf_4
 
 * Column, its SPADs and the logic's input gates

@@ -214,13 +214,14 @@ layouts and the pixel, bias and level shifter as schematics.
    * - 4
      - ``setup`` and ``noise`` carried ``rshunt=1e12`` for an unexplained
        operating point.
-     - No floating node was found. The operating point with the column
-       awake fails at slow with NaN in every node, with or without the shunt,
-       so ``setup`` starts asleep and ``noise`` powers the column up from 0 V,
-       and neither carries a shunt. ``startup`` carries one for a different
-       reason, a time step that collapsed on long ramps at some corners.
-     - ``setup`` at slow converged for all 20 mismatch samples. The note on
-       the cold operating point gives the cases tried.
+     - No floating node was found. The operating point of the whole column
+       fails at slow with NaN in every node, awake or asleep, with or without
+       the shunt, depending on small changes of the deck. ``setup`` and
+       ``noise`` power the column up from 0 V instead, and neither carries a
+       shunt. ``startup`` carries one for a different reason, a time step
+       that collapsed on long ramps at some corners.
+     - ``setup`` ran all 60 mismatch samples. The note on the cold operating
+       point gives the cases tried.
    * - 5
      - The logic outputs drove open nodes and overshot VDD by 0.2 V at slow.
      - Each output of the logic wrapper drives a kit inverter.
