@@ -139,10 +139,10 @@ with the pull-up, receivers and delay line extracted from their layouts.
      - ``setup`` without the co-simulated state machine, about 150 ns a
        sample. The pattern's lone events 61 ns apart from soon after
        ``ready``. ``.ci/run`` prints its own CPU time.
-     - One ``setup`` sample takes 19 CPU seconds at typ and 20 at slow, so
-       the 60 samples take about 20 CPU minutes. The pattern simulates
-       1.27 us instead of 2.3 us. The CPU time of the whole ``.ci/run`` is in
-       the README.
+     - In the final clean-clone ``.ci/run`` a ``setup`` sample took 11.6 s on
+       one core, so the 60 samples took 11.6 CPU minutes, and the three
+       patterns of 1.27 us took 13 CPU minutes. The whole ``.ci/run`` took
+       37.7 CPU minutes, against 100 for this stage of the work.
    * - DR14
      - VDD falls during RECHARGE with ``out_h`` low. Both input devices of
        the cross-coupled shifter turn off and the pair holds ``out_h`` low,
@@ -201,8 +201,8 @@ layouts and the pixel, bias and level shifter as schematics.
    * - 2
      - The level shifter kept ``nrech_h`` low if VDD fell while it was low.
      - MLP holds the low state against the VDD side (DR14).
-     - ``startup`` at every corner, rows ``nrech_h_without_vdd`` and
-       ``rearm_without_vdd``.
+     - ``startup`` at every corner, rows ``nrech_h_without_vdd`` (at least
+       0.9996 of VDDH) and ``rearm_without_vdd`` (116 to 118 ns).
    * - 3
      - ``noise`` had no estimate at typ and fast, with a gain of 8e-7 and
        2e-7.
@@ -224,8 +224,10 @@ layouts and the pixel, bias and level shifter as schematics.
        point gives the cases tried.
    * - 5
      - The logic outputs drove open nodes and overshot VDD by 0.2 V at slow.
-     - Each output of the logic wrapper drives a kit inverter.
-     - Every bench with the state machine.
+     - Each output of the logic wrapper drives a kit inverter through 10 fF
+       of route.
+     - ``wake`` at slow: ``event`` and ``ready`` overshoot VDD by 0.05 V,
+       where the inverter alone left 0.12 V in the pattern at slow.
    * - 6
      - ``startup`` printed 0 ns at typ and fast, because the bias started
        during the 10 us ramp.
@@ -233,19 +235,21 @@ layouts and the pixel, bias and level shifter as schematics.
        of ``ipu`` and ``idl`` after ``pd`` falls. Start-up is now taken from
        ``ipu`` and ``idl`` where they leave the bias, because after a fast
        ramp the supply currents also carry the pixels' slow recharge.
-     - ``startup`` at typ, slow and fast, row ``bias_overshoot``.
+     - ``startup`` at typ, slow and fast: start-up 19, 209 and 19 ns, and
+       the row ``bias_overshoot`` at 1.8%, 0.7% and 3.4%.
    * - 7
      - Wake-up was 95.1 ns at slow, 5% short of the limit.
      - SETTLE opens with a two-cycle recharge pulse, so a pixel fired while
        asleep no longer re-arms through MQ while the column waits.
-     - ``wake`` at slow: 63.1 ns, extracted. The pattern prints the pair
-       margin, row ``collision_margin``.
+     - ``wake`` at slow: 63.1 ns, extracted, and the README gives the
+       measured budget. The pattern prints the pair margin, and the row
+       ``collision_margin`` holds it at 5.3 to 5.5 ns at the worst clock phase.
    * - 8
      - The CI took 150 CPU minutes with half of the specification built.
      - ``setup`` without co-simulation (155 ns a sample), the pattern in
        1.27 us, and ``.ci/run`` prints its CPU time.
-     - One ``setup`` sample takes 19 to 20 CPU seconds. The README gives the
-       whole run.
+     - ``.ci/run`` took 37.7 CPU minutes and 7.8 minutes on 8 cores. The
+       README gives each bench.
    * - 9
      - The README's CI figures were not those of the fresh run.
      - The README gives the figures of the final clean-clone run and names it.

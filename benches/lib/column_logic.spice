@@ -59,7 +59,15 @@ xout_collision collision collision_a vlogic vss sg13g2_buf_1
 xout_ready ready ready_a vlogic vss sg13g2_buf_1
 
 * Next stage
-* Each output drives one kit inverter, as it would drive the chip's logic.
+* Each output drives one kit inverter through 10 fF of route, as it would
+* drive the chip's logic.
+cload_addr0 addr0 vss 10f
+cload_addr1 addr1 vss 10f
+cload_addr2 addr2 vss 10f
+cload_addr3 addr3 vss 10f
+cload_event event_o vss 10f
+cload_collision collision vss 10f
+cload_ready ready vss 10f
 xload_addr0 addr0_n addr0 vlogic vss sg13g2_inv_1
 xload_addr1 addr1_n addr1 vlogic vss sg13g2_inv_1
 xload_addr2 addr2_n addr2 vlogic vss sg13g2_inv_1
