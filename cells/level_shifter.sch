@@ -77,7 +77,7 @@ N 280 -40 120 -40 {lab=xb}
 C {lab_pin.sym} 240 -100 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 280 -130 0 1 {name=l20 lab=vddh}
 C {lab_pin.sym} 280 -100 0 1 {name=l21 lab=vddh}
-T {MLP: always on, about 1 uA.
+T {MLP: always on, about 1.5 uA at typ.
 MN2 holds xb low against it
 from 1.08 V; with VDD gone
 it lifts xb in about 20 ns} 200 -230 0 0 0.2 0.2 {}
