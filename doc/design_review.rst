@@ -139,11 +139,11 @@ with the pull-up, receivers and delay line extracted from their layouts.
      - ``setup`` without the co-simulated state machine, about 150 ns a
        sample. The pattern's lone events 61 ns apart from soon after
        ``ready``. ``.ci/run`` prints its own CPU time.
-     - In the final clean-clone ``.ci/run`` a ``setup`` sample took 18.9 s on
-       one core, so the 60 samples took 19 CPU minutes, and the three
-       patterns of 1.27 us took 20 CPU minutes. The whole ``.ci/run`` took
-       55.1 CPU minutes (37.7 in the run one commit before), against 100 for
-       this stage of the work.
+     - In the final clean-clone ``.ci/run`` a ``setup`` sample took 15.8 s on
+       one core, so the 60 samples took 16 CPU minutes, and the three
+       patterns of 1.27 us took 16 CPU minutes. The whole ``.ci/run`` took
+       45.0 CPU minutes (37.7 and 55.1 in two earlier runs of nearly the same
+       code), against 100 for this stage of the work.
    * - DR14
      - VDD falls during RECHARGE with ``out_h`` low. Both input devices of
        the cross-coupled shifter turn off and the pair holds ``out_h`` low,
@@ -249,7 +249,7 @@ layouts and the pixel, bias and level shifter as schematics.
      - The CI took 150 CPU minutes with half of the specification built.
      - ``setup`` without co-simulation (155 ns a sample), the pattern in
        1.27 us, and ``.ci/run`` prints its CPU time.
-     - ``.ci/run`` took 55.1 CPU minutes and 11.5 minutes on 8 cores. The
+     - ``.ci/run`` took 45.0 CPU minutes and 9.0 minutes on 8 cores. The
        README gives each bench.
    * - 9
      - The README's CI figures were not those of the fresh run.

@@ -24,7 +24,7 @@ powers down between bursts and wakes within 100 ns.
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 90206ff
+The figures below come from the `.ci/run` on a clean clone of commit d8aa415
 with an empty HOME, which ended SIGNOFF OPEN for the column and SIGNOFF PASS
 for the three drawn blocks with exit 0, at the
 typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, worst-case
@@ -114,24 +114,24 @@ same CI run, with eight runs side by side on eight cores.
 
 | bench | corner | seconds |
 |---|---|---|
-| `pattern` | slow | 462 |
-| `pattern` | typ | 366 |
-| `pattern` | fast | 349 |
-| `modes` | typ | 312 |
-| `setup` | 60 samples, 18.9 s each | 1135 |
-| `wake` | slow | 112 |
-| `startup` | typ, slow, fast | 79, 82, 83 |
-| `power` | typ | 78 |
-| `idle` | fast | 66 |
-| `noise` | typ, slow, fast | 40, 48, 39 |
+| `pattern` | slow | 371 |
+| `pattern` | typ | 290 |
+| `pattern` | fast | 282 |
+| `modes` | typ | 230 |
+| `setup` | 60 samples, 15.8 s each | 949 |
+| `wake` | slow | 90 |
+| `startup` | typ, slow, fast | 64, 64, 64 |
+| `power` | typ | 61 |
+| `idle` | fast | 50 |
+| `noise` | typ, slow, fast | 30, 36, 29 |
 | `signoff/pullup.toml`, `receiver.toml`, `delay_line.toml` | DRC, LVS, extraction, row and fault at every corner | about 30 each |
 
-The whole `.ci/run` took 11.5 minutes on 8 cores and 55.1 CPU minutes, which
-`.ci/run` prints at its end, so about half an hour on 2 cores. The same run one
-commit earlier took 37.7 CPU minutes. Its 60 setup samples, which do not use
-the logic outputs that the last commit loaded with 10 fF, took 696 s there
-against 1135 s here, so the CPU time of a run on this kind of machine moves by
-about a third from run to run. The times of the
+The whole `.ci/run` took 9.0 minutes on 8 cores and 45.0 CPU minutes, which
+`.ci/run` prints at its end, so about 25 minutes on 2 cores. Two earlier runs
+of nearly the same code took 37.7 and 55.1 CPU minutes, and their 60 setup
+samples, which the last changes did not touch, took 696 s and 1135 s, so the
+CPU time of a run on this kind of machine moves by about a third from run to
+run. The times of the
 drawn blocks' configurations come from single `signoff run` calls while they
 were drawn.
 
