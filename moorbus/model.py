@@ -1,0 +1,746 @@
+"""Behavioural model of the column: arrivals through the pixels, the lines and column_fsm."""
+
+import argparse
+import heapq
+import json
+import math
+import re
+import shlex
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "column_fsm.sv"
+
+PIXELS = 16
+KINDS = ("photon", "dark")
+HEADER = "time_ns,pixel,kind"
+
+IDLE, COLLECT, RECHARGE, RELEASE = "IDLE", "COLLECT", "RECHARGE", "RELEASE"
+ARMED_STATES = (IDLE, COLLECT, RELEASE)
+
+# Receiver outputs: a[j] is line j, ab[j] is line 4 + j and out is line 8
+OUT = 8
+LINES = 9
+
+# Guard against a column that never settles, counted in clock cycles
+SETTLE_CYCLES = 100_000
+
+class ModelError(Exception):
+    """A parameter, arrival or RTL file that the model cannot use, or a run it cannot decide."""
+
+
+# Parameters
+
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    made_by: str
+    clock_period_ns: float
+    clock_first_edge_ns: float
+    edge_ns: tuple
+    address_ns: tuple
+    strobe_ns: tuple
+    jitter_ps: float
+    nrech_fall_ns: float
+    nrech_rise_ns: float
+    rearm_ns: float
+    idle_ns: float
+    lines_ns: float
+    hold_ns: float
+
+    def edge(self, pixel):
+        """Avalanche to `out` rising at pixel."""
+        return along(self.edge_ns, pixel)
+
+    def address(self, pixel):
+        """Avalanche to the last of the pixel's address outputs rising."""
+        return along(self.address_ns, pixel)
+
+    def strobe(self, pixel):
+        """Avalanche to `strobe` rising, when that avalanche starts `out`."""
+        return along(self.strobe_ns, pixel)
+
+    def clock_edge(self, n):
+        return self.clock_first_edge_ns + n * self.clock_period_ns
+
+
+def along(ends, pixel):
+    """Linear in position between pixel 0 and pixel 15."""
+    bottom, top = ends
+    return bottom + (top - bottom) * pixel / (PIXELS - 1)
+
+
+SCALARS = ("clock_period_ns", "clock_first_edge_ns", "jitter_ps", "nrech_fall_ns",
+           "nrech_rise_ns", "rearm_ns", "idle_ns", "lines_ns", "hold_ns")
+BY_PIXEL = ("edge_ns", "address_ns", "strobe_ns")
+
+
+def number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{name} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite: {value!r}")
+    if value < 0:
+        raise ModelError(f"{name} is negative: {value!r}")
+    return float(value)
+
+
+def load_parameters(path):
+    """Parameters of one corner from the JSON file that the model bench writes."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read parameter file {path}: {error}") from error
+    except ValueError as error:
+        raise ModelError(f"parameter file {path} is not JSON: {error}") from error
+    if not isinstance(data, dict):
+        raise ModelError(f"parameter file {path} holds no object")
+
+    missing = [key for key in ("corner", "made_by") + SCALARS + BY_PIXEL if key not in data]
+    if missing:
+        raise ModelError(f"parameter file {path} lacks {', '.join(missing)}")
+
+    text = {}
+    for key in ("corner", "made_by"):
+        if not isinstance(data[key], str) or not data[key].strip():
+            raise ModelError(f"{key} in {path} is not a text")
+        text[key] = data[key]
+
+    values = {key: number(data[key], key) for key in SCALARS}
+    for key in BY_PIXEL:
+        ends = data[key]
+        if not isinstance(ends, dict) or "0" not in ends or "15" not in ends:
+            raise ModelError(f"{key} in {path} needs entries \"0\" and \"15\"")
+        values[key] = (number(ends["0"], f"{key}[0]"), number(ends["15"], f"{key}[15]"))
+
+    if values["clock_period_ns"] == 0:
+        raise ModelError("clock_period_ns is zero")
+    for end in (0, 1):
+        if values["strobe_ns"][end] < values["edge_ns"][end]:
+            raise ModelError("strobe_ns comes before edge_ns, but the strobe follows `out`")
+    return Parameters(**text, **values)
+
+
+# Arrivals
+
+@dataclass(frozen=True)
+class Arrival:
+    time_ns: float
+    pixel: int
+    kind: str
+
+
+def load_arrivals(path):
+    """Arrivals from CSV: comment lines, the header time_ns,pixel,kind, then one sorted row each."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read arrival file {path}: {error}") from error
+
+    body = 0
+    while body < len(lines) and lines[body].startswith("#"):
+        body += 1
+    if body == len(lines) or lines[body].strip() != HEADER:
+        raise ModelError(f"arrival file {path} lacks the header {HEADER}")
+
+    arrivals = []
+    for line_number, line in enumerate(lines[body + 1:], start=body + 2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 3:
+                raise ValueError("needs three fields")
+            time_ns, pixel, kind = float(fields[0]), int(fields[1]), fields[2].strip()
+            if not math.isfinite(time_ns):
+                raise ValueError("time is not finite")
+            if not 0 <= pixel < PIXELS:
+                raise ValueError(f"pixel {pixel} is outside 0..15")
+            if kind not in KINDS:
+                raise ValueError(f"kind {kind!r} is neither photon nor dark")
+        except ValueError as error:
+            raise ModelError(f"{path} line {line_number}: {line!r}: {error}") from error
+        if arrivals and time_ns < arrivals[-1].time_ns:
+            raise ModelError(f"{path} line {line_number}: times are not sorted")
+        arrivals.append(Arrival(time_ns, pixel, kind))
+    if not arrivals:
+        raise ModelError(f"arrival file {path} holds no arrival")
+    return arrivals
+
+
+def draw_arrivals(rng, count, start_ns, span_ns, dark_share=0.0):
+    """count arrivals uniform over the span (a Poisson stream of that count), pixels uniform."""
+    times = np.sort(start_ns + span_ns * rng.random(count))
+    pixels = rng.integers(0, PIXELS, count)
+    dark = rng.random(count) < dark_share
+    return [Arrival(float(t), int(p), "dark" if d else "photon") for t, p, d in zip(times, pixels, dark)]
+
+
+def poisson_arrivals(rng, rate_per_ns, start_ns, span_ns, kind="photon"):
+    count = rng.poisson(rate_per_ns * span_ns)
+    arrivals = draw_arrivals(rng, count, start_ns, span_ns)
+    return [replace(arrival, kind=kind) for arrival in arrivals]
+
+
+# Cycle counts from the RTL
+
+@dataclass(frozen=True)
+class Cycles:
+    collect: int
+    recharge: int
+    release_wait: int
+    idle_wait: int
+    settle_timeout: int
+    sync_depth: int
+
+
+def state_branch(case, state):
+    """Text of one state's branch in the next-state case statement."""
+    found = re.search(rf"^\s*{state}\s*:(.*?)(?=^\s*\w+\s*:|^\s*endcase)", case, re.S | re.M)
+    if not found:
+        raise ModelError(f"no branch for {state} in the next-state logic")
+    return found.group(1)
+
+
+def count_to(branch, state, target):
+    """Cycles spent in a state before count reaches the compare that moves it to target."""
+    found = re.search(rf"count\s*==\s*(?:\d+'[dD])?(\d+)\s*\)\s*next\s*=\s*{target}\b", branch)
+    if not found:
+        raise ModelError(f"no count compare from {state} to {target} in the next-state logic")
+    return int(found.group(1)) + 1
+
+
+def sync_depth(text, name):
+    found = re.search(rf"logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*{name}\s*;", text)
+    if not found:
+        raise ModelError(f"no declaration of {name}")
+    return int(found.group(1)) + 1
+
+
+def read_cycles(rtl_path=RTL):
+    """Cycle counts and synchroniser depth of the state machine, read from its RTL."""
+    try:
+        text = Path(rtl_path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read RTL {rtl_path}: {error}") from error
+    text = re.sub(r"//[^\n]*", "", text)
+
+    case = re.search(r"case\s*\(\s*state\s*\)(.*?endcase)", text, re.S)
+    if not case:
+        raise ModelError("no next-state case statement in the RTL")
+    case = case.group(1)
+
+    depths = {name: sync_depth(text, name) for name in ("strobe_sync", "out_sync", "idle_sync")}
+    if len(set(depths.values())) != 1:
+        raise ModelError(f"synchronisers of unequal depth {depths}, which the model does not replicate")
+
+    return Cycles(
+        collect=count_to(state_branch(case, COLLECT), COLLECT, RECHARGE),
+        recharge=count_to(state_branch(case, RECHARGE), RECHARGE, RELEASE),
+        release_wait=count_to(state_branch(case, RELEASE), RELEASE, RECHARGE),
+        idle_wait=count_to(state_branch(case, IDLE), IDLE, RECHARGE),
+        settle_timeout=count_to(state_branch(case, "SETTLE"), "SETTLE", RECHARGE),
+        sync_depth=depths["strobe_sync"],
+    )
+
+
+# Column
+
+@dataclass(frozen=True)
+class Event:
+    """One `event` pulse. time_ns is the clock edge that raises it inside the state machine,
+    before the 1 ns output delay of the co-simulated logic; edge_ns is the timing edge
+    (`out` rising) of the avalanche whose address was latched."""
+    time_ns: float
+    address: int
+    collision: bool
+    edge_ns: float = math.nan
+
+
+@dataclass
+class Firing:
+    arrival: int
+    pixel: int
+    time_ns: float
+    out_ns: float
+    address_ns: float
+    strobe_ns: float
+    released: bool = False
+
+
+@dataclass
+class Pulse:
+    start_ns: float
+    retry: bool
+    end_ns: float = math.nan
+    fall_ns: float = math.nan
+    rise_ns: float = math.nan
+    rearmed: list = field(default_factory=list)
+
+
+@dataclass
+class Result:
+    """lost holds every arrival whose address was not published, including the second
+    pixel of a collision; fired holds every arrival that found its pixel armed."""
+    events: list
+    lost: list
+    retries: int
+    fired: list
+    pulses: list
+
+
+def driven_lines(pixel):
+    """Address outputs that a pixel drives high: a[j] where bit j is 1, ab[j] where it is 0."""
+    return [j if pixel >> j & 1 else 4 + j for j in range(4)]
+
+
+class Column:
+    """Pixels, receiver outputs and column_fsm, advanced by happenings and clock edges."""
+
+    def __init__(self, parameters, cycles):
+        self.p = parameters
+        self.c = cycles
+        self.queue = []
+        self.order = 0
+
+        # Pixels and lines: a line's receiver output is high while any firing holds it
+        self.firing_of = [None] * PIXELS
+        self.holders = [set() for _ in range(LINES)]
+        self.firings = []
+
+        # State machine, armed in IDLE with settled synchronisers
+        self.state = IDLE
+        self.count = 0
+        self.arm = True
+        self.strobe_flag = False
+        self.collision_flag = False
+        self.latch_a = self.latch_ab = 0
+        self.latched = None
+        self.strobe_sync = [False] * cycles.sync_depth
+        self.out_sync = [False] * cycles.sync_depth
+        self.idle_sync = [True] * cycles.sync_depth
+
+        self.events = []
+        self.pulses = []
+        self.published = set()
+
+    def schedule(self, time_ns, handler, subject):
+        heapq.heappush(self.queue, (time_ns, self.order, handler, subject))
+        self.order += 1
+
+    def rails(self):
+        a = sum(1 << j for j in range(4) if self.holders[j])
+        ab = sum(1 << j for j in range(4) if self.holders[4 + j])
+        return a, ab
+
+    def clash(self):
+        a, ab = self.rails()
+        return self.arm and bool(a & ab)
+
+    # Pixel side
+
+    def arrive(self, index, arrival, jitter):
+        """An armed pixel fires, a fired pixel loses the arrival."""
+        pixel = arrival.pixel
+        if self.firing_of[pixel] is not None:
+            return
+        t = arrival.time_ns
+        firing = Firing(index, pixel, t,
+                        out_ns=t + self.p.edge(pixel) + jitter[0],
+                        address_ns=t + self.p.address(pixel) + jitter[1],
+                        strobe_ns=t + self.p.strobe(pixel) + jitter[2])
+        self.firing_of[pixel] = firing
+        self.firings.append(firing)
+        self.schedule(firing.out_ns, self.out_rises, firing)
+        self.schedule(firing.address_ns, self.address_rises, firing)
+
+    def out_rises(self, now, firing):
+        """Only a rising `out` starts the delay line, so a line already held gives no strobe."""
+        if firing.released:
+            return
+        rising = not self.holders[OUT]
+        self.holders[OUT].add(id(firing))
+        if rising:
+            self.schedule(max(now, firing.strobe_ns), self.strobe_rises, firing)
+
+    def address_rises(self, now, firing):
+        if firing.released:
+            return
+        for line in driven_lines(firing.pixel):
+            self.holders[line].add(id(firing))
+        if self.clash():
+            self.collision_flag = True
+
+    def strobe_rises(self, now, firing):
+        if not self.arm:
+            return
+        if not self.strobe_flag:
+            self.latch_a, self.latch_ab = self.rails()
+            self.latched = firing
+        self.strobe_flag = True
+
+    def nrech_falls(self, now, pulse):
+        """Every pixel that fired hold_ns or more before now is re-armed by this pulse. One
+        that fires later stays in avalanche through MR and waits for the next pulse."""
+        pulse.fall_ns = now
+        pulse.rearmed = [firing for firing in self.firing_of
+                         if firing is not None and firing.time_ns < now - self.p.hold_ns]
+        self.schedule(now + self.p.idle_ns, self.lines_release, pulse.rearmed)
+        self.schedule(now + self.p.rearm_ns, self.pixels_rearm, pulse.rearmed)
+
+    def nrech_rises(self, now, pulse):
+        pulse.rise_ns = now
+
+    def lines_release(self, now, firings):
+        for firing in firings:
+            firing.released = True
+            for holders in self.holders:
+                holders.discard(id(firing))
+
+    def pixels_rearm(self, now, firings):
+        for firing in firings:
+            if self.firing_of[firing.pixel] is firing:
+                self.firing_of[firing.pixel] = None
+
+    # State machine, one rising clock edge
+
+    def clock(self, edge):
+        """column_fsm at one rising edge: every register takes the values seen just before it."""
+        c = self.c
+        out = bool(self.holders[OUT])
+        lines_idle = not any(self.holders)
+        strobe_seen = self.strobe_sync[-1]
+        out_seen = self.out_sync[-1]
+        idle_seen = self.idle_sync[-1]
+
+        state, count = self.state, self.count
+        next_ = state
+        if state == IDLE:
+            if strobe_seen:
+                next_ = COLLECT
+            elif out_seen and count == c.idle_wait - 1:
+                next_ = RECHARGE
+        elif state == COLLECT:
+            if count == c.collect - 1:
+                next_ = RECHARGE
+        elif state == RECHARGE:
+            if count == c.recharge - 1:
+                next_ = RELEASE
+        elif state == RELEASE:
+            if strobe_seen:
+                next_ = COLLECT
+            elif idle_seen:
+                next_ = IDLE
+            elif count == c.release_wait - 1:
+                next_ = RECHARGE
+        publish = state == COLLECT and next_ == RECHARGE
+
+        # Synchronisers, the strobe one cleared while disarmed
+        self.strobe_sync = [self.strobe_flag] + self.strobe_sync[:-1] if self.arm else [False] * c.sync_depth
+        self.out_sync = [out] + self.out_sync[:-1]
+        self.idle_sync = [lines_idle] + self.idle_sync[:-1]
+
+        if next_ != state or (state == IDLE and not out_seen):
+            self.count = 0
+        else:
+            self.count = (count + 1) % 16
+        self.state = next_
+
+        if publish:
+            a, ab = self.latch_a, self.latch_ab
+            collision = self.collision_flag or bool(~(a ^ ab) & 0xF)
+            edge_ns = self.latched.out_ns if self.latched else math.nan
+            self.events.append(Event(edge, a, collision, edge_ns))
+            if self.latched:
+                self.published.add(self.latched.arrival)
+
+        # nrech and its level shifter
+        if next_ == RECHARGE and state != RECHARGE:
+            pulse = Pulse(edge, retry=not publish)
+            self.pulses.append(pulse)
+            self.schedule(edge + self.p.nrech_fall_ns, self.nrech_falls, pulse)
+        if next_ == RELEASE and state == RECHARGE:
+            pulse = self.pulses[-1]
+            pulse.end_ns = edge
+            self.schedule(edge + self.p.nrech_rise_ns, self.nrech_rises, pulse)
+
+        # arm, with the asynchronous clears and the clash flop
+        arm = next_ in ARMED_STATES
+        if self.arm and not arm:
+            self.strobe_flag = False
+            self.collision_flag = False
+        self.arm = arm
+        if self.clash():
+            self.collision_flag = True
+
+    def quiet(self):
+        """Armed in IDLE with nothing pending, so further edges change nothing."""
+        return (self.state == IDLE and self.count == 0 and not self.queue
+                and not self.strobe_flag and not self.collision_flag
+                and not any(self.strobe_sync) and not any(self.out_sync) and all(self.idle_sync)
+                and all(firing is None for firing in self.firing_of))
+
+
+def simulate(arrivals, parameters, cycles, seed=1):
+    """Replay arrivals through the column, which starts at time 0 armed in IDLE.
+
+    Happenings between clock edges (firings, receiver outputs, strobes, nrech_h and
+    re-arming) run in time order, and a happening exactly on an edge counts as before it.
+    """
+    p = parameters
+    rng = np.random.default_rng(seed)
+    jitter = rng.normal(0.0, p.jitter_ps * 1e-3, size=(len(arrivals), 3))
+    column = Column(p, cycles)
+
+    index = 0
+    n = 0
+    idle_edges = 0
+    while True:
+        edge = p.clock_edge(n)
+        while True:
+            next_arrival = arrivals[index].time_ns if index < len(arrivals) else math.inf
+            next_happening = column.queue[0][0] if column.queue else math.inf
+            if min(next_arrival, next_happening) > edge:
+                break
+            if next_happening <= next_arrival:
+                now, _, handler, subject = heapq.heappop(column.queue)
+                handler(now, subject)
+            else:
+                column.arrive(index, arrivals[index], jitter[index])
+                index += 1
+        column.clock(edge)
+
+        if column.quiet():
+            if index == len(arrivals):
+                break
+            skip = math.floor((arrivals[index].time_ns - p.clock_first_edge_ns) / p.clock_period_ns)
+            n = max(n + 1, skip)
+            idle_edges = 0
+        else:
+            n += 1
+            idle_edges = idle_edges + 1 if index == len(arrivals) else 0
+            if idle_edges > SETTLE_CYCLES:
+                raise ModelError(f"the column has not settled {SETTLE_CYCLES} cycles after the last arrival")
+
+    fired = {firing.arrival for firing in column.firings}
+    return Result(
+        events=column.events,
+        lost=[arrival for i, arrival in enumerate(arrivals) if i not in column.published],
+        retries=sum(pulse.retry for pulse in column.pulses),
+        fired=[arrival for i, arrival in enumerate(arrivals) if i in fired],
+        pulses=column.pulses,
+    )
+
+
+# Dead time
+
+DEAD_PHASES = 16
+JUST_AFTER_NS = 1e-3
+
+
+def lone_dead_time(result, arrival, parameters):
+    """Avalanche to the last of: cathode re-armed, nrech_h high, every line high.
+
+    Lines that are still low when RELEASE gives up bring retry pulses, and nrech_h is
+    high for good only after the last of them.
+    """
+    if len(result.events) != 1 or not result.pulses or result.pulses[0].retry:
+        raise ModelError(f"a lone avalanche on pixel {arrival.pixel} gave {len(result.events)} events "
+                         f"and {len(result.pulses)} recharge pulses")
+    first, last = result.pulses[0], result.pulses[-1]
+    done = max(first.fall_ns + parameters.rearm_ns, last.rise_ns, first.fall_ns + parameters.lines_ns)
+    if not math.isfinite(done):
+        raise ModelError("the recharge pulse of a lone avalanche never finished")
+    return done - arrival.time_ns
+
+
+def dead_time(parameters, cycles):
+    """Worst dead time of a lone avalanche over pixel position and clock phase, in ns.
+
+    The strobe is placed at DEAD_PHASES phases, the first 1 ps after an edge, which is
+    the worst phase because the synchroniser then waits almost a whole period.
+    """
+    quiet = replace(parameters, jitter_ps=0.0)
+    period = quiet.clock_period_ns
+    worst = -math.inf
+    for pixel in range(PIXELS):
+        for phase in range(DEAD_PHASES):
+            strobe = quiet.clock_edge(10) + JUST_AFTER_NS + period * phase / DEAD_PHASES
+            arrival = Arrival(strobe - quiet.strobe(pixel), pixel, "photon")
+            result = simulate([arrival], quiet, cycles)
+            worst = max(worst, lone_dead_time(result, arrival, quiet))
+    return worst
+
+
+def nonparalysable(rate, tau):
+    return rate / (1.0 + rate * tau)
+
+
+# Command line
+
+def describe(parameters, path):
+    print(f"# parameters {path}: corner {parameters.corner}, made by {parameters.made_by}")
+    for key in SCALARS + BY_PIXEL:
+        value = getattr(parameters, key)
+        if isinstance(value, tuple):
+            value = f"pixel 0 {value[0]:g}, pixel 15 {value[1]:g}"
+        print(f"#   {key}: {value}")
+
+
+def setup(args):
+    parameters = load_parameters(args.parameters)
+    cycles = read_cycles()
+    describe(parameters, args.parameters)
+    print(f"# cycles from {RTL.relative_to(ROOT)}: collect {cycles.collect}, recharge {cycles.recharge}, "
+          f"release wait {cycles.release_wait}, idle wait {cycles.idle_wait}, synchroniser {cycles.sync_depth}")
+    return parameters, cycles
+
+
+def command_draw(args):
+    if args.count < 1 or args.span_ns <= 0 or not 0 <= args.dark_share <= 1:
+        raise ModelError("draw needs a positive count and span and a dark share within 0..1")
+    rng = np.random.default_rng(args.seed)
+    arrivals = draw_arrivals(rng, args.count, args.start_ns, args.span_ns, args.dark_share)
+    command = "python3 -m moorbus.model " + " ".join(shlex.quote(word) for word in args.argv)
+    lines = [f"# {command}",
+             f"# test input: {args.count} Poisson arrivals over {args.span_ns:g} ns from {args.start_ns:g} ns, "
+             f"seed {args.seed}",
+             HEADER]
+    lines += [f"{a.time_ns:.4f},{a.pixel},{a.kind}" for a in arrivals]
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"# wrote {len(arrivals)} arrivals to {args.out}")
+
+
+def command_run(args):
+    parameters, cycles = setup(args)
+    arrivals = load_arrivals(args.arrivals)
+    result = simulate(arrivals, parameters, cycles, args.seed)
+    dead = dead_time(parameters, cycles)
+    print(f"# {len(arrivals)} arrivals from {args.arrivals}, seed {args.seed}")
+    for event in result.events:
+        print(f"# event {event.time_ns:10.3f} ns  address {event.address:2d}  collision {int(event.collision)}")
+    print(f"# lost {len(result.lost)}, retries {result.retries}")
+    print(f"detected = {len(result.events)}")
+    print(f"dead_ns = {dead:.3f}")
+
+
+def command_rate(args):
+    parameters, cycles = setup(args)
+    tau = dead_time(parameters, cycles)
+    span = args.duration_us * 1e3
+    rng = np.random.default_rng(args.seed)
+    print(f"# dead_ns = {tau:.3f}, {args.duration_us:g} us a rate, seed {args.seed}")
+    print(f"# {'incident':>10} {'detected':>10} {'r/(1+r tau)':>12} {'ratio':>7}   (Mcount/s)")
+    for rate in args.rates:
+        arrivals = poisson_arrivals(rng, rate * 1e-3, 0.0, span)
+        result = simulate(arrivals, parameters, cycles, args.seed)
+        detected = len(result.events) / args.duration_us
+        expected = nonparalysable(rate, tau * 1e-3)
+        print(f"  {rate:10.3f} {detected:10.3f} {expected:12.3f} {detected / expected:7.3f}")
+
+
+def ppm_stream(rng, slot_ns, slots, signal_per_ns, background_per_ns, symbols):
+    """Signal photons in one random slot per symbol and background over the whole stream."""
+    symbol_ns = slot_ns * slots
+    chosen = rng.integers(0, slots, symbols)
+    arrivals = poisson_arrivals(rng, background_per_ns, 0.0, symbol_ns * symbols, kind="dark")
+    for symbol, slot in enumerate(chosen):
+        start = symbol * symbol_ns + slot * slot_ns
+        arrivals += poisson_arrivals(rng, signal_per_ns, start, slot_ns)
+    arrivals.sort(key=lambda arrival: arrival.time_ns)
+    return chosen, arrivals
+
+
+def slot_errors(events, chosen, slot_ns, slots):
+    """Symbols decided wrong on their first event's timing edge, and those with no event."""
+    symbol_ns = slot_ns * slots
+    decided = np.full(len(chosen), -1)
+    for event in sorted(events, key=lambda event: event.edge_ns):
+        symbol = math.floor(event.edge_ns / symbol_ns)
+        if 0 <= symbol < len(chosen) and decided[symbol] < 0:
+            decided[symbol] = min(math.floor((event.edge_ns - symbol * symbol_ns) / slot_ns), slots - 1)
+    empty = int(np.sum(decided < 0))
+    wrong = int(np.sum((decided >= 0) & (decided != chosen)))
+    return wrong, empty
+
+
+def command_ppm(args):
+    parameters, cycles = setup(args)
+    if args.slot_ns <= 0 or args.slots < 2 or args.symbols < 1:
+        raise ModelError("ppm needs a positive slot width, two slots or more and one symbol or more")
+    rng = np.random.default_rng(args.seed)
+    chosen, arrivals = ppm_stream(rng, args.slot_ns, args.slots, args.signal_rate * 1e-3,
+                                  args.background_rate * 1e-3, args.symbols)
+    result = simulate(arrivals, parameters, cycles, args.seed)
+    wrong, empty = slot_errors(result.events, chosen, args.slot_ns, args.slots)
+    error = (wrong + empty) / args.symbols
+    print(f"# {args.symbols} symbols of {args.slots} slots of {args.slot_ns:g} ns, signal {args.signal_rate:g} "
+          f"Mcount/s in its slot ({args.signal_rate * 1e-3 * args.slot_ns:.3f} a slot), background "
+          f"{args.background_rate:g} Mcount/s, seed {args.seed}")
+    print(f"# wrong slot {wrong}, no event {empty}, standard error {math.sqrt(error * (1 - error) / args.symbols):.2e}")
+    print(f"slot_error = {error:.6f}")
+
+
+def rates(text):
+    try:
+        values = [float(word) for word in text.split(",")]
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"bad rate list {text!r}") from error
+    if not values or any(not math.isfinite(v) or v <= 0 for v in values):
+        raise argparse.ArgumentTypeError(f"rates must be positive: {text!r}")
+    return values
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m moorbus.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    draw = commands.add_parser("draw", help="draw a Poisson arrival file")
+    draw.add_argument("--seed", type=int, required=True)
+    draw.add_argument("--count", type=int, required=True)
+    draw.add_argument("--start-ns", type=float, required=True)
+    draw.add_argument("--span-ns", type=float, required=True)
+    draw.add_argument("--dark-share", type=float, default=0.0)
+    draw.add_argument("--out", required=True)
+    draw.set_defaults(handler=command_draw)
+
+    run = commands.add_parser("run", help="replay an arrival file")
+    run.add_argument("--parameters", required=True)
+    run.add_argument("--arrivals", required=True)
+    run.add_argument("--seed", type=int, default=1)
+    run.set_defaults(handler=command_run)
+
+    rate = commands.add_parser("rate", help="detected against incident rate")
+    rate.add_argument("--parameters", required=True)
+    rate.add_argument("--rates", type=rates, default=rates("1,2,5,10,20,50,100"), help="Mcount/s")
+    rate.add_argument("--duration-us", type=float, default=1000.0)
+    rate.add_argument("--seed", type=int, default=1)
+    rate.set_defaults(handler=command_rate)
+
+    ppm = commands.add_parser("ppm", help="PPM slot error")
+    ppm.add_argument("--parameters", required=True)
+    ppm.add_argument("--slot-ns", type=float, required=True)
+    ppm.add_argument("--slots", type=int, required=True)
+    ppm.add_argument("--signal-rate", type=float, required=True, help="Mcount/s within the signal slot")
+    ppm.add_argument("--background-rate", type=float, required=True, help="Mcount/s, dark counts included")
+    ppm.add_argument("--symbols", type=int, default=10000)
+    ppm.add_argument("--seed", type=int, default=1)
+    ppm.set_defaults(handler=command_ppm)
+
+    args = parser.parse_args(argv)
+    args.argv = argv
+    try:
+        args.handler(args)
+    except ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,410 @@
+"""Known answers and boundaries of the column model in moorbus.model."""
+
+import json
+import math
+import shlex
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from moorbus import model
+from moorbus.model import Arrival, Event, ModelError
+
+CASES = Path(__file__).parent / "cases"
+PARAMETER_FILE = CASES / "model_parameters.json"
+ARRIVAL_FILE = CASES / "arrivals.csv"
+
+P = model.load_parameters(PARAMETER_FILE)
+C = model.read_cycles()
+
+FIRST, SECOND = 5, 10
+
+
+def photon(time_ns, pixel):
+    return Arrival(time_ns, pixel, "photon")
+
+
+# Edges of a lone event, counted from the clock and the cycle counts
+
+def first_edge_after(time_ns):
+    return math.floor((time_ns - P.clock_first_edge_ns) / P.clock_period_ns) + 1
+
+
+def publish_edge(strobe_ns):
+    """The strobe reaches the last synchroniser stage, the next edge enters COLLECT."""
+    return P.clock_edge(first_edge_after(strobe_ns) + C.sync_depth + C.collect)
+
+
+def release_edge(strobe_ns):
+    return publish_edge(strobe_ns) + C.recharge * P.clock_period_ns
+
+
+def lone_start():
+    """An avalanche on FIRST whose strobe lands in the middle of a clock cycle."""
+    strobe = P.clock_edge(40) + P.clock_period_ns / 2
+    return strobe - P.strobe(FIRST), strobe
+
+
+def run(*arrivals, parameters=P):
+    return model.simulate(list(arrivals), parameters, C, seed=3)
+
+
+# Cycle counts
+
+def test_cycles_from_rtl():
+    assert (C.collect, C.recharge, C.release_wait) == (4, 2, 4)
+    assert (C.idle_wait, C.settle_timeout, C.sync_depth) == (4, 16, 2)
+
+
+def test_cycles_follow_the_rtl_text(tmp_path):
+    text = model.RTL.read_text().replace("if (count == 4'd3)         next = RECHARGE;\n            RECHARGE",
+                                         "if (count == 4'd5)         next = RECHARGE;\n            RECHARGE")
+    assert "4'd5" in text
+    rtl = tmp_path / "column_fsm.sv"
+    rtl.write_text(text)
+    assert model.read_cycles(rtl).collect == 6
+
+
+@pytest.mark.parametrize("old, new", [
+    ("if (count == 4'd1)         next = RELEASE;", "next = RELEASE;"),
+    ("logic [1:0] strobe_sync;", "logic strobe_sync;"),
+    ("logic [1:0] idle_sync;", "logic [2:0] idle_sync;"),
+    ("case (state)", "unique case (state_q)"),
+])
+def test_cycles_missing_from_rtl(tmp_path, old, new):
+    text = model.RTL.read_text()
+    assert old in text
+    rtl = tmp_path / "column_fsm.sv"
+    rtl.write_text(text.replace(old, new))
+    with pytest.raises(ModelError):
+        model.read_cycles(rtl)
+
+
+def test_cycles_without_rtl(tmp_path):
+    with pytest.raises(ModelError):
+        model.read_cycles(tmp_path / "absent.sv")
+
+
+# Lone events
+
+def test_lone_event_every_pixel():
+    for pixel in range(16):
+        strobe = P.clock_edge(30) + 1.0
+        result = run(photon(strobe - P.strobe(pixel), pixel))
+        assert [(e.address, e.collision) for e in result.events] == [(pixel, False)]
+        assert result.events[0].time_ns == pytest.approx(publish_edge(strobe))
+        assert result.retries == 0 and not result.lost
+
+
+def test_jitter_is_in_picoseconds():
+    loud = replace(P, jitter_ps=100.0)
+    arrivals = [photon(200.0 + 100.0 * i, FIRST) for i in range(400)]
+    result = model.simulate(arrivals, loud, C, seed=5)
+    offsets = [e.edge_ns - a.time_ns - loud.edge(FIRST) for e, a in zip(result.events, arrivals)]
+    assert len(offsets) == 400
+    assert np.std(offsets) == pytest.approx(0.1, rel=0.15)
+    again = model.simulate(arrivals, loud, C, seed=5)
+    assert [e.edge_ns for e in again.events] == [e.edge_ns for e in result.events]
+
+
+# Pairs and the recharge pulse
+
+def test_pair_in_collision_window():
+    t, _ = lone_start()
+    result = run(photon(t, 3), photon(t + 5.0, 12))
+    assert [(e.address, e.collision) for e in result.events] == [(3, True)]
+    assert result.retries == 0
+
+
+def test_pair_in_collision_window_other_order():
+    t, _ = lone_start()
+    result = run(photon(t, 12), photon(t + 5.0, 3))
+    assert [(e.address, e.collision) for e in result.events] == [(12, True)]
+
+
+def test_held_through_recharge_pulse():
+    t, strobe = lone_start()
+    fall = publish_edge(strobe) + P.nrech_fall_ns
+    held = fall + 1.0
+    assert held + P.edge(SECOND) < fall + P.idle_ns
+    later = release_edge(strobe) + 100.0
+    result = run(photon(t, FIRST), photon(held, SECOND), photon(later, SECOND))
+
+    assert result.retries == 1
+    assert [(e.address, e.collision) for e in result.events] == [(FIRST, False), (SECOND, False)]
+    assert photon(held, SECOND) in result.lost and photon(held, SECOND) in result.fired
+    assert [pulse.retry for pulse in result.pulses] == [False, True, False]
+
+
+def test_no_strobe_while_out_is_held():
+    t, strobe = lone_start()
+    fall = publish_edge(strobe) + P.nrech_fall_ns
+    held = fall + 1.0
+    during_release = release_edge(strobe) + 2.0
+    result = run(photon(t, FIRST), photon(held, SECOND), photon(during_release, 3))
+
+    assert [(e.address, e.collision) for e in result.events] == [(FIRST, False)]
+    assert result.retries == 1
+    assert result.lost == [photon(held, SECOND), photon(during_release, 3)]
+    assert result.pulses[1].rearmed and len(result.pulses[1].rearmed) == 2
+
+
+# An avalanche still running when MR turns on is held, so the boundary is hold_ns before the fall
+
+@pytest.mark.parametrize("offset", [-0.5, 0.5])
+def test_arrival_against_nrech_fall(offset):
+    t, strobe = lone_start()
+    fall = publish_edge(strobe) + P.nrech_fall_ns
+    second = fall - P.hold_ns + offset
+    assert second + P.edge(SECOND) < fall + P.idle_ns
+    result = run(photon(t, FIRST), photon(second, SECOND))
+    assert [(e.address, e.collision) for e in result.events] == [(FIRST, False)]
+    assert result.lost == [photon(second, SECOND)]
+    assert result.retries == (1 if offset > 0 else 0)
+
+
+def test_strobe_ahead_of_address_is_flagged():
+    early = replace(P, address_ns=(2.5, 2.6))
+    t, _ = lone_start()
+    result = run(photon(t, 6), parameters=early)
+    assert [(e.address, e.collision) for e in result.events] == [(0, True)]
+
+
+# Boundary (a): the strobe of a held pixel against the edge that enters RELEASE
+
+@pytest.mark.parametrize("offset", [-0.5, 0.5])
+def test_strobe_against_release_edge(offset):
+    t, strobe = lone_start()
+    release = release_edge(strobe)
+    second = release - P.strobe(SECOND) + offset
+    fall = publish_edge(strobe) + P.nrech_fall_ns
+    assert fall < second < release + P.nrech_rise_ns
+    assert second + P.edge(SECOND) > fall + P.idle_ns
+
+    result = run(photon(t, FIRST), photon(second, SECOND))
+    if offset > 0:
+        assert [(e.address, e.collision) for e in result.events] == [(FIRST, False), (SECOND, False)]
+        assert result.retries == 0 and not result.lost
+    else:
+        assert [(e.address, e.collision) for e in result.events] == [(FIRST, False)]
+        assert result.retries == 1
+        assert result.lost == [photon(second, SECOND)]
+        assert result.fired == [photon(t, FIRST), photon(second, SECOND)]
+
+
+# Boundary (b): the second pixel's address outputs against the edge that drops arm
+
+@pytest.mark.parametrize("offset", [-0.5, 0.5])
+def test_address_against_disarming_edge(offset):
+    t, strobe = lone_start()
+    publish = publish_edge(strobe)
+    second = publish - P.address(SECOND) + offset
+    assert second < publish + P.nrech_fall_ns
+    later = release_edge(strobe) + 100.0
+
+    result = run(photon(t, FIRST), photon(second, SECOND), photon(later, SECOND))
+    assert [e.address for e in result.events] == [FIRST, SECOND]
+    assert result.events[0].collision == (offset < 0)
+    assert not result.events[1].collision
+    assert result.retries == 0
+    assert result.lost == [photon(second, SECOND)]
+
+
+# Boundary (c): an arrival on a fired pixel against its re-arming time
+
+@pytest.mark.parametrize("offset", [-0.5, 0.5])
+def test_arrival_against_rearming(offset):
+    t, strobe = lone_start()
+    fall = publish_edge(strobe) + P.nrech_fall_ns
+    again = fall + P.rearm_ns + offset
+    assert again < release_edge(strobe) + P.nrech_rise_ns
+    assert again + P.strobe(FIRST) < release_edge(strobe)
+
+    result = run(photon(t, FIRST), photon(again, FIRST))
+    assert [(e.address, e.collision) for e in result.events] == [(FIRST, False)]
+    assert result.lost == [photon(again, FIRST)]
+    if offset < 0:
+        assert result.fired == [photon(t, FIRST)]
+        assert result.retries == 0
+    else:
+        assert result.fired == [photon(t, FIRST), photon(again, FIRST)]
+        assert result.retries == 1
+
+
+# Dead time
+
+def expected_dead(parameters, slow_end):
+    """Worst phase: the strobe lands just after an edge and waits a whole period."""
+    p = parameters
+    finish = max(p.nrech_fall_ns + p.rearm_ns,
+                 C.recharge * p.clock_period_ns + p.nrech_rise_ns,
+                 p.nrech_fall_ns + p.lines_ns)
+    return slow_end + (1 + C.sync_depth + C.collect) * p.clock_period_ns + finish
+
+
+@pytest.mark.parametrize("changes", [{}, {"lines_ns": 12.0}, {"rearm_ns": 11.0}])
+def test_dead_time_known_answer(changes):
+    parameters = replace(P, **changes)
+    dead = model.dead_time(parameters, C)
+    assert dead == pytest.approx(expected_dead(parameters, max(P.strobe_ns)), abs=0.002)
+
+
+def test_dead_time_with_retries():
+    """Lines that come back after RELEASE gives up bring a retry, and the lines still end the dead time."""
+    parameters = replace(P, idle_ns=37.5, lines_ns=54.5)
+    arrival = photon(parameters.clock_edge(10) + 0.001 - parameters.strobe(0), 0)
+    result = model.simulate([arrival], parameters, C)
+    assert len(result.events) == 1 and result.retries >= 1
+    dead = model.dead_time(parameters, C)
+    assert dead == pytest.approx(expected_dead(parameters, max(P.strobe_ns)), abs=0.002)
+    assert dead > 80.0
+
+
+@pytest.mark.parametrize("strobe", [(2.0, 3.0), (3.0, 2.0)])
+def test_dead_time_takes_slower_end(strobe):
+    parameters = replace(P, strobe_ns=strobe)
+    dead = model.dead_time(parameters, C)
+    assert dead == pytest.approx(expected_dead(parameters, 3.0), abs=0.002)
+    assert dead > model.dead_time(replace(P, strobe_ns=(2.0, 2.0)), C) + 0.9
+
+
+def test_low_rate_is_nonparalysable():
+    rng = np.random.default_rng(11)
+    span = 10_000_000.0
+    arrivals = model.poisson_arrivals(rng, 1e-3, 100.0, span)
+    result = model.simulate(arrivals, P, C, seed=11)
+    rate = len(arrivals) / span
+    tau = model.dead_time(P, C)
+    share = len(result.events) / len(arrivals)
+    assert share == pytest.approx(1 / (1 + rate * tau), rel=0.01)
+    assert share != pytest.approx(1 / (1 + rate * 2 * tau), rel=0.02)
+    assert share != pytest.approx(1 / (1 + rate * 0.5 * tau), rel=0.01)
+
+
+# PPM
+
+def test_slot_errors_known_answer():
+    chosen = np.array([1, 1, 0, 3])
+    events = [Event(0, 0, False, 31.0), Event(0, 0, False, 11.0),
+              Event(0, 0, False, 40.0 + 25.0),
+              Event(0, 0, False, 120.0 + 31.0), Event(0, 0, False, 120.0 + 1.0)]
+    assert model.slot_errors(events, chosen, 10.0, 4) == (2, 1)
+
+
+def test_ppm_without_background():
+    rng = np.random.default_rng(2)
+    chosen, arrivals = model.ppm_stream(rng, 100.0, 4, 0.01, 0.0, 2000)
+    result = model.simulate(arrivals, P, C, seed=2)
+    wrong, empty = model.slot_errors(result.events, chosen, 100.0, 4)
+    assert (wrong + empty) / 2000 == pytest.approx(math.exp(-1), abs=0.04)
+    assert wrong < 20
+
+
+# Files
+
+def parameter_data():
+    return json.loads(PARAMETER_FILE.read_text())
+
+
+def write_parameters(tmp_path, data):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data) if isinstance(data, dict) else data)
+    return path
+
+
+def test_parameters_interpolate():
+    assert P.edge(0) == 0.74 and P.edge(15) == 0.76
+    assert P.strobe(5) == pytest.approx(2.05 + 0.03 / 3)
+
+
+def test_parameters_missing_file(tmp_path):
+    with pytest.raises(ModelError):
+        model.load_parameters(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("key", list(parameter_data()))
+def test_parameters_missing_key(tmp_path, key):
+    data = parameter_data()
+    del data[key]
+    with pytest.raises(ModelError):
+        model.load_parameters(write_parameters(tmp_path, data))
+
+
+@pytest.mark.parametrize("key, value", [
+    ("idle_ns", "3.0"), ("rearm_ns", float("nan")), ("nrech_fall_ns", -0.1), ("lines_ns", None),
+    ("jitter_ps", True), ("edge_ns", {"0": 0.7}), ("address_ns", {"0": 0.75, "15": "slow"}),
+    ("strobe_ns", {"0": -2.05, "15": 2.08}), ("strobe_ns", {"0": 0.5, "15": 2.08}),
+    ("clock_period_ns", 0.0), ("clock_first_edge_ns", float("inf")), ("corner", 3),
+    ("hold_ns", -0.5), ("hold_ns", "0.5"),
+])
+def test_parameters_garbled(tmp_path, key, value):
+    data = parameter_data()
+    data[key] = value
+    with pytest.raises(ModelError):
+        model.load_parameters(write_parameters(tmp_path, data))
+
+
+@pytest.mark.parametrize("text", ["", "edge_ns = 0.74", "[1, 2]", '{"corner": "typ",'])
+def test_parameters_not_json(tmp_path, text):
+    with pytest.raises(ModelError):
+        model.load_parameters(write_parameters(tmp_path, text))
+
+
+def test_arrival_file():
+    arrivals = model.load_arrivals(ARRIVAL_FILE)
+    assert len(arrivals) == 40
+    assert all(130.0 <= a.time_ns <= 2130.0 for a in arrivals)
+    assert {a.kind for a in arrivals} <= {"photon", "dark"}
+
+
+def test_arrival_file_redraws(tmp_path):
+    command = shlex.split(ARRIVAL_FILE.read_text().splitlines()[0].lstrip("# "))
+    assert command[:3] == ["python3", "-m", "moorbus.model"]
+    words = command[3:]
+    words[words.index("--out") + 1] = str(tmp_path / "again.csv")
+    assert model.main(words) == 0
+    body = lambda path: [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert body(tmp_path / "again.csv") == body(ARRIVAL_FILE)
+
+
+def test_arrivals_missing_file(tmp_path):
+    with pytest.raises(ModelError):
+        model.load_arrivals(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("rows", [
+    ["130.0,16,photon"], ["130.0,-1,photon"], ["early,3,photon"], ["130.0,3"], ["130.0,3,muon"],
+    ["130.0,3.5,photon"], ["nan,3,photon"], ["140.0,3,photon", "130.0,4,photon"],
+    ["130.0,3,photon", "# late comment"], ["130.0,3,photon", ""], [],
+])
+def test_arrivals_bad_rows(tmp_path, rows):
+    path = tmp_path / "arrivals.csv"
+    path.write_text("\n".join(["# test input", model.HEADER] + rows) + "\n")
+    with pytest.raises(ModelError):
+        model.load_arrivals(path)
+
+
+def test_arrivals_without_header(tmp_path):
+    path = tmp_path / "arrivals.csv"
+    path.write_text("# test input\n130.0,3,photon\n")
+    with pytest.raises(ModelError):
+        model.load_arrivals(path)
+
+
+# Command line
+
+def test_run_prints_figures(capsys):
+    assert model.main(["run", "--parameters", str(PARAMETER_FILE), "--arrivals", str(ARRIVAL_FILE)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    assert set(figures) == {"detected", "dead_ns"}
+    result = model.simulate(model.load_arrivals(ARRIVAL_FILE), P, C)
+    assert int(figures["detected"]) == len(result.events)
+    assert 0 < len(result.events) < 40
+    assert float(figures["dead_ns"]) == pytest.approx(model.dead_time(P, C), abs=1e-3)
+
+
+def test_run_fails_on_missing_file(tmp_path, capsys):
+    assert model.main(["run", "--parameters", str(tmp_path / "absent.json"), "--arrivals", str(ARRIVAL_FILE)]) == 1
+    assert "error" in capsys.readouterr().err
