@@ -9,7 +9,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
 CONFIG := signoff/moorbus.toml
 
-.PHONY: all deps netlists logic layout plots pattern test ci crossings clean
+.PHONY: all deps netlists logic layout plots datasheet-plots pattern test ci crossings clean
 
 all: netlists logic layout
 
@@ -32,6 +32,11 @@ build/gds/%.gds: layout/%.py
 # Pictures of the drawn blocks for the documentation, written into doc/
 plots: layout
 	$(PYTHON_EXE) tools/plot_layouts.py doc $(GDS)
+
+# Datasheet plots from a finished sign-off run of the column (RUN=its folder)
+RUN ?= build/signoff/moorbus
+datasheet-plots: deps
+	python3 tools/plot_datasheet.py $(RUN) doc
 
 logic: build/column_fsm
 
