@@ -111,8 +111,16 @@ with the pull-up, receivers and delay line extracted from their layouts.
      - The model steps on the clock edges, places ``nrech_h`` at the edge plus
        a measured offset, and publishes by where the strobe falls against the
        arming edges.
-     - Not built yet: the model, its bench and its boundary tests stand in
-       ``signoff/pending``.
+     - ``model`` at typ, slow and fast, and the model's tests, which put
+       arrivals 0.5 ns either side of the strobe against the edge that enters
+       RELEASE, the second address against the edge that drops ``arm``, and
+       an arrival against its pixel's re-arming. In the clean-clone ``.ci/run`` of
+       1a272bf the model and the transistor column published 23 events each
+       on the 40 arrivals at typ, slow and fast. The first typ run had the
+       model one event high: a pixel that fired 0.17 ns before ``nrech_h``
+       fell was held by MR, not re-armed, so the bench now also measures how
+       long before the fall an avalanche is held (0.43 to 0.47 ns), as the
+       note on the held pixel says.
    * - DR11
      - Receiver with a feedback device at a quarter of its size. The delay
        row from the low threshold to ``out`` still passes, so a fault planted
@@ -131,7 +139,15 @@ with the pull-up, receivers and delay line extracted from their layouts.
      - A fragile fault, breaks the CPU budget
      - The slip inverts the mirror ratio, so ``model_dead_time`` fails at
        every corner, and the budget carries its rerun.
-     - Not built yet: the model fault stands in ``signoff/pending``.
+     - The ``[[fault]]`` ``bias_ipu_mirror_inverted`` on ``model_dead_time``.
+       The pull-up's own mirror is drawn and simulated from its layout, where
+       swapping the unit counts would also move the switches and clamps laid
+       out under the sources, so the slip sits one mirror earlier: the bias's
+       ``ipu`` mirror drawn 4:1 instead of 1:4, which leaves every pull-up
+       source a sixteenth of its current. In the clean-clone ``.ci/run`` of
+       1a272bf the lines took 54 to 62 ns to rise and the model's dead time
+       was 90.2, 94.3 and 86.2 ns at typ, slow and fast, against 40.2, 40.6
+       and 40.1 ns without the slip. The rerun cost about 39 CPU minutes.
    * - DR13
      - CPU budget. Pattern, modes, model and the model fault came to about
        157 CPU minutes before extraction, against 150.
@@ -139,11 +155,13 @@ with the pull-up, receivers and delay line extracted from their layouts.
      - ``setup`` without the co-simulated state machine, about 150 ns a
        sample. The pattern's lone events 61 ns apart from soon after
        ``ready``. ``.ci/run`` prints its own CPU time.
-     - In the final clean-clone ``.ci/run`` a ``setup`` sample took 15.8 s on
-       one core, so the 60 samples took 16 CPU minutes, and the three
-       patterns of 1.27 us took 16 CPU minutes. The whole ``.ci/run`` took
-       45.0 CPU minutes (37.7 and 55.1 in two earlier runs of nearly the same
-       code), against 100 for this stage of the work.
+     - Before the model, the flow and the last faults, the clean-clone
+       ``.ci/run`` took 45.0 CPU minutes (37.7 and 55.1 in two earlier runs
+       of nearly the same code), against 100 for that stage. With everything
+       built, the clean-clone ``.ci/run`` of 1a272bf took 131.3 CPU minutes
+       against 160: the 60 ``setup`` samples 20 minutes, the three patterns
+       22, the model bench 33, its planted fault 40, and the logic bench and
+       flow under 2.
    * - DR14
      - VDD falls during RECHARGE with ``out_h`` low. Both input devices of
        the cross-coupled shifter turn off and the pair holds ``out_h`` low,

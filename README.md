@@ -22,11 +22,15 @@ powers down between bursts and wakes within 100 ns.
    column_fsm    SystemVerilog: address latch, collision flag, nrech sequence
 ```
 
+`doc/datasheet.md` describes the column for an integrator: ports, operating
+conditions, the results at the three corners, the timing of an event, the
+modes and the model's predictions.
+
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit d8aa415
-with an empty HOME, which ended SIGNOFF OPEN for the column and SIGNOFF PASS
-for the three drawn blocks with exit 0, at the
+The figures below come from the `.ci/run` on a clean clone of commit 1a272bf
+with an empty HOME, which ended SIGNOFF PASS for the column and for the three
+drawn blocks with exit 0, at the
 typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, worst-case
 passives) and fast (ff, 1.32 V, 3.6 V, 85 C, best-case passives) corners. In
 every column-level row the pull-ups, the nine receivers and the delay line are
@@ -55,14 +59,33 @@ rows come from the blocks' own configurations, on their extracted layouts.
 | released line to 90% of VDDH (block row) | `rise`, `signoff/pullup.toml` | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | met |
 | receiver hysteresis (block row) | `hysteresis`, `signoff/receiver.toml` | 0.15 VDDH min | 0.184 | 0.204 | 0.170 | met |
 | delay at code 10 (block row) | `delay`, `signoff/delay_line.toml` | 0.8 to 2.0 ns | 1.30 ns | 1.45 ns | 1.29 ns | met |
+| model against the column, 40 arrivals (model 23, column 23 at every corner) | `model` | 1 event | 0 | 0 | 0 | met |
+| dead time that the model takes from its block runs | `model` | 50 ns | 40.2 ns | 40.6 ns | 40.1 ns | met |
+| logic bench failures, RTL | `logic` | 0 | 0 | | | met |
+| unknown outputs after reset, RTL | `logic` | 0 | 0 | | | met |
+| setup slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.146 ns | | | met |
+| hold slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.111 ns | | | met |
+| routing violations | `flow` | 0 | 0 | | | met |
 
 The three drawn blocks pass DRC with the kit's deck and LVS, and each of their
-configurations ends in SIGNOFF PASS. The receiver's planted fault (a feedback
-gate on the line) is caught by its hysteresis row and the delay line's (a
-starving finger left out) by LVS. The column
-configuration ends in SIGNOFF OPEN, because the model, the logic bench and the
-flow are not built yet. `signoff/pending` lists them with every row that is
-not met, and the stretch row on dead time.
+configurations ends in SIGNOFF PASS. Four faults are planted, each a patch
+applied to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| `receiver_feedback_on_line` | the Schmitt feedback PMOS's gate on the line instead of the trip node | the receiver's hysteresis row, every corner |
+| `delay_line_missing_finger` | one of MF1's four fingers left out of the layout | LVS |
+| `bias_ipu_mirror_inverted` | the bias's `ipu` mirror drawn 4:1 instead of 1:4, so every pull-up source carries a sixteenth of its current | `model_dead_time`, every corner |
+| `collision_cleared_early` | the collision window closed on the last COLLECT count instead of when `arm` falls | `logic_bench` |
+
+The column configuration ends in SIGNOFF PASS as well: every locked row is
+met at every corner where it applies, and the two faults of its own are caught,
+the model fault with a model dead time of 90.2, 94.3 and 86.2 ns at typ, slow
+and fast, and the logic fault with 60 failures of the logic bench.
+
+`signoff/pending` keeps the rows that stay open: the stretch row on dead time,
+with the cases worked through the model, and two places where the plan's
+tables disagree with the design, which only the plan's owner can mend.
 
 The pattern also prints the `nrech_h` low time (7.7 to 8.2 ns, two 4 ns
 cycles) and the strobe-to-`nrech_h` delay (26.7 to 30.3 ns), which show that
@@ -91,6 +114,36 @@ before the logic outputs got their 10 fF of route, which moved the event by
 A trigger that just misses `ready` adds up to 5 ns, so the wake-up stays
 below 69 ns at every phase.
 
+### Model
+
+`moorbus/model.py` replays a list of arrivals through the column as its
+circuits and its state machine see them. It steps on the bench clock's edges
+with the cycle counts read from `rtl/column_fsm.sv`, and places every analog
+edge with a delay that the `model` bench measures at the same corner: the
+avalanche-to-`out`, address and strobe delays at pixels 0 and 15
+(interpolated in between), the clock edge to `nrech_h` at the far pixel, the
+re-arming of a pixel, the receivers and the lines after `nrech_h` falls, the
+time before that fall within which MR holds an avalanche instead of
+re-arming it, and the jitter estimate from `.noise`. The bench then runs the
+transistor column with its state machine on the 40 Poisson arrivals of
+`tests/cases/arrivals.csv` and the model on the same arrivals. Both publish
+23 events at every corner, and they agree event by event in time, address
+and flag. `python3 -m moorbus.model rate` and `ppm` give the predictions of
+`doc/datasheet.md`.
+
+### Logic and flow
+
+`verif/column_fsm_tb.sv` checks `column_fsm` against a reference model of its
+sequences: lone events at 18 clock phases, pairs inside and outside the
+collision window, photons in the recharge pulse and just after release, `pd`
+in every state, the wake-up and the SETTLE time-out. `verif/column_fsm_reset_tb.sv`
+applies reset with every input unknown and then random, and counts unknown
+outputs after release. `flow/flow.sh` takes `column_fsm` through the kit's
+stock OpenROAD flow with slow and fast Liberty, a 5% derate and the 250 MHz
+clock. `flow/constraint.sdc` gives the strobe and the pair clash clocks of
+their own and bounds every crossing to one period, with the reasons written
+beside each exception.
+
 ### Crossings
 
 The short benches were run once outside CI at slow process and 85 C, fast
@@ -110,30 +163,34 @@ slow and hot until the bias gave it more current.
 ### CPU time
 
 Each simulation uses one core. These are the wall times of single runs in the
-same CI run, with eight runs side by side on eight cores.
+same CI run, with eight runs side by side on eight cores, so a run's wall time
+is close to its CPU time.
 
 | bench | corner | seconds |
 |---|---|---|
-| `pattern` | slow | 371 |
-| `pattern` | typ | 290 |
-| `pattern` | fast | 282 |
-| `modes` | typ | 230 |
-| `setup` | 60 samples, 15.8 s each | 949 |
-| `wake` | slow | 90 |
-| `startup` | typ, slow, fast | 64, 64, 64 |
-| `power` | typ | 61 |
-| `idle` | fast | 50 |
-| `noise` | typ, slow, fast | 30, 36, 29 |
+| `pattern` | typ, slow, fast | 396, 513, 384 |
+| `modes` | typ | 353 |
+| `setup` | 60 samples, 20.5 s each | 1229 |
+| `wake` | slow | 130 |
+| `startup` | typ, slow, fast | 97, 99, 88 |
+| `power` | typ | 93 |
+| `idle` | fast | 80 |
+| `noise` | typ, slow, fast | 39, 48, 39 |
+| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 588, 801, 583 |
+| `model` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 735, 946, 691 |
+| `logic` (bench and reset test) | | about 3 |
+| `flow` (stock OpenROAD flow, two threads: 100 s CPU) | | 92 |
 | `signoff/pullup.toml`, `receiver.toml`, `delay_line.toml` | DRC, LVS, extraction, row and fault at every corner | about 30 each |
 
-The whole `.ci/run` took 9.0 minutes on 8 cores and 45.0 CPU minutes, which
-`.ci/run` prints at its end, so about 25 minutes on 2 cores. Two earlier runs
-of nearly the same code took 37.7 and 55.1 CPU minutes, and their 60 setup
-samples, which the last changes did not touch, took 696 s and 1135 s, so the
-CPU time of a run on this kind of machine moves by about a third from run to
-run. The times of the
-drawn blocks' configurations come from single `signoff run` calls while they
-were drawn.
+The whole `.ci/run` took 35.3 minutes on 8 cores and 131.3 CPU minutes, which
+`.ci/run` prints at its end, against the plan's 160. On 2 cores that is about
+70 minutes. The CPU time of identical work has moved by about a third between
+runs on this kind of machine (37.7, 55.1 and 45.0 CPU minutes for three runs
+before the model, the flow and the last faults were built), so a slow run may
+come close to the budget. The model bench is the largest item, with the
+40-arrival column at 490 to 675 s a corner, and its planted fault reruns it at
+every corner. The times of the drawn blocks' configurations come from single
+`signoff run` calls while they were drawn.
 
 ## Running it
 
@@ -142,18 +199,21 @@ PDK under `$PDK_ROOT`:
 
 ```
 make pattern     # the main job: the 20-avalanche pattern at the typical corner, with its figures
-make test        # the project's tests: measurement scripts and the SPAD bench model
+make test        # the project's tests: measurement scripts, the model, its bench, the flow report and the plots
 ```
 
 Both install the Python packages of `requirements.txt` first. `bash .ci/run`
 builds everything from source, runs `make test` and then
 `signoff run` on every configuration in `signoff/`, and prints the open items.
+`make datasheet-plots RUN=build/signoff/moorbus` redraws the datasheet's plots
+from a finished run.
 
 ## Sign-off
 
 The project needs `signoff` (the sign-off command of this design environment)
-besides xschem, ngspice, Icarus Verilog, Magic, netgen, a Python with the
-`klayout` module (`PYTHON_EXE`) and Python 3 with NumPy and pytest.
+besides xschem, ngspice, Icarus Verilog, Magic, netgen, Yosys, OpenROAD with
+the OpenROAD flow scripts under `$FLOW_HOME`, a Python with the `klayout`
+module (`PYTHON_EXE`) and Python 3 with NumPy, pytest and matplotlib.
 `signoff run signoff/moorbus.toml` judges every row of the specification at the
 typical, slow and fast corners, and `signoff/pullup.toml`,
 `signoff/receiver.toml` and `signoff/delay_line.toml` judge the drawn blocks
@@ -169,11 +229,14 @@ figure.
 | `cells/` | xschem schematics of the six leaf cells, with every device size and its reason |
 | `layout/` | KLayout scripts of the pull-up, receiver and delay line |
 | `tools/plot_layouts.py` | draws the built layouts into `doc/` |
+| `tools/plot_datasheet.py` | draws the datasheet's plots from a sign-off run (`make datasheet-plots`) |
+| `verif/` | the logic bench and the reset test of `column_fsm` |
+| `flow/` | the stock OpenROAD flow script, its configuration and constraints |
 | `column/column.spice` | the column: 16 pixels, estimated line wires, column bottom |
 | `rtl/` | `column_fsm` and its `d_cosim` wrapper |
 | `benches/` | ngspice decks of the benches, the SPAD model and the logic wrapper |
-| `moorbus/` | measurement scripts that turn waveforms into figures |
+| `moorbus/` | measurement scripts that turn waveforms into figures, the model and its bench |
 | `signoff/` | sign-off configurations of the column and the three drawn blocks, locked limits, open items |
 | `signoff/crossings/` | the configuration that `make crossings` runs outside CI |
 | `tests/` | tests of the measurement scripts and the SPAD model, and the planted faults |
-| `doc/` | design review, notes on design failures and the layout pictures |
+| `doc/` | datasheet, design review, notes on design failures and the pictures |

@@ -1,0 +1,247 @@
+# Moorbus SPAD column
+
+Moorbus is the readout of one column of 16 SPAD pixels for a pulse-position
+modulated free-space optical receiver, on IHP SG13G2. Each avalanche becomes a
+timing edge on `out` within a nanosecond and a 4-bit address with a collision
+flag about 30 ns later. The column recovers in about 40 ns, powers down to
+leakage between bursts and wakes within 100 ns.
+
+Every pixel drives nine shared open-drain lines that run the length of the
+column: a timing line `nout` and a dual-rail address bus (`na[3:0]`,
+`nab[3:0]`). Pixel k pulls `na[j]` low where bit j of k is 1 and `nab[j]`
+where it is 0, so one pixel pulls exactly one line of each pair, and any two
+pixels firing together pull both lines of at least one pair. At the bottom of
+the column, switched current-source pull-ups restore the lines, nine Schmitt
+receivers shift them from VDDH to VDD, a current-starved delay line turns `out`
+into the latch strobe, and a beta-multiplier bias feeds the pull-ups, the delay
+line and the pixels' quench devices. The state machine `column_fsm` latches the
+address, flags a collision, publishes the event and drives one recharge pulse
+to all 16 pixels through an HV level shifter.
+
+## Ports
+
+The analog column (`column/column.spice`, subcircuit `column`):
+
+| port | direction | domain | function |
+|---|---|---|---|
+| `spad0` to `spad15` | inout | VDDH | SPAD cathodes; the anodes are common and off-chip |
+| `nrech` | input | VDD | recharge request from the logic, active low |
+| `pd` | input | VDD | power-down, active high |
+| `dly1`, `dly0` | input | VDD | delay-line setting, static; the default is 10 |
+| `out` | output | VDD | timing edge, high while any pixel holds `nout` low |
+| `a[3:0]`, `ab[3:0]` | output | VDD | address receiver outputs, high while their line is low |
+| `strobe` | output | VDD | `out` delayed by the delay line, clocks the address latch |
+| `vdd`, `vddh`, `vss` | supply | | core supply, pixel supply, ground |
+
+The state machine (`rtl/column_fsm.sv`) on its 250 MHz clock:
+
+| port | direction | function |
+|---|---|---|
+| `clk`, `rst_n` | input | clock and asynchronous reset, active low |
+| `pd` | input | power-down, sends every state to SLEEP at once |
+| `strobe`, `out`, `a[3:0]`, `ab[3:0]` | input | from the column |
+| `nrech` | output | to the column |
+| `event_o` | output | one-cycle pulse per published event |
+| `addr[3:0]`, `collision` | output | address and collision flag, valid while `event_o` is high and held until the next event |
+| `ready` | output | high while the column waits armed in IDLE |
+
+## Operating conditions
+
+| parameter | min | typ | max |
+|---|---|---|---|
+| VDD | 1.08 V | 1.2 V | 1.32 V |
+| VDDH | 3.0 V | 3.3 V | 3.6 V |
+| temperature | -40 C | 27 C | 85 C |
+| SPAD excess bias (bench model, anode at VDDH - 12.5 V) | | 2.5 V | |
+| clock of `column_fsm` | | 250 MHz | |
+| delay-line setting `dly` | | 10 | |
+
+The sign-off corners are typ (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V,
+3.0 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 3.6 V, 85 C,
+best-case passives). Each drives the logic from VDD.
+
+## Results
+
+Every figure comes from the `.ci/run` on a clean clone of commit 1a272bf. The
+last three rows come from the drawn blocks' own configurations in that run.
+The plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from
+that run's `build/signoff/moorbus` folder.
+The column rows simulate the pull-ups, the nine receivers and the delay line
+from their extracted layouts (capacitance only),
+and the pixels, the bias, the level shifters and the line wires as schematics
+with estimated wire loads. The model rows come from the Python model with
+parameters from block simulations at the same corner.
+
+| parameter | limit | typ | slow | fast | source |
+|---|---|---|---|---|---|
+| pattern errors (20 avalanches, two pairs) | 0 | 0 | 0 | 0 | `pattern`, extracted blocks |
+| dead time, worst of 16 lone events | 50 ns | 40.1 ns | 40.3 ns | 40.0 ns | `pattern`, extracted blocks |
+| avalanche to `out`, worst position | 2 ns | 0.76 ns | 0.81 ns | 0.73 ns | `pattern`, extracted blocks |
+| spread of that delay over 16 positions | 200 ps | 9.0 ps | 8.7 ps | 9.1 ps | `pattern`, extracted blocks |
+| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1211 ps | 1335 ps | 1199 ps | `setup`, extracted blocks |
+| collision margin at the worst clock phase | 1 ns min | 5.3 ns | 5.5 ns | 5.3 ns | `pattern`, extracted blocks |
+| wake-up to the first correct event | 100 ns | | 63.1 ns | | `wake`, extracted blocks |
+| power-down current, both supplies, 85 C | 1 uA | | | 0.091 uA | `idle`, extracted blocks |
+| active power at 1 Mevent/s | 0.4 mW | 0.220 mW | | | `power`, extracted blocks |
+| bias start-up after both supplies reach 90% | 1000 ns | 19 ns | 209 ns | 19 ns | `startup`, schematic bias |
+| overshoot of `ipu` and `idl` after `pd` falls | 10% | 1.8% | 0.7% | 3.4% | `startup`, schematic bias |
+| `nrech_h` with VDD absent, share of VDDH | 0.9 min | 0.9997 | 0.9996 | 0.9997 | `startup`, schematic shifter |
+| added jitter of the timing edge (an estimate from `.noise`) | 5 ps | 0.030 ps | 0.034 ps | 0.027 ps | `noise`, extracted receiver |
+| detected events on 40 arrivals in 2 us, model and column | | 23, 23 | 23, 23 | 23, 23 | `model` |
+| dead time of the model, worst phase and position | 50 ns | 40.2 ns | 40.6 ns | 40.1 ns | `model`, from block runs |
+| released line to 90% of VDDH | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | `signoff/pullup.toml`, extracted |
+| receiver hysteresis | 0.15 VDDH min | 0.184 | 0.204 | 0.170 | `signoff/receiver.toml`, extracted |
+| delay line at code 10 | 0.8 to 2.0 ns | 1.30 ns | 1.45 ns | 1.29 ns | `signoff/delay_line.toml`, extracted |
+
+Dead time falls short of the 30 ns stretch goal, because the 16 ns collision
+window that a 20 ns pair needs and the 8 ns recharge pulse leave no room for
+it at 250 MHz. The state machine's RTL passes its self-checking bench and the
+reset test, and after the kit's stock OpenROAD flow it has 0.146 ns of setup
+slack (slow Liberty) and 0.111 ns of hold slack (fast Liberty) with a 5%
+derate and no routing violation.
+
+## Timing of one event
+
+The table follows a lone avalanche on pixel 0 at typ in the pattern bench
+(figure below), with times from the avalanche. This avalanche's strobe lands
+late in a clock cycle, so its dead time is 38.1 ns, two nanoseconds short of
+the worst phase.
+
+| step | time |
+|---|---|
+| timing edge on `out` | 0.75 ns |
+| `strobe` latches the address | 2.02 ns |
+| strobe seen through the two-flop synchroniser, state COLLECT | 10 to 14 ns, by clock phase |
+| end of the 4-cycle collision window: `event_o` with `addr` and `collision`, `nrech` low | 29.1 ns (27 to 31 ns by phase) |
+| `nrech_h` low at the far pixel | 29.9 ns |
+| `nrech` high after 2 cycles | 37.1 ns |
+| `nrech_h` above 90% of VDDH at the far pixel | 38.0 ns |
+| every line and the cathode back, end of dead time | 38.1 ns |
+
+The timing edge on `out` is the one a time-to-digital converter should use.
+Its delay from the avalanche grows by about 9 ps from the bottom pixel to the
+far one. The address and the flag change with `event_o` at the edge that
+closes the window, plus the logic's clock-to-output time, and stay valid until
+the next event. The dead time runs from the avalanche until the cathode is back within
+0.25 V of VDDH, `nrech_h` is above 90% of VDDH and every line is above 90% of
+VDDH at its far end. It moves by one clock period with the phase of the strobe
+against the clock.
+
+![One event at typ](datasheet_event.png)
+
+## Operating modes
+
+**Collisions.** A second pixel that fires while the first still holds its lines
+and before the edge that closes the collision window sets the collision flag,
+and the event carries the first pixel's address with `collision` high. The
+window closes with the edge that drops `nrech`, about 24 to 28 ns after the
+strobe. The collision flag is set asynchronously and read at that edge, so a
+clash within a flop's setup time of the edge can leave `collision` to resolve
+during the next cycle. The next stage reads it one cycle later.
+
+**Lost arrivals and retries.** An arrival on a pixel that has fired and is not
+yet re-armed is lost, as in any dead time. A photon that lands while `nrech_h`
+is low is held in avalanche by its recharge device and keeps its lines low
+after release. Its strobe, if it gives one, comes while the latch is
+disarmed, so the state machine waits four cycles in RELEASE and sends a second
+recharge pulse (a retry), which adds 16 to 24 ns to that event's dead time. A retry never publishes an event. A photon that fires
+up to about 2 ns before the edge that ends the recharge pulse strobes after
+that edge and is published like any other.
+
+**Power-down.** With `pd` high the pull-ups are off, the lines are clamped low,
+the bias and the delay line draw no current, `strobe` is held high and every
+state goes to SLEEP at once. `nrech_h` stays high, so the pixels stay armed and
+a pixel that fires while asleep re-arms through its quench device in about
+120 ns.
+
+**Wake-up.** When `pd` falls, SETTLE opens with a two-cycle recharge pulse that
+re-arms any pixel that fired while asleep. Once all nine receiver outputs have
+been seen low the state machine arms the latch and raises `ready`. An avalanche
+before `ready` may be lost, but it is never published with a wrong address or
+a flag.
+
+**Supplies.** With VDDH up and VDD absent, `nrech_h` and `pd_h` stay high, so
+the recharge devices and the pull-ups stay off, and a pixel that fires quenches
+and re-arms through its quench device. This holds also when VDD falls during a
+recharge pulse.
+
+## Model predictions
+
+The model (`moorbus/model.py`) replays arrivals through the state machine's
+clock edges with the delays that the model bench measures at each corner. It
+agrees with the transistor column on the 40 Poisson arrivals of
+`tests/cases/arrivals.csv` at all three corners (table above).
+
+The model's delays at each corner, from the model bench's block runs in the
+same CI run:
+
+| delay | typ | slow | fast |
+|---|---|---|---|
+| avalanche to `out`, pixel 0 and 15 | 0.750, 0.759 ns | 0.795, 0.805 ns | 0.723, 0.732 ns |
+| avalanche to `strobe`, pixel 0 and 15 | 2.021, 2.030 ns | 2.211, 2.220 ns | 1.989, 1.998 ns |
+| clock edge to `nrech_h` low at the far pixel | 1.95 ns | 2.56 ns | 1.74 ns |
+| clock edge to `nrech_h` high at the far pixel | 2.13 ns | 2.34 ns | 2.05 ns |
+| `nrech_h` low to the receivers idle, to the lines at 90% | 4.49, 5.23 ns | 4.98, 5.67 ns | 4.13, 4.86 ns |
+| MR holds an avalanche that starts this close before `nrech_h` falls | 0.46 ns | 0.43 ns | 0.47 ns |
+
+At low rates the detected rate follows the non-paralysable form r/(1 + r tau)
+with tau the model's dead time. From about 5 Mcount/s it runs a few percent
+above it, because tau is the worst over the clock phase, and an arrival whose
+strobe comes after the edge that ends the recharge pulse is counted before
+`nrech_h` and the lines are back. Near 100 Mcount/s it falls below the form as
+retries add dead time. With the typ parameters
+(`python3 -m moorbus.model rate`, 1000 us of arrivals a rate, seed 1):
+
+| incident | detected | r/(1 + r tau), tau = 40.16 ns |
+|---|---|---|
+| 1 Mcount/s | 0.97 Mcount/s | 0.96 Mcount/s |
+| 10 Mcount/s | 7.38 Mcount/s | 7.14 Mcount/s |
+| 20 Mcount/s | 11.63 Mcount/s | 11.09 Mcount/s |
+| 50 Mcount/s | 16.73 Mcount/s | 16.62 Mcount/s |
+| 100 Mcount/s | 17.62 Mcount/s | 19.94 Mcount/s |
+
+For PPM the receiver decides on the slot of the first published event of a
+symbol, by its timing edge. The dead time sets an error floor whenever a
+symbol is not much longer than it, because an event late in one symbol blinds
+the start of the next. With the typ parameters, 16 slots and 10 signal
+photons in the signal slot (`python3 -m moorbus.model ppm`, 4000 symbols,
+seed 1):
+
+| slot width | symbol | background 0 | background 1 Mcount/s | background 10 Mcount/s |
+|---|---|---|---|---|
+| 4 ns | 64 ns | 0.140 | 0.165 | 0.340 |
+| 8 ns | 128 ns | 0.040 | 0.095 | |
+| 16 ns | 256 ns | 0.012 | 0.118 | |
+
+A guard interval longer than the dead time after each symbol would remove
+this floor at the cost of rate. The model has no guard interval, so this is
+not a figure from a run.
+
+![Detected against incident rate](datasheet_rate.png)
+
+![PPM slot error](datasheet_ppm.png)
+
+## Position and corner
+
+![Dead time and edge delay by position](datasheet_position.png)
+
+## Layout
+
+The pull-ups, the receiver and the delay line are drawn with KLayout scripts
+(`layout/`), pass the kit's DRC and LVS, and are simulated from their
+extracted layouts. The pixel, the bias and the level shifter are schematics.
+
+| pull-up | receiver | delay line |
+|---|---|---|
+| ![pull-up](layout_pullup.png) | ![receiver](layout_receiver.png) | ![delay line](layout_delay_line.png) |
+
+## Limitations
+
+The pixel, the bias and the level shifters are schematics, and the column's
+line wires are estimated at 9 Ohm and 5 fF a pixel pitch, so every column
+figure above is on the schematic for those parts. The SPAD is a bench model
+with 100 fF of junction, 2.5 V of excess bias and no dark counts of its own.
+Jitter is an estimate from the receiver's `.noise` over the line slope,
+because ngspice has no periodic noise analysis. `signoff/pending` lists what
+stays open: the 30 ns dead-time stretch goal, and two tables of the plan that
+disagree with the design.
