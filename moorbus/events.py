@@ -52,6 +52,12 @@ def groups(found, span=GROUP_NS * 1e-9):
     return result
 
 
+def lone(grouped, end):
+    """Each lone avalanche with the start of the next group, or end after the last one."""
+    return [(group[0], grouped[index + 1][0].time if index + 1 < len(grouped) else end)
+            for index, group in enumerate(grouped) if len(group) == 1]
+
+
 def events(waves, vdd):
     """Pulses of event, with addr and collision read at the middle of each pulse; a pulse cut by the end of the run is left out."""
     rises = crossings(waves.time, waves["event"], vdd / 2, 1)

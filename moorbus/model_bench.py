@@ -1,6 +1,5 @@
 """Model bench: block runs give the model its parameters, then the column and the model replay the same arrivals."""
 
-import importlib
 import json
 import math
 import os
@@ -10,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import events as ev
+from . import model, post
 from .waves import WaveError, crossings, load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,10 +58,6 @@ FIGURES = ["detected", "column_detected", "count_diff", "dead_ns"] + PARAMETER_F
 
 class BenchError(RuntimeError):
     pass
-
-
-def model_module():
-    return importlib.import_module("moorbus.model")
 
 
 # Deck text
@@ -458,7 +454,6 @@ def prepare(env):
 def bench(env, simulate=None):
     """All runs of one corner; returns the figures and the notes, with the CPU seconds of each deck among the figures."""
     simulate = simulate or run_decks
-    model = model_module()
     folder = env["SIGNOFF_DIR"]
     period_ns, first_edge_ns = prepare(env)
     values = {k: v for k, v in env.items() if k != "SIGNOFF_CORNER"}
@@ -504,26 +499,17 @@ def bench(env, simulate=None):
 
 def report(figures, notes, stream=None):
     """Print notes and figures; a required figure that is missing or not finite is refused before anything is printed."""
-    stream = stream or sys.stdout
     missing = [n for n in FIGURES if n not in figures]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
     for name, value in figures.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"{name} = {value} is not a finite number")
-    for note in notes:
-        print(f"note: {note}", file=stream)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=stream)
+    post.report(figures, notes, stream)
 
 
 def main(argv=None):
-    try:
-        model = model_module()
-        stopped = (BenchError, WaveError, model.ModelError, OSError)
-    except ImportError as error:
-        print(f"model bench: cannot import the model: {error}", file=sys.stderr)
-        return 1
+    stopped = (BenchError, WaveError, model.ModelError, OSError)
     try:
         figures, notes = bench(environment())
         report(figures, notes)

@@ -54,17 +54,14 @@ def pattern(waves):
     errors, notes = ev.count_errors(grouped, published)
 
     dead, edges, unrecovered = [], [], 0
-    for index, group in enumerate(grouped):
-        if len(group) > 1:
-            continue
-        stop = grouped[index + 1][0].time if index + 1 < len(grouped) else waves.end
-        time, back = ev.dead_time(waves, vddh, group[0], stop, LINES)
+    for avalanche, stop in ev.lone(grouped, waves.end):
+        time, back = ev.dead_time(waves, vddh, avalanche, stop, LINES)
         dead.append(time)
         unrecovered += not back
-        edge = ev.edge_delay(waves, vdd, group[0], stop)
+        edge = ev.edge_delay(waves, vdd, avalanche, stop)
         if edge is None:
-            notes.append(f"no receiver edge for {group[0].pixel:04b}")
-            edge = stop - group[0].time
+            notes.append(f"no receiver edge for {avalanche.pixel:04b}")
+            edge = stop - avalanche.time
         edges.append(edge)
     if not edges:
         raise WaveError("the pattern holds no isolated avalanche")

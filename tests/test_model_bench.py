@@ -3,7 +3,6 @@
 import json
 import os
 import stat
-import sys
 import types
 from dataclasses import dataclass
 
@@ -477,7 +476,7 @@ def bench_setup(tmp_path, monkeypatch, model, write=("edges", "noise", "arrivals
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    monkeypatch.setitem(sys.modules, "moorbus.model", model)
+    monkeypatch.setattr(mb, "model", model)
 
     def simulate(decks, where):
         for deck in decks:

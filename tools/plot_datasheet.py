@@ -188,12 +188,7 @@ def column_point(folder, arrivals=ARRIVALS):
 
 def lone_avalanches(waves):
     """Lone avalanches of the pattern with the start of the next group, in time order."""
-    grouped = ev.groups(ev.avalanches(waves))
-    lone = []
-    for index, group in enumerate(grouped):
-        if len(group) == 1:
-            stop = grouped[index + 1][0].time if index + 1 < len(grouped) else waves.end
-            lone.append((group[0], stop))
+    lone = ev.lone(ev.groups(ev.avalanches(waves)), waves.end)
     if not lone:
         raise PlotError("the pattern holds no lone avalanche")
     return lone

@@ -298,6 +298,16 @@ module column_fsm_tb;
     // Each case starts with the column in IDLE and ends back in IDLE.
     int idle_edge;
 
+    // Two pixels, then the column back in IDLE
+    task automatic fire_pair(input int first, input real first_time,
+                             input int second, input real second_time);
+        fork
+            fire(first, first_time);
+            fire(second, second_time);
+        join_none
+        wait_edge(idle_edge + 2);
+    endtask
+
     task automatic lone(input int pixel, input real phase);
         real strobe_time;
         int release_edge;
@@ -328,11 +338,7 @@ module column_fsm_tb;
             idle_edge = expect_release(release_edge, close + LINE_RELEASE, 1'b0);
         else
             idle_edge = expect_release(release_edge, 0.0, 1'b1);
-        fork
-            fire(first, strobe_time - STROBE_DELAY);
-            fire(second, second_time);
-        join_none
-        wait_edge(idle_edge + 2);
+        fire_pair(first, strobe_time - STROBE_DELAY, second, second_time);
     endtask
 
     // A photon `offset` after the edge that enters RELEASE, fired while MR
@@ -349,11 +355,7 @@ module column_fsm_tb;
         second_time = edge_time(release_edge) + offset;
         release_edge = expect_publish(collect_edge(second_time + STROBE_DELAY), second, 1'b0);
         idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0);
-        fork
-            fire(first, strobe_time - STROBE_DELAY);
-            fire(second, second_time);
-        join_none
-        wait_edge(idle_edge + 2);
+        fire_pair(first, strobe_time - STROBE_DELAY, second, second_time);
     endtask
 
     // A photon late in the recharge pulse, after the first pixel's lines were
@@ -371,11 +373,7 @@ module column_fsm_tb;
         idle = expect_release(release_edge, lines_free(release_edge), 1'b0);
         release_edge = expect_idle_retry(idle, second_time);
         idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0);
-        fork
-            fire(first, strobe_time - STROBE_DELAY);
-            fire(second, second_time);
-        join_none
-        wait_edge(idle_edge + 2);
+        fire_pair(first, strobe_time - STROBE_DELAY, second, second_time);
     endtask
 
     task automatic power_down(input real rise);
