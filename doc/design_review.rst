@@ -115,7 +115,7 @@ with the pull-up, receivers and delay line extracted from their layouts.
        arrivals 0.5 ns either side of the strobe against the edge that enters
        RELEASE, the second address against the edge that drops ``arm``, and
        an arrival against its pixel's re-arming. In the clean-clone ``.ci/run`` of
-       1a272bf the model and the transistor column published 23 events each
+       8b62192 the model and the transistor column published 23 events each
        on the 40 arrivals at typ, slow and fast. The first typ run had the
        model one event high: a pixel that fired 0.17 ns before ``nrech_h``
        fell was held by MR, not re-armed, so the bench now also measures how
@@ -145,7 +145,7 @@ with the pull-up, receivers and delay line extracted from their layouts.
        out under the sources, so the slip sits one mirror earlier: the bias's
        ``ipu`` mirror drawn 4:1 instead of 1:4, which leaves every pull-up
        source a sixteenth of its current. In the clean-clone ``.ci/run`` of
-       1a272bf the lines took 54 to 62 ns to rise and the model's dead time
+       8b62192 the lines took 54 to 62 ns to rise and the model's dead time
        was 90.2, 94.3 and 86.2 ns at typ, slow and fast, against 40.2, 40.6
        and 40.1 ns without the slip. The rerun cost about 39 CPU minutes.
    * - DR13
@@ -158,9 +158,9 @@ with the pull-up, receivers and delay line extracted from their layouts.
      - Before the model, the flow and the last faults, the clean-clone
        ``.ci/run`` took 45.0 CPU minutes (37.7 and 55.1 in two earlier runs
        of nearly the same code), against 100 for that stage. With everything
-       built, the clean-clone ``.ci/run`` of 1a272bf took 131.3 CPU minutes
+       built, the clean-clone ``.ci/run`` of 8b62192 took 129.7 CPU minutes
        against 160: the 60 ``setup`` samples 20 minutes, the three patterns
-       22, the model bench 33, its planted fault 40, and the logic bench and
+       20, the model bench 33, its planted fault 39, and the logic bench and
        flow under 2.
    * - DR14
      - VDD falls during RECHARGE with ``out_h`` low. Both input devices of

@@ -28,7 +28,7 @@ modes and the model's predictions.
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 1a272bf
+The figures below come from the `.ci/run` on a clean clone of commit 8b62192
 with an empty HOME, which ended SIGNOFF PASS for the column and for the three
 drawn blocks with exit 0, at the
 typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -40 C, worst-case
@@ -168,29 +168,31 @@ is close to its CPU time.
 
 | bench | corner | seconds |
 |---|---|---|
-| `pattern` | typ, slow, fast | 396, 513, 384 |
-| `modes` | typ | 353 |
-| `setup` | 60 samples, 20.5 s each | 1229 |
-| `wake` | slow | 130 |
-| `startup` | typ, slow, fast | 97, 99, 88 |
-| `power` | typ | 93 |
-| `idle` | fast | 80 |
-| `noise` | typ, slow, fast | 39, 48, 39 |
-| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 588, 801, 583 |
-| `model` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 735, 946, 691 |
+| `pattern` | typ, slow, fast | 367, 483, 356 |
+| `modes` | typ | 355 |
+| `setup` | 60 samples, 20.1 s each | 1206 |
+| `wake` | slow | 104 |
+| `startup` | typ, slow, fast | 77, 78, 88 |
+| `power` | typ | 75 |
+| `idle` | fast | 62 |
+| `noise` | typ, slow, fast | 36, 53, 40 |
+| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 608, 774, 603 |
+| `model` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 706, 993, 659 |
 | `logic` (bench and reset test) | | about 3 |
-| `flow` (stock OpenROAD flow, two threads: 100 s CPU) | | 92 |
+| `flow` (stock OpenROAD flow, two threads: 95 s CPU) | | 89 |
 | `signoff/pullup.toml`, `receiver.toml`, `delay_line.toml` | DRC, LVS, extraction, row and fault at every corner | about 30 each |
 
-The whole `.ci/run` took 35.3 minutes on 8 cores and 131.3 CPU minutes, which
+The whole `.ci/run` took 35.0 minutes on 8 cores and 129.7 CPU minutes, which
 `.ci/run` prints at its end, against the plan's 160. On 2 cores that is about
-70 minutes. The CPU time of identical work has moved by about a third between
-runs on this kind of machine (37.7, 55.1 and 45.0 CPU minutes for three runs
-before the model, the flow and the last faults were built), so a slow run may
-come close to the budget. The model bench is the largest item, with the
-40-arrival column at 490 to 675 s a corner, and its planted fault reruns it at
-every corner. The times of the drawn blocks' configurations come from single
-`signoff run` calls while they were drawn.
+70 minutes. The run before it, of the same circuits and benches before a
+clean-up of the scripts, took 35.3 minutes and 131.3 CPU minutes. The CPU time
+of identical work has moved by about a third between runs on this kind of
+machine (37.7, 55.1 and 45.0 CPU minutes for three runs before the model, the
+flow and the last faults were built), so a slow run may come close to the
+budget. The model bench is the largest item, with the 40-arrival column at
+490 to 675 s a corner, and its planted fault reruns it at every corner. The
+times of the drawn blocks' configurations come from single `signoff run` calls
+while they were drawn.
 
 ## Running it
 
