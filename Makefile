@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel pullup receiver delay_line bias level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := pullup receiver delay_line
+LAYOUTS := pullup receiver delay_line pixel pixel_array level_shifter bias
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
 CONFIG := signoff/moorbus.toml
@@ -28,6 +28,9 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
+
+# The array draws its tiles with the pixel script's own code
+build/gds/pixel_array.gds: layout/pixel.py
 
 # Pictures of the drawn blocks for the documentation, written into doc/
 plots: layout
@@ -62,7 +65,7 @@ ci: all test
 # Once-off runs at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_hot,fast_cold,rc_worst,rc_best
 crossings: all deps
-	signoff sim signoff/crossings/crossings.toml rise hysteresis delay setup wake startup --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	signoff sim signoff/crossings/crossings.toml rise hysteresis delay recharge crosstalk shift ipu setup wake startup --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 clean:
 	rm -rf build

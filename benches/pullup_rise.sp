@@ -1,7 +1,7 @@
 Moorbus pull-up: line release to 90% of VDDH at the far pixel
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/pixel.spice
-.include $ROOT/column/column.spice
+.include $ROOT/benches/lib/line_wire.spice
 
 * Supplies
 vvdd vdd 0 {vdd}

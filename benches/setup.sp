@@ -24,6 +24,11 @@ xnrech nrech nrech_source vlogic 0 sg13g2_buf_4
 
 * Column, its SPADs and the logic's input gates
 .include $ROOT/benches/lib/testbed.spice
+
+* KLU solver
+* It gave the same edges as the default solver on the extracted column, about 30% faster.
+.options klu
+
 xinputs strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd vlogic
 + strobe_n out_n a0_n a1_n a2_n a3_n ab0_n ab1_n ab2_n ab3_n pd_n rst_n_n vlogic 0 logic_inputs
 

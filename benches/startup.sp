@@ -23,6 +23,11 @@ rnrech nrech_source nrech 1k
 
 * Column and its SPADs
 .include $ROOT/benches/lib/testbed.spice
+
+* KLU solver
+* It gave the same edges as the default solver on the extracted column, about 30% faster.
+.options klu
+
 vtrigger10 trigger10 0 pwl(0 0 30u 0)
 vtrigger0 trigger0 0 0
 vtrigger1 trigger1 0 0
@@ -68,9 +73,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger10) v(spad10) v(xcol.nrech_h_15) i(vipu) i(vidl) v(pd_bias)
+save v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger10) v(spad10) v(xcol.nrech_h) i(vipu) i(vidl) v(pd_bias)
 tran 10n 12u
-let nrech_h_far = v(xcol.nrech_h_15)
+* Capacitance-only extraction makes each track one node, so its far end is the track itself.
+let nrech_h_far = v(xcol.nrech_h)
 let ipu = -i(vipu)
 let idl = i(vidl)
 wrdata startup.txt v(vdd) v(vddh) i(vvdd) i(vvddh) ipu idl v(trigger10) v(spad10) nrech_h_far
@@ -83,7 +89,7 @@ set vddh_level = "$&vddh_level"
 alter @vvdd[pwl] = [ 0 0 100n $vdd_level ]
 alter @vvddh[pwl] = [ 0 0 100n $vddh_level ]
 tran 2n 1.5u
-let nrech_h_far = v(xcol.nrech_h_15)
+let nrech_h_far = v(xcol.nrech_h)
 let ipu = -i(vipu)
 let idl = i(vidl)
 wrdata startup_fast.txt v(vdd) v(vddh) i(vvdd) i(vvddh) ipu idl v(trigger10) v(spad10) nrech_h_far
@@ -93,7 +99,7 @@ alter @vvdd[pwl] = [ 0 0 4u 0 5u $vdd_level ]
 alter @vvddh[pwl] = [ 0 0 1u $vddh_level ]
 alter @vtrigger10[pwl] = [ 0 0 2u 0 2.00005u 1 2.00025u 1 2.0003u 0 ]
 tran 5n 6u
-let nrech_h_far = v(xcol.nrech_h_15)
+let nrech_h_far = v(xcol.nrech_h)
 wrdata startup_vddh.txt v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger10) v(spad10) nrech_h_far
 
 * VDD falls 2 ns into a recharge pulse, and 1010 fires 200 ns later
@@ -106,7 +112,7 @@ alter @vpd_bias[pwl] = [ 0 $vdd_level 5n $vdd_level 5.1n 0 ]
 alter @vnrech_gate[pwl] = [ 0 1 100n 1 100.1n 0 108n 0 108.1n 1 ]
 alter @vtrigger10[pwl] = [ 0 0 304n 0 304.05n 1 304.25n 1 304.3n 0 ]
 tran 1n 700n
-let nrech_h_far = v(xcol.nrech_h_15)
+let nrech_h_far = v(xcol.nrech_h)
 wrdata startup_drop.txt v(vdd) v(vddh) v(trigger10) v(spad10) nrech_h_far
 
 * pd falls at 20 ns with both supplies up, the column asleep

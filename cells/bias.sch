@@ -154,7 +154,7 @@ N 820 -180 940 -180 {lab=cb}
 C {lab_pin.sym} 980 -180 0 1 {name=l54 lab=vss}
 N 980 -150 980 -20 {lab=ca}
 C {lab_wire.sym} 980 -80 0 0 {name=l55 lab=ca}
-C {sg13g2_pr/rppd.sym} 980 10 0 0 {name=R3 w=0.5u l=36u model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 980 10 0 0 {name=R3 w=0.5u l=146.18u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 40 0 1 {name=l56 lab=vss}
 T {M20: follower closing the loop,
 long for low leakage. R3: about

@@ -121,7 +121,7 @@ def count_errors(avalanche_groups, published, start=0.0):
 
 
 def recovered(waves, vddh, pixel, lines):
-    """Boolean trace: the pixel's cathode, nrech_h and every line far end are back up."""
+    """Boolean trace: the pixel's cathode, nrech_h and every line are back up."""
     good = waves[f"spad{pixel}"] > vddh - 0.25
     good &= waves["nrech_h_far"] > 0.9 * vddh
     for line in lines:

@@ -1,4 +1,5 @@
-"""Model bench: block runs give the model its parameters, then the column and the model replay the same arrivals."""
+"""Model benches: block runs give the model its parameters, then the column and the model replay the same arrivals,
+or the model alone gives its dead time."""
 
 import json
 import math
@@ -54,6 +55,7 @@ PARAMETER_FIGURES = [
     "jitter_ps", "nrech_fall_ns", "nrech_rise_ns", "rearm_ns", "idle_ns", "lines_ns", "hold_ns",
 ]
 FIGURES = ["detected", "column_detected", "count_diff", "dead_ns"] + PARAMETER_FIGURES
+TIMING_FIGURES = ["dead_ns"] + [name for name in PARAMETER_FIGURES if name != "jitter_ps"]
 
 
 class BenchError(RuntimeError):
@@ -220,8 +222,8 @@ def recharge_pulse(waves, vdd, vddh, edges, pixel, stop):
     """Offsets of the first recharge pulse after the pixel fires, all in ns.
 
     The pulse starts at the last clock edge before the logic's nrech falls and ends at the
-    last one before it rises. Re-arming, idle outputs and lines count from nrech_h at the
-    far pixel falling through VDDH/2, and each must hold until stop. hold_ns is how long
+    last one before it rises. Re-arming, idle outputs and lines count from nrech_h
+    falling through VDDH/2, and each must hold until stop. hold_ns is how long
     before that fall an avalanche may start and still be running when MR starts to charge
     the cathode, so that MR holds it instead of re-arming it.
     """
@@ -302,10 +304,10 @@ def read_jitter(text):
     return value
 
 
-def parameters(corner, period_ns, first_edge_ns, measured, jitter_ps):
+def parameters(corner, period_ns, first_edge_ns, measured, jitter_ps, made_by=None):
     return {
         "corner": corner,
-        "made_by": f"edges.sp, noise.sp at {corner}",
+        "made_by": made_by or f"edges.sp, noise.sp at {corner}",
         "clock_period_ns": period_ns,
         "clock_first_edge_ns": first_edge_ns,
         **{key: measured[key] for key in ("edge_ns", "address_ns", "strobe_ns")},
@@ -451,23 +453,48 @@ def prepare(env):
     return read_clock(wrapper)
 
 
+def parameter_runs(env, simulate, noise=True):
+    """Block runs of one corner and the parameter file made from them.
+
+    Without the noise run the jitter is written as zero, which the dead time never uses.
+    """
+    folder = env["SIGNOFF_DIR"]
+    period_ns, first_edge_ns = prepare(env)
+    values = {k: v for k, v in env.items() if k != "SIGNOFF_CORNER"}
+    corner = env["SIGNOFF_CORNER"]
+
+    (folder / "edges.sp").write_text(fill((TEMPLATES / "edges.sp").read_text(), values))
+    decks = [folder / "edges.sp"]
+    if noise:
+        (folder / "noise.sp").write_text(noise_deck(NOISE_DECK.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT))
+        decks.append(folder / "noise.sp")
+    cpu = simulate(decks, folder)
+    measured, notes = measure_edges(load(folder / "edges.txt"), period_ns, first_edge_ns)
+    if noise:
+        jitter, made_by = read_jitter((folder / "noise.log").read_text()), None
+    else:
+        jitter, made_by = 0.0, f"edges.sp at {corner}, jitter not simulated"
+    values_json = parameters(corner, period_ns, first_edge_ns, measured, jitter, made_by)
+    parameter_path = folder / "parameters.json"
+    parameter_path.write_text(json.dumps(values_json, indent=2) + "\n")
+    return values_json, model.load_parameters(parameter_path), notes, cpu
+
+
+def timing_bench(env, simulate=None):
+    """The model's dead time from the edge run alone; returns the figures and the notes."""
+    values_json, loaded, notes, cpu = parameter_runs(env, simulate or run_decks, noise=False)
+    figures = {"dead_ns": float(model.dead_time(loaded, model.read_cycles(RTL)))}
+    figures |= {k: v for k, v in parameter_figures(values_json).items() if k != "jitter_ps"}
+    figures |= {f"cpu_{name}_s": seconds for name, seconds in cpu.items()}
+    return figures, notes
+
+
 def bench(env, simulate=None):
     """All runs of one corner; returns the figures and the notes, with the CPU seconds of each deck among the figures."""
     simulate = simulate or run_decks
     folder = env["SIGNOFF_DIR"]
-    period_ns, first_edge_ns = prepare(env)
+    values_json, loaded, notes, cpu = parameter_runs(env, simulate)
     values = {k: v for k, v in env.items() if k != "SIGNOFF_CORNER"}
-
-    # Parameter runs
-    (folder / "edges.sp").write_text(fill((TEMPLATES / "edges.sp").read_text(), values))
-    (folder / "noise.sp").write_text(noise_deck(NOISE_DECK.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT))
-    cpu = simulate([folder / "edges.sp", folder / "noise.sp"], folder)
-    measured, notes = measure_edges(load(folder / "edges.txt"), period_ns, first_edge_ns)
-    jitter = read_jitter((folder / "noise.log").read_text())
-    values_json = parameters(env["SIGNOFF_CORNER"], period_ns, first_edge_ns, measured, jitter)
-    parameter_path = folder / "parameters.json"
-    parameter_path.write_text(json.dumps(values_json, indent=2) + "\n")
-    loaded = model.load_parameters(parameter_path)
 
     # Column on the arrivals
     arrivals = model.load_arrivals(ARRIVALS)
@@ -497,9 +524,9 @@ def bench(env, simulate=None):
     return figures, notes
 
 
-def report(figures, notes, stream=None):
+def report(figures, notes, stream=None, required=FIGURES):
     """Print notes and figures; a required figure that is missing or not finite is refused before anything is printed."""
-    missing = [n for n in FIGURES if n not in figures]
+    missing = [n for n in required if n not in figures]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
     for name, value in figures.items():
@@ -508,11 +535,18 @@ def report(figures, notes, stream=None):
     post.report(figures, notes, stream)
 
 
-def main(argv=None):
+def main(argv=()):
+    """`model` compares the column with the model on the arrivals, `timing` gives the model's dead time alone."""
+    which = argv[0] if argv else "model"
+    entries = {"model": (bench, FIGURES), "timing": (timing_bench, TIMING_FIGURES)}
+    if which not in entries or len(argv) > 1:
+        print(f"usage: python3 -m moorbus.model_bench [{' | '.join(entries)}]", file=sys.stderr)
+        return 2
+    run, required = entries[which]
     stopped = (BenchError, WaveError, model.ModelError, OSError)
     try:
-        figures, notes = bench(environment())
-        report(figures, notes)
+        figures, notes = run(environment())
+        report(figures, notes, required=required)
     except stopped as error:
         print(f"model bench stopped: {error}", file=sys.stderr)
         return 1
@@ -520,4 +554,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -42,6 +42,7 @@ MODES = [
 ]
 
 LINES = ["nout_far"] + [f"na{j}_far" for j in range(4)] + [f"nab{j}_far" for j in range(4)]
+OUTPUTS = ["out"] + [f"a{j}" for j in range(4)] + [f"ab{j}" for j in range(4)]
 
 
 def pattern(waves):
@@ -67,12 +68,14 @@ def pattern(waves):
         raise WaveError("the pattern holds no isolated avalanche")
 
     low, lag = nrech_cycle(waves, vdd, vddh)
-    measured, worst = [], []
-    for group in grouped:
+    measured, worst, arming = [], [], []
+    for index, group in enumerate(grouped):
         if len(group) > 1:
             margin, phase_margin = pair_margin(waves, vdd, group)
             measured.append(margin)
             worst.append(phase_margin)
+            stop = grouped[index + 1][0].time if index + 1 < len(grouped) else waves.end
+            arming.append(arm_margin(waves, vdd, group, stop))
     if not worst:
         raise WaveError("the pattern holds no pair")
     figures = {
@@ -89,8 +92,35 @@ def pattern(waves):
         "strobe_to_nrech_max_ns": max(lag) * 1e9,
         "pair_margin_ns": min(measured) * 1e9,
         "pair_margin_worst_phase_ns": min(worst) * 1e9,
+        "arm_margin_ns": min(arming) * 1e9,
     }
     return figures, notes
+
+
+def arm_margin(waves, vdd, group, stop):
+    """Time from the last receiver output of a pair falling to the logic arming again.
+
+    arm rises at the clock edge that enters RELEASE, the last edge before the logic's
+    nrech rises, and the clash gate acts on it at that edge. The 1 ns output delay of
+    the co-simulation comes after it, so it is not counted.
+    """
+    first = group[0]
+    fall = first_crossing_after(waves, "nrech", vdd / 2, -1, first.time, stop)
+    rise = None if fall is None else first_crossing_after(waves, "nrech", vdd / 2, 1, fall, stop)
+    if rise is None:
+        raise WaveError(f"no recharge pulse after the pair at {first.time * 1e9:.1f} ns")
+    edges = [e for e in crossings(waves.time, waves["clock"], vdd / 2, 1) if e < rise]
+    if not edges:
+        raise WaveError("the clock does not cover the pair's recharge")
+    last = fall
+    for name in OUTPUTS:
+        if waves.at(name, fall) < vdd / 2:
+            continue
+        down = first_crossing_after(waves, name, vdd / 2, -1, fall, stop)
+        if down is None:
+            raise WaveError(f"{name} stays high after the pair at {first.time * 1e9:.1f} ns")
+        last = max(last, down)
+    return edges[-1] - last
 
 
 def pair_margin(waves, vdd, group):
@@ -122,7 +152,7 @@ def pair_margin(waves, vdd, group):
 
 
 def nrech_cycle(waves, vdd, vddh):
-    """Low time of nrech_h at the far end, and the delay from each strobe to its fall."""
+    """Low time of nrech_h, and the delay from each strobe to its fall."""
     falls = crossings(waves.time, waves["nrech_h_far"], vddh / 2, -1)
     rises = crossings(waves.time, waves["nrech_h_far"], vddh / 2, 1)
     strobes = crossings(waves.time, waves["strobe"], vdd / 2, 1)

@@ -536,3 +536,38 @@ def test_bench_exits_nonzero_when_a_run_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(mb, "run_decks", failing)
     assert mb.main() == 1
     assert capsys.readouterr().out == ""
+
+
+def test_timing_runs_the_edges_alone_and_prints_the_dead_time(tmp_path, monkeypatch, capsys):
+    folder = bench_setup(tmp_path, monkeypatch, fake_model(dead=41.5), write=("edges",))
+    ran = []
+    simulate = mb.run_decks
+
+    def record(decks, where):
+        ran.extend(deck.stem for deck in decks)
+        return simulate(decks, where)
+
+    monkeypatch.setattr(mb, "run_decks", record)
+    assert mb.main(["timing"]) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("note"))
+    assert ran == ["edges"]
+    assert set(mb.TIMING_FIGURES) <= set(figures)
+    assert float(figures["dead_ns"]) == pytest.approx(41.5)
+    assert float(figures["lines_ns"]) == pytest.approx(5.71, abs=TOLERANCE)
+    assert "jitter_ps" not in figures and "count_diff" not in figures
+    written = json.loads((folder / "parameters.json").read_text())
+    assert written["jitter_ps"] == 0.0 and "jitter not simulated" in written["made_by"]
+
+
+@pytest.mark.parametrize("case", ["no wrdata", "nan dead time"])
+def test_timing_exits_nonzero_without_a_figure(tmp_path, monkeypatch, capsys, case):
+    model = fake_model(dead=float("nan") if case == "nan dead time" else 40.0)
+    bench_setup(tmp_path, monkeypatch, model, write=() if case == "no wrdata" else ("edges",))
+    assert mb.main(["timing"]) == 1
+    assert "dead_ns" not in capsys.readouterr().out
+
+
+def test_unknown_entry_is_refused(capsys):
+    assert mb.main(["dead"]) == 2
+    assert mb.main(["timing", "extra"]) == 2

@@ -14,7 +14,7 @@ LONE = {k: 200 * NS + 97 * NS * k for k in range(16)}
 PAIRS = [((0, 1800 * NS), (8, 1805 * NS)), ((15, 2000 * NS), (7, 2020 * NS))]
 
 
-def pattern_waves(dead=None, edge=None, address=None, flag=None, drop=(), extra=(), clash_late=None):
+def pattern_waves(dead=None, edge=None, address=None, flag=None, drop=(), extra=(), clash_late=None, rails_late=None):
     """A clean column run; dead and edge give per-pixel times in ns, the rest spoil it.
 
     address and flag are keyed by (pixel, paired), so a pair's first event is told apart
@@ -23,6 +23,7 @@ def pattern_waves(dead=None, edge=None, address=None, flag=None, drop=(), extra=
     dead = dead or {}
     edge = edge or {}
     clash_late = clash_late or {}
+    rails_late = rails_late or {}
     address = address or {}
     flag = flag or {}
     wave = Builder(STOP)
@@ -75,8 +76,9 @@ def pattern_waves(dead=None, edge=None, address=None, flag=None, drop=(), extra=
     for index, pair in enumerate(PAIRS):
         pixel, t = pair[1]
         late = clash_late.get(index, 0.0) * NS
+        held = rails_late.get(index, 0.0) * NS
         for b in range(4):
-            rails[f"a{b}" if (pixel >> b) & 1 else f"ab{b}"].append((t + 1.5 * NS + late, pair[0][1] + 30 * NS))
+            rails[f"a{b}" if (pixel >> b) & 1 else f"ab{b}"].append((t + 1.5 * NS + late, pair[0][1] + 30 * NS + held))
     for name, spans in rails.items():
         merged = []
         for rise, fall in sorted(spans):
@@ -154,6 +156,24 @@ def test_pair_margin_takes_the_tighter_pair(late):
 def test_pair_margin_goes_negative_after_the_window():
     figures, _ = post.pattern(pattern_waves(clash_late={1: 6.0}))
     assert figures["pair_margin_ns"] == pytest.approx(-1.5, abs=0.01)
+
+
+def test_arm_margin_known_answer():
+    # each pair's outputs fall 30 ns after its first avalanche, and arm rises at the
+    # edge 34 ns after it, the last before the logic's nrech rises at 36 ns
+    figures, _ = post.pattern(pattern_waves())
+    assert figures["arm_margin_ns"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("late", [{0: 1.5, 1: 3.0}, {0: 3.0, 1: 1.5}])
+def test_arm_margin_takes_the_later_release_in_either_order(late):
+    figures, _ = post.pattern(pattern_waves(rails_late=late))
+    assert figures["arm_margin_ns"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_arm_margin_goes_negative_when_a_rail_outlasts_the_edge():
+    figures, _ = post.pattern(pattern_waves(rails_late={1: 5.5}))
+    assert figures["arm_margin_ns"] == pytest.approx(-1.5, abs=0.01)
 
 
 def test_dead_time_waits_for_the_slowest_condition():
@@ -516,3 +536,8 @@ def test_pattern_with_a_missing_trigger_fails():
     waves.vectors["trigger3"] = np.zeros_like(waves.time)
     with pytest.raises(WaveError):
         post.pattern(waves)
+
+
+def test_arm_margin_fails_when_a_rail_never_falls():
+    with pytest.raises(WaveError, match="stays high"):
+        post.pattern(pattern_waves(rails_late={0: 250.0}))

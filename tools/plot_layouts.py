@@ -10,6 +10,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 WIDTH = 800
+MAX_HEIGHT = 1000
 
 
 def plot(gds, png):
@@ -23,8 +24,12 @@ def plot(gds, png):
     view.zoom_fit()
     layout = view.cellview(0).layout()
     box = layout.top_cell().dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
-    view.save_image(str(png), WIDTH, height)
+    # a tall block, such as the pixel array, keeps its shape within MAX_HEIGHT
+    aspect = box.height() / box.width()
+    width, height = WIDTH, max(200, int(WIDTH * aspect))
+    if height > MAX_HEIGHT:
+        width, height = max(100, int(MAX_HEIGHT / aspect)), MAX_HEIGHT
+    view.save_image(str(png), width, height)
 
 
 def main(argv):

@@ -30,6 +30,17 @@ All figures come from the last `make crossings` run, on the design as committed 
 | `startup`: re-arming without VDD | 500 ns | 174 ns | 101 ns | 116 ns | 116 ns |
 | `startup`: overshoot of `ipu` and `idl` | 10% | 0.5% | 1.4% | 2.4% | 1.3% |
 
+The blocks drawn later, the pixel tile, the pixel array, the level shifter and the bias, had their own short benches run at the same four crossings with `signoff sim signoff/crossings/crossings.toml recharge crosstalk shift ipu`, each on its extracted layout (the array with the schematic pull-up, receivers and bias of its bench). The column benches above were not run again at the crossings after these blocks were drawn.
+
+| bench and figure | limit | slow_hot | fast_cold | rc_worst | rc_best |
+|---|---|---|---|---|---|
+| `recharge`: `nrech_h` falling to the cathode at 90% of excess bias | 2 ns | 1.67 ns | 0.93 ns | 1.11 ns | 1.11 ns |
+| `crosstalk`: lowest quiet line, share of VDDH | 0.8 min | 0.861 | 0.847 | 0.852 | 0.857 |
+| `shift`: level shifter, worse edge to 10% or 90% | 2.0 ns | 1.72 ns | 0.80 ns | 0.96 ns | 0.96 ns |
+| `shift`: falling and rising edge | | 1.72, 1.50 ns | 0.78, 0.80 ns | 0.87, 0.96 ns | 0.87, 0.96 ns |
+| `ipu`: bias current to the pull-ups | 20 to 50 uA | 27.2 uA | 31.7 uA | 29.0 uA | 35.1 uA |
+| `ipu`: `idl` beside it | | 9.8 uA | 12.3 uA | 10.0 uA | 12.5 uA |
+
 The receiver holds no resistor or MIM capacitor and its extracted wiring does not change with the passives corner, so its figures are the same at `rc_worst` and `rc_best`.
 
 ## What the crossings found
