@@ -3,14 +3,15 @@ Moorbus setup: address at the latch ahead of the strobe, pixels 0000 and 1111
 .include $ROOT/benches/lib/spad.spice
 .include $ROOT/benches/lib/logic_inputs.spice
 
-* Supplies, up from zero in 1 ns
+* Supplies, up from zero in 5 ns
 * The operating point of the whole column does not always converge at the
 * slow corner, asleep or awake, while one with the column unpowered always
 * does. The bias starts through its own start-up branch and is settled long
-* before the first avalanche at 80 ns.
-vvdd vdd 0 pwl(0 0 1n {vdd})
-vvddh vddh 0 pwl(0 0 1n {vddh})
-vvlogic vlogic 0 pwl(0 0 1n {vdd})
+* before the first avalanche at 80 ns. With a 1 ns ramp, KLU lost its time
+* step at 17 ns in one slow mismatch sample.
+vvdd vdd 0 pwl(0 0 5n {vdd})
+vvddh vddh 0 pwl(0 0 5n {vddh})
+vvlogic vlogic 0 pwl(0 0 5n {vdd})
 vpd pd_source 0 0
 rpd pd_source pd 1k
 

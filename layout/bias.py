@@ -18,16 +18,19 @@ PITCH = 600  # metal2 track pitch, nm
 
 # Unit orders. Each name is one PCell; nets are "gate strip0 strip1 ...".
 # M1 sits in the middle of the eight M2 units with a ring of dummies round them.
+# The dummies beside the array are one finger each, next to the array's outer
+# fingers, because every dummy finger is one more device in every column run.
 ARRAY = """
-dummy dummy dummy dummy dummy
-dummy M2    M2    M2    dummy
-dummy M2    M1    M2    dummy
-dummy M2    M2    M2    dummy
-dummy dummy dummy dummy dummy
+side  dummy dummy dummy side
+side  M2    M2    M2    side
+side  M2    M1    M2    side
+side  M2    M2    M2    side
+side  dummy dummy dummy side
 """
 ARRAY_UNITS = {"M1": "vn vss vn:drain vss vn:drain vss vn:drain",
                "M2": "vn nr vpx nr vpx nr vpx",
-               "dummy": "vss vss vss vss vss vss vss"}
+               "dummy": "vss vss vss vss vss vss vss",
+               "side": "vss vss vss"}
 IPU_MIRROR = "dummy M15 M15 M14 M15 M15 dummy"
 IPU_UNITS = {"M14": "y vss y vss", "M15": "y vss ipu vss", "dummy": "vss vss vss vss"}
 VP_MIRROR = "dummy M18 M3 M4 M13 dummy"
@@ -137,6 +140,8 @@ for row, units in enumerate(reversed(rows)):
     channel(f"array{row}", y + 2500, +1, "vpx nr vss vn:drain vn")
     for column, unit in enumerate(units):
         x = ARRAY_X + column * ARRAY_COLUMN
+        if unit == "side" and column == 0:
+            x += 4 * (500 + 380)
         mosfet("nmos", x, y, 2000, 500, ARRAY_UNITS[unit], True, f"array{row}", f"array{row - 1}")
 ARRAY_TOP = y + 2500 + 5 * PITCH
 ARRAY_RIGHT = x + 4700

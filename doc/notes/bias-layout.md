@@ -2,7 +2,7 @@
 
 The bias is drawn by `layout/bias.py`. The beta multiplier's array sits in the top left corner, with the two kick capacitors to its right. Under it lie the two main rows with their routing channels, and the two rppd bars run along the bottom.
 
-The array is a 5 by 5 grid of 10u/0.5u units with five 2 um fingers each. M1 is the centre unit, the eight M2 units surround it, and a ring of sixteen dummies surrounds all nine, so every active unit sees the same neighbours. Each row of units has a channel of Metal2 tracks above it. The strips of the row below rise to the lower tracks (`vpx`, `nr`, `vss` and M1's drains), while the gates of the row above drop to the top track (`vn`), so a strip and a gate never meet on Metal1. A substrate tie stands on each side of the array and reaches every channel's `vss` track.
+The array is a 5 by 5 grid of 10u/0.5u units with five 2 um fingers each. M1 is the centre unit, the eight M2 units surround it, and a ring of sixteen dummies surrounds all nine, so every active unit sees the same neighbours. The six dummies above and below the array are full units. The ten at its sides and corners are single fingers placed at the pitch of the array's outer fingers, because each dummy finger is one more device in every column run, and eighty of them had made the bias the largest block in the extracted column after the pixel array. Each row of units has a channel of Metal2 tracks above it. The strips of the row below rise to the lower tracks (`vpx`, `nr`, `vss` and M1's drains), while the gates of the row above drop to the top track (`vn`), so a strip and a gate never meet on Metal1. A substrate tie stands on each side of the array and reaches every channel's `vss` track.
 
 The nmos row hangs from y = 0 with its strips rising to one channel, and the pmos row hangs from its own line with its strips dropping to a second channel. The gates of both rows join on poly bars and reach a gate channel between the rows. The nmos gates take the upper half of that channel and the pmos gates the lower half, so their Metal1 wires never cross. Each net that appears in more than one channel has one Metal3 riser, which lands a via on each of its tracks. The `vss` and `vdd`/`vddh` strips go straight to the rails on Metal1.
 
