@@ -7,8 +7,9 @@ Moorbus setup: address at the latch ahead of the strobe, pixels 0000 and 1111
 * The operating point of the whole column does not always converge at the
 * slow corner, asleep or awake, while one with the column unpowered always
 * does. The bias starts through its own start-up branch and is settled long
-* before the first avalanche at 80 ns. With a 1 ns ramp, KLU lost its time
-* step at 17 ns in one slow mismatch sample.
+* before the first avalanche at 55 ns. Unlike the other column decks this one
+* keeps the default solver, because KLU lost its time step 17 to 19 ns into the
+* power-up in a few slow mismatch samples.
 vvdd vdd 0 pwl(0 0 5n {vdd})
 vvddh vddh 0 pwl(0 0 5n {vddh})
 vvlogic vlogic 0 pwl(0 0 5n {vdd})
@@ -20,22 +21,18 @@ rpd pd_source pd 1k
 * drives nrech through the same kit buffer as the logic wrapper. The first
 * pulse sets every cathode at VDDH during power-up, the second comes two clock
 * cycles long about 26 ns after the first strobe.
-vnrech nrech_source 0 pwl(0 0 10n 0 10.1n {vdd} 108n {vdd} 108.1n 0 116n 0 116.1n {vdd})
+vnrech nrech_source 0 pwl(0 0 10n 0 10.1n {vdd} 83n {vdd} 83.1n 0 91n 0 91.1n {vdd})
 xnrech nrech nrech_source vlogic 0 sg13g2_buf_4
 
 * Column, its SPADs and the logic's input gates
 .include $ROOT/benches/lib/testbed.spice
 
-* KLU solver
-* It gave the same edges as the default solver on the extracted column, about 30% faster.
-.options klu
-
 xinputs strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd vlogic
 + strobe_n out_n a0_n a1_n a2_n a3_n ab0_n ab1_n ab2_n ab3_n pd_n rst_n_n vlogic 0 logic_inputs
 
 * Avalanches, nearest and farthest pixel
-vtrigger0 trigger0 0 pwl(0 0 80n 0 80.05n 1 80.25n 1 80.3n 0)
-vtrigger15 trigger15 0 pwl(0 0 140n 0 140.05n 1 140.25n 1 140.3n 0)
+vtrigger0 trigger0 0 pwl(0 0 55n 0 55.05n 1 55.25n 1 55.3n 0)
+vtrigger15 trigger15 0 pwl(0 0 115n 0 115.05n 1 115.25n 1 115.3n 0)
 vtrigger1 trigger1 0 0
 vtrigger2 trigger2 0 0
 vtrigger3 trigger3 0 0
@@ -57,7 +54,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) v(strobe) v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(trigger0) v(trigger15)
-tran 0.5n 155n
+tran 0.5n 130n
 wrdata setup.txt v(vdd) v(vddh) v(strobe) v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(trigger0) v(trigger15)
 .endc
 .end

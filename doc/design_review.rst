@@ -273,3 +273,91 @@ layouts and the pixel, bias and level shifter as schematics.
      - The README's CI figures were not those of the fresh run.
      - The README gives the figures of the final clean-clone run and names it.
      - The README.
+
+Whole column drawn
+------------------
+
+With the specification built, the plan gained its sections on drawing the
+pixel array, the bias and the level shifters, and on the timing of the
+collision window for the 30 ns stretch row. One more review worked cases
+through them by hand, with the measured figures of the column to hand, and
+added DR17 to DR21. DR18, DR20 and DR21 bear on the drawing and are covered
+now. DR17 and DR19 bear on the dead-time work, which has not been started, so
+their last column is what stands today. Every figure here comes from the
+clean-clone ``.ci/run`` of @CI@ with the whole column extracted (capacitance
+only), unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - DR17
+     - Pair B with its strobe just before a capturing edge. A window counted
+       in half cycles from a strobe whose delay moves with the corner lands
+       only on a 2 ns grid, so one choice leaves the pair margin near zero at
+       fast and the next costs 2 ns of dead time.
+     - Breaks the pair row at fast, or misses 30 ns
+     - The model chooses the half-cycle count for a pair margin of 1 ns at
+       every corner and phase, and 30 ns is stated as the best case.
+     - Not built yet. The full-cycle window of today holds the row
+       ``collision_margin`` at @PAIR@ ns at the worst phase (typ, slow,
+       fast), and the stretch row stays in ``signoff/pending``.
+   * - DR18
+     - A pair, then a lone event. ``arm`` rises on entry to RELEASE, and a
+       pair whose rails both still read active then sets the collision flag
+       at once, so the next lone event is published flagged. The pattern had
+       no lone event after a pair.
+     - Breaks "nothing else flagged"
+     - The pattern places a lone event right after each pair, still 20
+       avalanches with every pixel once alone, and prints the time from the
+       last receiver output of the pair falling to the edge that arms the
+       logic, held to 0.5 ns or more by the project row ``arm_margin``. The
+       logic is mended only if the drawn lines shorten that margin.
+     - ``pattern`` at every corner: ``arm_margin`` @ARM@ ns (typ, slow,
+       fast), and both lone events after the pairs were published unflagged.
+       With the estimated line loads, before the array was drawn, a
+       ``signoff sim`` of the pattern at slow gave 0.42 ns, short of the
+       row. The drawn lines carry about 37 fF of wiring against the 90 fF
+       estimate, the pair's lines come back sooner, and the margin grew, so
+       the logic was left as it is and no logic bench case was added.
+   * - DR19
+     - Closing edge to ``nrech_h``. The 1.8 ns target leaves 0.8 ns for the
+       kit cells, the shifter and the line, which take 1.6 ns, and the rise
+       of ``nrech_h`` after a one-cycle pulse was in no budget or row.
+     - Misses the 30 ns target unseen
+     - The shifter's block row is taken per edge, to 10% and 90% of VDDH,
+       and the model prints ``nrech_rise_ns``.
+     - ``signoff/level_shifter.toml``, extracted, loaded with sixteen pixel
+       gates and the extracted array's ``nrech_h`` wiring: worse edge
+       @SHIFT@ ns (typ, slow, fast) against 2.0 ns. At slow the falling edge
+       alone is 1.5 ns, so the 0.8 ns falling path of the dead-time work
+       needs a stronger pair or first driver stage. ``model_timing`` prints
+       ``nrech_rise_ns`` at every corner.
+   * - DR20
+     - A short ``model_timing`` bench that held only the falling edges would
+       not see the planted bias fault, whose weak pull-ups show only in the
+       recharge and the line release.
+     - A fault that catches nothing
+     - ``model_timing`` runs the whole edge run (strobe, ``nrech_h`` path,
+       re-arming and line release) and then the model, and the fault aims
+       at it. The ``model`` bench keeps the 40-arrival comparison with its
+       own edge run.
+     - The ``[[fault]]`` ``bias_ipu_mirror_inverted``, now drawn into the
+       bias's layout as well as its sheet, failed ``model_dead_time`` at
+       every corner: @FAULT@ ns (typ, slow, fast) against @DEAD@ ns without
+       it. Its rerun took about @FAULTCPU@ CPU minutes, against 39 when it
+       reran the 40-arrival column.
+   * - DR21
+     - Doubling ``ipu`` for faster lines gives 54 to 74 uA and fails the
+       new bias row.
+     - Minor
+     - The pull-up current is to be doubled through its own mirror ratio,
+       and ``wake`` rerun at slow.
+     - ``signoff/bias.toml``: ``ipu`` @IPU@ uA (typ, slow, fast) against 20
+       to 50 uA. The doubling belongs to the dead-time work and has not been
+       made.

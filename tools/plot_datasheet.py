@@ -271,7 +271,7 @@ def plot_event(waves, avalanche, timing, path, label):
 
     panels = [
         ("pixel", [(f"trigger{k}", "trigger"), (f"spad{k}", f"spad{k}")]),
-        ("VDDH lines", [("nout_far", "nout_far"), ("nrech_h_far", "nrech_h_far")]),
+        ("VDDH lines", [("nout_far", "nout"), ("nrech_h_far", "nrech_h")]),
         ("receiver", [("out", "out"), ("strobe", "strobe")]),
         ("logic", [("nrech", "nrech"), ("event", "event")]),
     ]

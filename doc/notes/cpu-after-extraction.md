@@ -1,0 +1,11 @@
+# CPU time after the whole column was extracted
+
+The first clean-clone CI run with the pixel array, the bias and the level shifters drawn took 129.5 CPU minutes, against 120. The extracted column simulates every finger as a device of its own. The array has 224 devices where the schematic had 144, and the bias had 181 where its sheet has 41, eighty of them fingers of the dummy ring. The 40-arrival column of the model bench went from 490 to 675 s a corner to 670 to 740 s, and `modes` from 355 to 488 s.
+
+Three changes brought the run back:
+
+- Every transient deck of the column uses KLU (`.options klu`). On the pattern at slow it gave the same figures to the last printed digit in 407 s instead of 570 s. The co-simulated runs gain less, about 6% on the 40 arrivals, because much of their time goes to the clock's events. The noise deck keeps the default solver, which `.noise` needs.
+- The ten dummies at the sides and corners of the bias's beta-multiplier array are single fingers next to the array's outer fingers. The six above and below stay full units. That removes forty devices from every column run.
+- `signoff run` runs at most five simulations at once. The same edge run took 59 s of CPU alone, 64 s with four side by side and 72 s with eight, on this machine's eight cores.
+
+The next clean-clone run took 109.8 CPU minutes and 27.8 minutes.
