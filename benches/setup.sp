@@ -19,9 +19,10 @@ rpd pd_source pd 1k
 * Recharge pulses
 * The state machine is left out, because the figure is analog. The bench
 * drives nrech through the same kit buffer as the logic wrapper. The first
-* pulse sets every cathode at VDDH during power-up, the second comes two clock
-* cycles long about 26 ns after the first strobe.
-vnrech nrech_source 0 pwl(0 0 10n 0 10.1n {vdd} 83n {vdd} 83.1n 0 91n 0 91.1n {vdd})
+* pulse sets every cathode at VDDH during power-up. The second, two clock
+* cycles long, comes 6 ns after the first strobe, sooner than the state machine
+* would send it, and the lines have 24 ns to settle before the second avalanche.
+vnrech nrech_source 0 pwl(0 0 10n 0 10.1n {vdd} 63n {vdd} 63.1n 0 71n 0 71.1n {vdd})
 xnrech nrech nrech_source vlogic 0 sg13g2_buf_4
 
 * Column, its SPADs and the logic's input gates
@@ -32,7 +33,7 @@ xinputs strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd vlogic
 
 * Avalanches, nearest and farthest pixel
 vtrigger0 trigger0 0 pwl(0 0 55n 0 55.05n 1 55.25n 1 55.3n 0)
-vtrigger15 trigger15 0 pwl(0 0 115n 0 115.05n 1 115.25n 1 115.3n 0)
+vtrigger15 trigger15 0 pwl(0 0 95n 0 95.05n 1 95.25n 1 95.3n 0)
 vtrigger1 trigger1 0 0
 vtrigger2 trigger2 0 0
 vtrigger3 trigger3 0 0
@@ -54,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) v(strobe) v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(trigger0) v(trigger15)
-tran 0.5n 130n
+tran 0.5n 110n
 wrdata setup.txt v(vdd) v(vddh) v(strobe) v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(trigger0) v(trigger15)
 .endc
 .end

@@ -62,43 +62,54 @@ best-case passives). Each drives the logic from VDD.
 
 ## Results
 
-Every figure comes from the `.ci/run` on a clean clone of commit 8b62192. The
-last three rows come from the drawn blocks' own configurations in that run.
-The plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from
-that run's `build/signoff/moorbus` folder.
-The column rows simulate the pull-ups, the nine receivers and the delay line
-from their extracted layouts (capacitance only),
-and the pixels, the bias, the level shifters and the line wires as schematics
-with estimated wire loads. The model rows come from the Python model with
-parameters from block simulations at the same corner.
+Every figure comes from the `.ci/run` on a clean clone of commit @COMMIT@. The
+block rows come from the drawn blocks' own configurations in that run. The
+plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from
+that run's `build/signoff/moorbus` folder. The column rows simulate every
+block of the IP from its extracted layout (capacitance only, with coupling
+between neighbouring wires): the pixel array with its tracks, the pull-ups,
+the nine receivers, the delay line, the bias and both level shifters. The
+SPAD is a bench model, the logic interface uses the kit's standard cells, and
+each line carries a 10 fF estimate of the route into the column bottom. The
+model rows come from the Python model with parameters from block simulations
+at the same corner.
 
 | parameter | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
-| pattern errors (20 avalanches, two pairs) | 0 | 0 | 0 | 0 | `pattern`, extracted blocks |
-| dead time, worst of 16 lone events | 50 ns | 40.1 ns | 40.3 ns | 40.0 ns | `pattern`, extracted blocks |
-| avalanche to `out`, worst position | 2 ns | 0.76 ns | 0.81 ns | 0.73 ns | `pattern`, extracted blocks |
-| spread of that delay over 16 positions | 200 ps | 9.0 ps | 8.7 ps | 9.1 ps | `pattern`, extracted blocks |
-| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1211 ps | 1335 ps | 1199 ps | `setup`, extracted blocks |
-| collision margin at the worst clock phase | 1 ns min | 5.3 ns | 5.5 ns | 5.3 ns | `pattern`, extracted blocks |
-| wake-up to the first correct event | 100 ns | | 63.1 ns | | `wake`, extracted blocks |
-| power-down current, both supplies, 85 C | 1 uA | | | 0.091 uA | `idle`, extracted blocks |
-| active power at 1 Mevent/s | 0.4 mW | 0.220 mW | | | `power`, extracted blocks |
-| bias start-up after both supplies reach 90% | 1000 ns | 19 ns | 209 ns | 19 ns | `startup`, schematic bias |
-| overshoot of `ipu` and `idl` after `pd` falls | 10% | 1.8% | 0.7% | 3.4% | `startup`, schematic bias |
-| `nrech_h` with VDD absent, share of VDDH | 0.9 min | 0.9997 | 0.9996 | 0.9997 | `startup`, schematic shifter |
-| added jitter of the timing edge (an estimate from `.noise`) | 5 ps | 0.030 ps | 0.034 ps | 0.027 ps | `noise`, extracted receiver |
-| detected events on 40 arrivals in 2 us, model and column | | 23, 23 | 23, 23 | 23, 23 | `model` |
-| dead time of the model, worst phase and position | 50 ns | 40.2 ns | 40.6 ns | 40.1 ns | `model`, from block runs |
+| pattern errors (20 avalanches, two pairs) | 0 | 0 | 0 | 0 | `pattern`, extracted |
+| dead time, worst of 16 lone events | 50 ns | 40.1 ns | 40.3 ns | 39.0 ns | `pattern`, extracted |
+| avalanche to `out`, worst position | 2 ns | 0.68 ns | 0.72 ns | 0.66 ns | `pattern`, extracted |
+| spread of that delay over 16 positions | 200 ps | 16.4 ps | 17.4 ps | 16.1 ps | `pattern`, extracted |
+| the same spread with the estimated line RC | 200 ps | 9.0 ps | 8.7 ps | 9.1 ps | `pattern` of commit 8b62192, schematic pixels and lines |
+| address setup before the strobe, least of 20 mismatch samples | 200 ps min | @SETUP@ | `setup`, extracted |
+| collision margin at the worst clock phase | 1 ns min | 5.3 ns | 5.4 ns | 5.3 ns | `pattern`, extracted |
+| last receiver output of a pair to the edge that arms again | 0.5 ns min | 2.55 ns | 1.47 ns | 3.06 ns | `pattern`, extracted |
+| wake-up to the first correct event | 100 ns | | @WAKE@ ns | | `wake`, extracted |
+| power-down current, both supplies, 85 C | 1 uA | | | 0.091 uA | `idle`, extracted |
+| active power at 1 Mevent/s | 0.4 mW | 0.216 mW | | | `power`, extracted |
+| bias start-up after both supplies reach 90% | 1000 ns | 27 ns | 206 ns | 25 ns | `startup`, extracted |
+| overshoot of `ipu` and `idl` after `pd` falls | 10% | 1.5% | 0.0% | 4.1% | `startup`, extracted |
+| `nrech_h` with VDD absent, share of VDDH | 0.9 min | 0.9997 | 0.9996 | 0.9997 | `startup`, extracted |
+| added jitter of the timing edge (an estimate from `.noise`) | 5 ps | 0.020 ps | 0.021 ps | 0.018 ps | `noise`, extracted |
+| detected events on 40 arrivals in 2 us, model and column | | 23, 23 | 24, 24 | 23, 23 | `model` |
+| dead time of the model, worst phase and position | 50 ns | 40.0 ns | 40.4 ns | 39.9 ns | `model_timing`, from block runs |
+| `nrech_h` falling to the cathode at 90% of excess bias | 2 ns | 1.11 ns | 1.38 ns | 0.92 ns | `signoff/pixel.toml`, extracted |
+| lowest quiet line while both neighbours fall | 0.8 VDDH min | 0.856 | 0.854 | 0.860 | `signoff/pixel_array.toml`, extracted |
 | released line to 90% of VDDH | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | `signoff/pullup.toml`, extracted |
 | receiver hysteresis | 0.15 VDDH min | 0.184 | 0.204 | 0.170 | `signoff/receiver.toml`, extracted |
 | delay line at code 10 | 0.8 to 2.0 ns | 1.30 ns | 1.45 ns | 1.29 ns | `signoff/delay_line.toml`, extracted |
+| level shifter, `in` to `out_h` at 10% or 90%, worse edge | 2.0 ns | @SHIFT_TYP@ ns | @SHIFT_SLOW@ ns | @SHIFT_FAST@ ns | `signoff/level_shifter.toml`, extracted |
+| `ipu` to the pull-ups | 20 to 50 uA | 31.8 uA | 27.3 uA | 36.9 uA | `signoff/bias.toml`, extracted |
 
-Dead time falls short of the 30 ns stretch goal, because the 16 ns collision
-window that a 20 ns pair needs and the 8 ns recharge pulse leave no room for
-it at 250 MHz. The state machine's RTL passes its self-checking bench and the
-reset test, and after the kit's stock OpenROAD flow it has 0.146 ns of setup
-slack (slow Liberty) and 0.111 ns of hold slack (fast Liberty) with a 5%
-derate and no routing violation.
+Extraction turns each line into one node, so the line resistance (about
+150 Ohm over 400 um) is not in the extracted figures, and the edge spread is
+also given from the last run with the estimated line RC. Dead time falls short
+of the 30 ns stretch goal. A route to it has not been tried yet: a window that
+can close on either clock edge, a one-cycle recharge pulse, stronger pull-ups
+and a faster level shifter. The state machine's RTL passes its self-checking
+bench and the reset test, and after the kit's stock OpenROAD flow it has
+0.146 ns of setup slack (slow Liberty) and 0.111 ns of hold slack (fast
+Liberty) with a 5% derate and no routing violation.
 
 ## Timing of one event
 
@@ -109,23 +120,25 @@ the worst phase.
 
 | step | time |
 |---|---|
-| timing edge on `out` | 0.75 ns |
-| `strobe` latches the address | 2.02 ns |
+| timing edge on `out` | 0.68 ns |
+| `strobe` latches the address | 1.95 ns |
 | strobe seen through the two-flop synchroniser, state COLLECT | 10 to 14 ns, by clock phase |
 | end of the 4-cycle collision window: `event_o` with `addr` and `collision`, `nrech` low | 29.1 ns (27 to 31 ns by phase) |
-| `nrech_h` low at the far pixel | 29.9 ns |
+| `nrech_h` falls through VDDH/2 | 29.9 ns |
 | `nrech` high after 2 cycles | 37.1 ns |
-| `nrech_h` above 90% of VDDH at the far pixel | 38.0 ns |
-| every line and the cathode back, end of dead time | 38.1 ns |
+| `nrech_h` rises through VDDH/2 | 38.0 ns |
+| every line and the cathode back, `nrech_h` above 90% of VDDH, end of dead time | 38.1 ns |
 
 The timing edge on `out` is the one a time-to-digital converter should use.
-Its delay from the avalanche grows by about 9 ps from the bottom pixel to the
-far one. The address and the flag change with `event_o` at the edge that
-closes the window, plus the logic's clock-to-output time, and stay valid until
-the next event. The dead time runs from the avalanche until the cathode is back within
-0.25 V of VDDH, `nrech_h` is above 90% of VDDH and every line is above 90% of
-VDDH at its far end. It moves by one clock period with the phase of the strobe
-against the clock.
+Over the sixteen positions its delay from the avalanche moves by 16 to 17 ps
+in the extracted column, between odd and even pixels rather than along the
+column, and by about 9 ps from the bottom pixel to the far one with the
+estimated line RC. The address and the flag change with `event_o` at the edge
+that closes the window, plus the logic's clock-to-output time, and stay valid
+until the next event. The dead time runs from the avalanche until the cathode
+is back within 0.25 V of VDDH, `nrech_h` is above 90% of VDDH and every line
+is above 90% of VDDH. It moves by one clock period with the phase of the
+strobe against the clock.
 
 ![One event at typ](datasheet_event.png)
 
@@ -227,21 +240,25 @@ not a figure from a run.
 
 ## Layout
 
-The pull-ups, the receiver and the delay line are drawn with KLayout scripts
-(`layout/`), pass the kit's DRC and LVS, and are simulated from their
-extracted layouts. The pixel, the bias and the level shifter are schematics.
+Every block is drawn with a KLayout script (`layout/`), passes the kit's DRC
+and LVS, and is simulated from its extracted layout. The pixel tile is
+27.4 um by 25 um, so the array of sixteen is 27.4 um by 400 um, with the
+thirteen tracks on Metal2 and the two rails of each address pair side by side.
 
-| pull-up | receiver | delay line |
+| pixel tile | pull-up | receiver | delay line |
+|---|---|---|---|
+| ![pixel](layout_pixel.png) | ![pull-up](layout_pullup.png) | ![receiver](layout_receiver.png) | ![delay line](layout_delay_line.png) |
+
+| pixel array | level shifter | bias |
 |---|---|---|
-| ![pull-up](layout_pullup.png) | ![receiver](layout_receiver.png) | ![delay line](layout_delay_line.png) |
+| ![pixel array](layout_pixel_array.png) | ![level shifter](layout_level_shifter.png) | ![bias](layout_bias.png) |
 
 ## Limitations
 
-The pixel, the bias and the level shifters are schematics, and the column's
-line wires are estimated at 9 Ohm and 5 fF a pixel pitch, so every column
-figure above is on the schematic for those parts. The SPAD is a bench model
-with 100 fF of junction, 2.5 V of excess bias and no dark counts of its own.
-Jitter is an estimate from the receiver's `.noise` over the line slope,
-because ngspice has no periodic noise analysis. `signoff/pending` lists what
-stays open: the 30 ns dead-time stretch goal, and two tables of the plan that
-disagree with the design.
+The column bottom is not assembled with the array into one layout, so each
+line carries a 10 fF estimate of that route, and extraction is capacitance
+only, so the line resistance shows only in the schematic run with estimated
+wires. The SPAD is a bench model with 100 fF of junction, 2.5 V of excess bias
+and no dark counts of its own. Jitter is an estimate from the receiver's
+`.noise` over the line slope, because ngspice has no periodic noise analysis.
+`signoff/pending` lists what stays open: the 30 ns dead-time stretch goal.

@@ -22,13 +22,15 @@ The block is 15.4 um by 39.1 um (604 um2). Most of the height comes from the sin
 
 ## Delay
 
-The figure is the row `shift_delay` (limit 2.0 ns), from the testbench `benches/level_shifter_delay.sp`. A kit `sg13g2_buf_4` on VDD drives `in`, and `out_h` carries the `nrech_h` gates of sixteen pixels and 90 fF for the pixel array's track. The 90 fF is the column's current estimate (sixteen 5 fF segments and 10 fF of route) and will be replaced by the extracted array. Each edge is measured from `in` at VDD/2, to `out_h` at 10% of VDDH falling and at 90% rising. The extracted figures come from `signoff run signoff/level_shifter.toml` and the schematic figures from `signoff sim signoff/level_shifter.toml delay --corner CORNER --schematic`.
+The figure is the row `shift_delay` (limit 2.0 ns), from the testbench `benches/level_shifter_delay.sp`. A kit `sg13g2_buf_4` on VDD drives `in`, and `out_h` carries the `nrech_h` gates of sixteen pixels and 67 fF for the pixel array's track (57 fF of extracted wiring and the 10 fF route estimate of the column). Each edge is measured from `in` at VDD/2, to `out_h` at 10% of VDDH falling and at 90% rising.
 
-| corner | schematic fall (ns) | schematic rise (ns) | extracted fall (ns) | extracted rise (ns) | row, extracted (ns) |
-|---|---|---|---|---|---|
-| typ | 0.889 | 0.990 | 0.884 | 0.980 | 0.980 |
-| slow | 1.474 | 1.160 | 1.513 | 1.185 | 1.513 |
-| fast | 0.695 | 0.927 | 0.675 | 0.904 | 0.904 |
+The first figures below were taken with 90 fF on the track, the column's estimate before the array was drawn: the extracted ones from `signoff run signoff/level_shifter.toml` and the schematic ones from `signoff sim signoff/level_shifter.toml delay --corner CORNER --schematic`. The last two columns come from the clean-clone CI run of commit @COMMIT@, with 67 fF.
+
+| corner | schematic fall, 90 fF (ns) | schematic rise, 90 fF (ns) | extracted fall, 90 fF (ns) | extracted rise, 90 fF (ns) | extracted fall, 67 fF (ns) | extracted rise, 67 fF (ns) |
+|---|---|---|---|---|---|---|
+| typ | 0.889 | 0.990 | 0.884 | 0.980 | 0.867 | 0.957 |
+| slow | 1.474 | 1.160 | 1.513 | 1.185 | 1.495 | 1.157 |
+| fast | 0.695 | 0.927 | 0.675 | 0.904 | 0.660 | 0.884 |
 
 Extraction finds 20 fF of wiring capacitance over all nets. As in the pull-up, the extracted block is slightly faster at typ and fast, because the schematic carries the models' pre-layout overlap estimate.
 
