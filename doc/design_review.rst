@@ -284,7 +284,7 @@ through them by hand, with the measured figures of the column to hand, and
 added DR17 to DR21. DR18, DR20 and DR21 bear on the drawing and are covered
 now. DR17 and DR19 bear on the dead-time work, which has not been started, so
 their last column is what stands today. Every figure here comes from the
-clean-clone ``.ci/run`` of @CI@ with the whole column extracted (capacitance
+clean-clone ``.ci/run`` of commit 6161813 with the whole column extracted (capacitance
 only), unless it names another run.
 
 .. list-table::
@@ -305,7 +305,7 @@ only), unless it names another run.
      - The model chooses the half-cycle count for a pair margin of 1 ns at
        every corner and phase, and 30 ns is stated as the best case.
      - Not built yet. The full-cycle window of today holds the row
-       ``collision_margin`` at @PAIR@ ns at the worst phase (typ, slow,
+       ``collision_margin`` at 5.3, 5.4 and 5.3 ns at the worst phase (typ, slow,
        fast), and the stretch row stays in ``signoff/pending``.
    * - DR18
      - A pair, then a lone event. ``arm`` rises on entry to RELEASE, and a
@@ -318,7 +318,7 @@ only), unless it names another run.
        last receiver output of the pair falling to the edge that arms the
        logic, held to 0.5 ns or more by the project row ``arm_margin``. The
        logic is mended only if the drawn lines shorten that margin.
-     - ``pattern`` at every corner: ``arm_margin`` @ARM@ ns (typ, slow,
+     - ``pattern`` at every corner: ``arm_margin`` 2.55, 1.47 and 3.06 ns (typ, slow,
        fast), and both lone events after the pairs were published unflagged.
        With the estimated line loads, before the array was drawn, a
        ``signoff sim`` of the pattern at slow gave 0.42 ns, short of the
@@ -334,7 +334,7 @@ only), unless it names another run.
        and the model prints ``nrech_rise_ns``.
      - ``signoff/level_shifter.toml``, extracted, loaded with sixteen pixel
        gates and the extracted array's ``nrech_h`` wiring: worse edge
-       @SHIFT@ ns (typ, slow, fast) against 2.0 ns. At slow the falling edge
+       0.96, 1.50 and 0.88 ns (typ, slow, fast) against 2.0 ns. At slow the falling edge
        alone is 1.5 ns, so the 0.8 ns falling path of the dead-time work
        needs a stronger pair or first driver stage. ``model_timing`` prints
        ``nrech_rise_ns`` at every corner.
@@ -349,8 +349,8 @@ only), unless it names another run.
        own edge run.
      - The ``[[fault]]`` ``bias_ipu_mirror_inverted``, now drawn into the
        bias's layout as well as its sheet, failed ``model_dead_time`` at
-       every corner: @FAULT@ ns (typ, slow, fast) against @DEAD@ ns without
-       it. Its rerun took about @FAULTCPU@ CPU minutes, against 39 when it
+       every corner: 71.0, 73.9 and 68.4 ns (typ, slow, fast) against 40.0, 40.4 and 39.9 ns without
+       it. Its rerun took about 7 CPU minutes, against 39 when it
        reran the 40-arrival column.
    * - DR21
      - Doubling ``ipu`` for faster lines gives 54 to 74 uA and fails the
@@ -358,6 +358,6 @@ only), unless it names another run.
      - Minor
      - The pull-up current is to be doubled through its own mirror ratio,
        and ``wake`` rerun at slow.
-     - ``signoff/bias.toml``: ``ipu`` @IPU@ uA (typ, slow, fast) against 20
+     - ``signoff/bias.toml``: ``ipu`` 31.8, 27.3 and 36.9 uA (typ, slow, fast) against 20
        to 50 uA. The doubling belongs to the dead-time work and has not been
        made.

@@ -37,7 +37,7 @@ neighbouring wires), so signoff notes only the kit's standard cells at the
 logic interface as schematics. The SPAD stays a bench model, and each line
 keeps a 10 fF estimate for the route from the array into the column bottom.
 
-The figures below come from the `.ci/run` on a clean clone of commit @COMMIT@
+The figures below come from the `.ci/run` on a clean clone of commit 6161813
 with an empty HOME, which ended SIGNOFF PASS for the column and for each of
 the seven drawn blocks with exit 0, at the typical (tt, 1.2 V, 3.3 V, 27 C),
 slow (ss, 1.08 V, 3.0 V, -40 C, worst-case passives) and fast (ff, 1.32 V,
@@ -50,8 +50,8 @@ own configurations, on their extracted layouts.
 | dead time | `pattern` | 50 ns | 40.1 ns | 40.3 ns | 39.0 ns | met, stretch 30 ns missed |
 | avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.68 ns | 0.72 ns | 0.66 ns | met |
 | edge spread over 16 positions, extracted column | `pattern` | 200 ps | 16.4 ps | 17.4 ps | 16.1 ps | met |
-| address setup, least of 20 mismatch samples | `setup` | 200 ps min | @SETUP@ | met |
-| wake-up to the first correct `event` | `wake` | 100 ns | | @WAKE@ ns | | met |
+| address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1235 ps | 1369 ps | 1222 ps | met |
+| wake-up to the first correct `event` | `wake` | 100 ns | | 75.1 ns | | met |
 | power-down current, both supplies | `idle` | 1 uA | | | 0.091 uA | met |
 | active power at 1 Mevent/s | `power` | 0.4 mW | 0.216 mW | | | met |
 | bias start-up after both supplies reach 90% | `startup` | 1000 ns | 27 ns | 206 ns | 25 ns | met |
@@ -67,7 +67,7 @@ own configurations, on their extracted layouts.
 | released line to 90% of VDDH (block row) | `rise`, `signoff/pullup.toml` | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | met |
 | receiver hysteresis (block row) | `hysteresis`, `signoff/receiver.toml` | 0.15 VDDH min | 0.184 | 0.204 | 0.170 | met |
 | delay at code 10 (block row) | `delay`, `signoff/delay_line.toml` | 0.8 to 2.0 ns | 1.30 ns | 1.45 ns | 1.29 ns | met |
-| `in` to `out_h` at 10% or 90%, worse edge (block row) | `delay`, `signoff/level_shifter.toml` | 2.0 ns | @SHIFT_TYP@ ns | @SHIFT_SLOW@ ns | @SHIFT_FAST@ ns | met |
+| `in` to `out_h` at 10% or 90%, worse edge (block row) | `delay`, `signoff/level_shifter.toml` | 2.0 ns | 0.96 ns | 1.50 ns | 0.88 ns | met |
 | `ipu` to the pull-ups (block row) | `ipu`, `signoff/bias.toml` | 20 to 50 uA | 31.8 uA | 27.3 uA | 36.9 uA | met |
 | model against the column, 40 arrivals (model and column 23, 24, 23) | `model` | 1 event | 0 | 0 | 0 | met |
 | dead time that the model takes from its block runs | `model_timing` | 50 ns | 40.0 ns | 40.4 ns | 39.9 ns | met |
@@ -96,8 +96,8 @@ Five faults are planted, each a patch applied to a copy:
 | `collision_cleared_early` | the collision window closed on the last COLLECT count instead of when `arm` falls | `logic_bench` |
 
 The column configuration's two faults are caught: the model fault with a
-model dead time of @FAULT_DEAD@ ns at typ, slow and fast, and the logic fault
-with @LOGIC_FAULT@ failures of the logic bench.
+model dead time of 71.0, 73.9 and 68.4 ns at typ, slow and fast, and the logic fault
+with 60 failures of the logic bench.
 
 `signoff/pending` keeps the one row that stays open, the 30 ns stretch row on
 dead time. The plan's section "Dead time toward 30 ns" gives a route to it
@@ -106,7 +106,7 @@ that has not been tried.
 The pattern places a lone event right after each pair and prints the time from
 the last receiver output of the pair falling to the clock edge that arms the
 latch and the collision flag again (the arming row above). With the estimated
-line loads it was 0.42 ns at slow; the drawn lines come back sooner. It also
+line loads it was 0.42 ns at slow, and the drawn lines come back sooner. It also
 prints the `nrech_h` low time (7.6 to 8.2 ns, two 4 ns cycles) and the
 strobe-to-`nrech_h` delay (25.8 to 30.4 ns), which show that every clock edge
 reaches the state machine once. These include the 1 ns output delay of the
@@ -115,16 +115,25 @@ co-simulation.
 ### Wake-up
 
 At slow, the time from `pd` falling goes as follows. These figures come from
-one run of the slow wake deck of the clean-clone run of @COMMIT@, with the
+one run of the slow wake deck of the clean-clone run of 6161813, with the
 lines, the level-shifter outputs and the strobe saved as well.
 
 | step | ends at |
 |---|---|
-@WAKE_TABLE@
+| `pd_h` falls, the pull-ups and the bias are released | 1.4 ns |
+| recharge pulse at the start of SETTLE (`nrech_h` below VDDH/2, then back above 90%) | 12.5 to 20.2 ns |
+| bias, pull-up gate and lines: every line above 90% of VDDH | 30.7 ns |
+| every receiver output low | 30.2 ns |
+| lines seen idle through the synchroniser, `ready` rises | 43.1 ns |
+| next trigger of the bench's 5 ns train (0 to 5 ns by phase) | 44.9 ns |
+| strobe | 47.1 ns |
+| synchroniser, collision window and `event` with the address | 75.1 ns |
 
 A trigger that just misses `ready` adds up to 5 ns. Wake-up is about 12 ns
-later than with the bias and the level shifters as schematics (63.1 ns),
-because the lines reach 90% of VDDH about 6 ns later.
+later than with the bias and the level shifters as schematics (63.1 ns in the
+run of 8b62192). The lines reach 90% of VDDH about 6 ns later, and the train's
+trigger falls later in its 5 ns period. Which extracted block delays the lines
+was not traced.
 
 ### Model
 
@@ -190,16 +199,34 @@ benches print their own CPU time for each deck.
 
 | bench | corner | seconds |
 |---|---|---|
-@CPU_TABLE@
+| `pattern` | typ, slow, fast | 568, 598, 558 |
+| `modes` | typ | 517 |
+| `setup` | 60 samples, 33.0 s each | 1981 |
+| `wake` | slow | 153 |
+| `startup` | typ, slow, fast | 147, 146, 170 |
+| `power` | typ | 156 |
+| `idle` | fast | 118 |
+| `noise` | typ, slow, fast | 75, 81, 80 |
+| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 961, 965, 971 |
+| `model_timing` (edge run, CPU) | typ, slow, fast | 124, 118, 136 |
+| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 143, 139, 125 |
+| `logic` (bench and reset test) | | about 3 |
+| `flow` (stock OpenROAD flow, two threads) | | about 90 |
+| `signoff/pixel.toml`, `pixel_array.toml`, `level_shifter.toml`, `bias.toml` (CPU of single `signoff run` calls while they were drawn) | DRC, LVS, extraction, row and fault at every corner | 23, 80, 33, 24 |
+| `signoff/pullup.toml`, `receiver.toml`, `delay_line.toml` | DRC, LVS, extraction, row and fault at every corner | about 30 each |
 
-The whole `.ci/run` took @CI_WALL@ minutes on 8 cores and @CI_CPU@ CPU minutes,
-which `.ci/run` prints at its end, against the 120 that CI on 2 cores can
-afford. The extracted column costs more than the schematic one, because every
-finger of the array and the bias is a device of its own. KLU in the transient
-decks, single-finger side dummies in the bias and at most five runs at once
-bought that back (`doc/notes/cpu-after-extraction.md`). The CPU time of
-identical work has moved by about a third between runs on this kind of
-machine, so a slow run may come close to the budget.
+The whole `.ci/run` took 37.8 minutes on 8 cores and 158.4 CPU minutes,
+which `.ci/run` prints at its end, against the 120 CPU minutes and 30 minutes
+that CI on 2 cores can afford, so the budget is not met in this run. The same
+work has run at very different speeds on this machine. Two earlier clean-clone
+runs of nearly the same commit, whose setup deck differed (KLU, 155 ns), took
+109.8 CPU minutes and 27.8 minutes, and 132.1 CPU minutes and 31.8 minutes,
+and the identical pattern deck took 413 to 425 s, 427 to 475 s and 558 to
+598 s in the three runs. `signoff/pending` carries the budget as an open item.
+The extracted column costs more than the schematic one, because every finger of
+the array and the bias is a device of its own. KLU in the transient decks but setup,
+single-finger side dummies in the bias, a shorter setup deck and at most five
+runs at once bought part of that back (`doc/notes/cpu-after-extraction.md`).
 
 ## Running it
 
@@ -224,9 +251,11 @@ besides xschem, ngspice, Icarus Verilog, Magic, netgen, Yosys, OpenROAD with
 the OpenROAD flow scripts under `$FLOW_HOME`, a Python with the `klayout`
 module (`PYTHON_EXE`) and Python 3 with NumPy, pytest and matplotlib.
 `signoff run signoff/moorbus.toml` judges every row of the specification at the
-typical, slow and fast corners, and `signoff/pullup.toml`,
-`signoff/receiver.toml` and `signoff/delay_line.toml` judge the drawn blocks
-(DRC, LVS, extraction, their own row and planted fault). Only a run that ends in SIGNOFF PASS is signed
+typical, slow and fast corners, and `signoff/pixel.toml`,
+`signoff/pixel_array.toml`, `signoff/pullup.toml`, `signoff/receiver.toml`,
+`signoff/delay_line.toml`, `signoff/bias.toml` and
+`signoff/level_shifter.toml` judge the drawn blocks (DRC, LVS, extraction,
+their own row and, where they have one, their planted fault). Only a run that ends in SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which lists what is not yet met or not yet built, with the reason and the best
 figure.
@@ -236,16 +265,16 @@ figure.
 | path | contents |
 |---|---|
 | `cells/` | xschem schematics of the six leaf cells, with every device size and its reason |
-| `layout/` | KLayout scripts of the pull-up, receiver and delay line |
+| `layout/` | KLayout scripts of the pixel tile and array, pull-up, receiver, delay line, bias and level shifter |
 | `tools/plot_layouts.py` | draws the built layouts into `doc/` |
 | `tools/plot_datasheet.py` | draws the datasheet's plots from a sign-off run (`make datasheet-plots`) |
 | `verif/` | the logic bench and the reset test of `column_fsm` |
 | `flow/` | the stock OpenROAD flow script, its configuration and constraints |
-| `column/column.spice` | the column: 16 pixels, estimated line wires, column bottom |
+| `column/` | the column (the pixel array, the route estimate and the column bottom) and the array's netlist of sixteen pixels and their straps |
 | `rtl/` | `column_fsm` and its `d_cosim` wrapper |
-| `benches/` | ngspice decks of the benches, the SPAD model and the logic wrapper |
+| `benches/` | ngspice decks of the benches, the SPAD model, the logic wrapper and the estimated line wire of the pull-up bench |
 | `moorbus/` | measurement scripts that turn waveforms into figures, the model and its bench |
-| `signoff/` | sign-off configurations of the column and the three drawn blocks, locked limits, open items |
+| `signoff/` | sign-off configurations of the column and the seven drawn blocks, locked limits, open items |
 | `signoff/crossings/` | the configuration that `make crossings` runs outside CI |
 | `tests/` | tests of the measurement scripts and the SPAD model, and the planted faults |
 | `doc/` | datasheet, design review, notes on design failures and the pictures |

@@ -62,7 +62,7 @@ best-case passives). Each drives the logic from VDD.
 
 ## Results
 
-Every figure comes from the `.ci/run` on a clean clone of commit @COMMIT@. The
+Every figure comes from the `.ci/run` on a clean clone of commit 6161813. The
 block rows come from the drawn blocks' own configurations in that run. The
 plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from
 that run's `build/signoff/moorbus` folder. The column rows simulate every
@@ -81,10 +81,10 @@ at the same corner.
 | avalanche to `out`, worst position | 2 ns | 0.68 ns | 0.72 ns | 0.66 ns | `pattern`, extracted |
 | spread of that delay over 16 positions | 200 ps | 16.4 ps | 17.4 ps | 16.1 ps | `pattern`, extracted |
 | the same spread with the estimated line RC | 200 ps | 9.0 ps | 8.7 ps | 9.1 ps | `pattern` of commit 8b62192, schematic pixels and lines |
-| address setup before the strobe, least of 20 mismatch samples | 200 ps min | @SETUP@ | `setup`, extracted |
+| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1235 ps | 1369 ps | 1222 ps | `setup`, extracted |
 | collision margin at the worst clock phase | 1 ns min | 5.3 ns | 5.4 ns | 5.3 ns | `pattern`, extracted |
 | last receiver output of a pair to the edge that arms again | 0.5 ns min | 2.55 ns | 1.47 ns | 3.06 ns | `pattern`, extracted |
-| wake-up to the first correct event | 100 ns | | @WAKE@ ns | | `wake`, extracted |
+| wake-up to the first correct event | 100 ns | | 75.1 ns | | `wake`, extracted |
 | power-down current, both supplies, 85 C | 1 uA | | | 0.091 uA | `idle`, extracted |
 | active power at 1 Mevent/s | 0.4 mW | 0.216 mW | | | `power`, extracted |
 | bias start-up after both supplies reach 90% | 1000 ns | 27 ns | 206 ns | 25 ns | `startup`, extracted |
@@ -98,7 +98,7 @@ at the same corner.
 | released line to 90% of VDDH | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | `signoff/pullup.toml`, extracted |
 | receiver hysteresis | 0.15 VDDH min | 0.184 | 0.204 | 0.170 | `signoff/receiver.toml`, extracted |
 | delay line at code 10 | 0.8 to 2.0 ns | 1.30 ns | 1.45 ns | 1.29 ns | `signoff/delay_line.toml`, extracted |
-| level shifter, `in` to `out_h` at 10% or 90%, worse edge | 2.0 ns | @SHIFT_TYP@ ns | @SHIFT_SLOW@ ns | @SHIFT_FAST@ ns | `signoff/level_shifter.toml`, extracted |
+| level shifter, `in` to `out_h` at 10% or 90%, worse edge | 2.0 ns | 0.96 ns | 1.50 ns | 0.88 ns | `signoff/level_shifter.toml`, extracted |
 | `ipu` to the pull-ups | 20 to 50 uA | 31.8 uA | 27.3 uA | 36.9 uA | `signoff/bias.toml`, extracted |
 
 Extraction turns each line into one node, so the line resistance (about
@@ -181,21 +181,21 @@ recharge pulse.
 ## Model predictions
 
 The model (`moorbus/model.py`) replays arrivals through the state machine's
-clock edges with the delays that the model bench measures at each corner. It
+clock edges with the delays that the model benches measure at each corner. It
 agrees with the transistor column on the 40 Poisson arrivals of
 `tests/cases/arrivals.csv` at all three corners (table above).
 
-The model's delays at each corner, from the model bench's block runs in the
-same CI run:
+The model's delays at each corner, from the `model` bench's edge run in the
+same CI run on the extracted column (`model_timing` gives the same figures):
 
 | delay | typ | slow | fast |
 |---|---|---|---|
-| avalanche to `out`, pixel 0 and 15 | 0.750, 0.759 ns | 0.795, 0.805 ns | 0.723, 0.732 ns |
-| avalanche to `strobe`, pixel 0 and 15 | 2.021, 2.030 ns | 2.211, 2.220 ns | 1.989, 1.998 ns |
-| clock edge to `nrech_h` low at the far pixel | 1.95 ns | 2.56 ns | 1.74 ns |
-| clock edge to `nrech_h` high at the far pixel | 2.13 ns | 2.34 ns | 2.05 ns |
-| `nrech_h` low to the receivers idle, to the lines at 90% | 4.49, 5.23 ns | 4.98, 5.67 ns | 4.13, 4.86 ns |
-| MR holds an avalanche that starts this close before `nrech_h` falls | 0.46 ns | 0.43 ns | 0.47 ns |
+| avalanche to `out`, pixel 0 and 15 | 0.681, 0.666 ns | 0.719, 0.703 ns | 0.659, 0.644 ns |
+| avalanche to `strobe`, pixel 0 and 15 | 1.952, 1.936 ns | 2.134, 2.116 ns | 1.925, 1.910 ns |
+| clock edge to `nrech_h` through VDDH/2, falling | 1.93 ns | 2.58 ns | 1.70 ns |
+| clock edge to `nrech_h` above 90% of VDDH | 2.07 ns | 2.31 ns | 1.98 ns |
+| `nrech_h` low to the receivers idle, to the lines at 90% | 3.49, 3.80 ns | 3.92, 4.13 ns | 3.20, 3.52 ns |
+| MR holds an avalanche that starts this close before `nrech_h` falls | 0.45 ns | 0.43 ns | 0.46 ns |
 
 At low rates the detected rate follows the non-paralysable form r/(1 + r tau)
 with tau the model's dead time. From about 5 Mcount/s it runs a few percent
@@ -205,13 +205,13 @@ strobe comes after the edge that ends the recharge pulse is counted before
 retries add dead time. With the typ parameters
 (`python3 -m moorbus.model rate`, 1000 us of arrivals a rate, seed 1):
 
-| incident | detected | r/(1 + r tau), tau = 40.16 ns |
+| incident | detected | r/(1 + r tau), tau = 40.03 ns |
 |---|---|---|
 | 1 Mcount/s | 0.97 Mcount/s | 0.96 Mcount/s |
 | 10 Mcount/s | 7.38 Mcount/s | 7.14 Mcount/s |
-| 20 Mcount/s | 11.63 Mcount/s | 11.09 Mcount/s |
-| 50 Mcount/s | 16.73 Mcount/s | 16.62 Mcount/s |
-| 100 Mcount/s | 17.62 Mcount/s | 19.94 Mcount/s |
+| 20 Mcount/s | 11.69 Mcount/s | 11.11 Mcount/s |
+| 50 Mcount/s | 16.63 Mcount/s | 16.66 Mcount/s |
+| 100 Mcount/s | 17.60 Mcount/s | 19.99 Mcount/s |
 
 For PPM the receiver decides on the slot of the first published event of a
 symbol, by its timing edge. The dead time sets an error floor whenever a
@@ -222,8 +222,8 @@ seed 1):
 
 | slot width | symbol | background 0 | background 1 Mcount/s | background 10 Mcount/s |
 |---|---|---|---|---|
-| 4 ns | 64 ns | 0.140 | 0.165 | 0.340 |
-| 8 ns | 128 ns | 0.040 | 0.095 | |
+| 4 ns | 64 ns | 0.140 | 0.165 | 0.343 |
+| 8 ns | 128 ns | 0.040 | 0.094 | |
 | 16 ns | 256 ns | 0.012 | 0.118 | |
 
 A guard interval longer than the dead time after each symbol would remove

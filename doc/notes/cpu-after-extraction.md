@@ -8,4 +8,6 @@ Three changes brought the run back:
 - The ten dummies at the sides and corners of the bias's beta-multiplier array are single fingers next to the array's outer fingers. The six above and below stay full units. That removes forty devices from every column run.
 - `signoff run` runs at most five simulations at once. The same edge run took 59 s of CPU alone, 64 s with four side by side and 72 s with eight, on this machine's eight cores.
 
-The next clean-clone run took 109.8 CPU minutes and 27.8 minutes.
+The setup bench later lost KLU again (see the note on KLU in the setup bench) and was shortened instead.
+
+The next clean-clone run took 109.8 CPU minutes and 27.8 minutes. Two more runs of nearly the same work took 132.1 and 158.4 CPU minutes (31.8 and 37.8 minutes), because the machine itself ran slower: the identical pattern deck took 413 to 425 s, 427 to 475 s and 558 to 598 s in the three runs. At the slow end the run is over the 120 CPU minutes and 30 minutes that CI on 2 cores allows, so the budget stays an open item. What would take more off is a shorter `modes` deck, whose windows hold long idle stretches, and fewer dummy fingers above and below the bias's array.

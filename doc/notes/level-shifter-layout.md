@@ -24,7 +24,7 @@ The block is 15.4 um by 39.1 um (604 um2). Most of the height comes from the sin
 
 The figure is the row `shift_delay` (limit 2.0 ns), from the testbench `benches/level_shifter_delay.sp`. A kit `sg13g2_buf_4` on VDD drives `in`, and `out_h` carries the `nrech_h` gates of sixteen pixels and 67 fF for the pixel array's track (57 fF of extracted wiring and the 10 fF route estimate of the column). Each edge is measured from `in` at VDD/2, to `out_h` at 10% of VDDH falling and at 90% rising.
 
-The first figures below were taken with 90 fF on the track, the column's estimate before the array was drawn: the extracted ones from `signoff run signoff/level_shifter.toml` and the schematic ones from `signoff sim signoff/level_shifter.toml delay --corner CORNER --schematic`. The last two columns come from the clean-clone CI run of commit @COMMIT@, with 67 fF.
+The first figures below were taken with 90 fF on the track, the column's estimate before the array was drawn: the extracted ones from `signoff run signoff/level_shifter.toml` and the schematic ones from `signoff sim signoff/level_shifter.toml delay --corner CORNER --schematic`. The last two columns come from the clean-clone CI run of commit 6161813, with 67 fF.
 
 | corner | schematic fall, 90 fF (ns) | schematic rise, 90 fF (ns) | extracted fall, 90 fF (ns) | extracted rise, 90 fF (ns) | extracted fall, 67 fF (ns) | extracted rise, 67 fF (ns) |
 |---|---|---|---|---|---|---|
