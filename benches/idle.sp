@@ -21,7 +21,7 @@ rreset reset_source rst_n 1k
 .include $ROOT/benches/lib/testbed.spice
 
 * KLU solver
-* It gave the same edges as the default solver on the extracted column, about 30% faster.
+* On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
 xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 column_logic

@@ -25,7 +25,7 @@ rnrech nrech_source nrech 1k
 .include $ROOT/benches/lib/testbed.spice
 
 * KLU solver
-* It gave the same edges as the default solver on the extracted column, about 30% faster.
+* On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
 vtrigger10 trigger10 0 pwl(0 0 30u 0)
