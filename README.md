@@ -222,7 +222,10 @@ work has run at very different speeds on this machine. Two earlier clean-clone
 runs of nearly the same commit, whose setup deck differed (KLU, 155 ns), took
 109.8 CPU minutes and 27.8 minutes, and 132.1 CPU minutes and 31.8 minutes,
 and the identical pattern deck took 413 to 425 s, 427 to 475 s and 558 to
-598 s in the three runs. `signoff/pending` carries the budget as an open item.
+598 s in the three runs. A fourth run, of commit 9ca5c14, which changes only
+documents, took 136.8 CPU minutes and 32.8 minutes, with the pattern at 449 to
+499 s, and also ended SIGNOFF PASS on every configuration. `signoff/pending`
+carries the budget as an open item.
 The extracted column costs more than the schematic one, because every finger of
 the array and the bias is a device of its own. KLU in the transient decks but setup,
 single-finger side dummies in the bias, a shorter setup deck and at most five
