@@ -24,7 +24,7 @@ rreset reset_source rst_n 1k
 * On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
-xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 column_logic
+xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 clk column_logic
 
 * Avalanches
 * Pixel 0101 fires and pd rises while its event is in COLLECT, then pixel 1010 fires while asleep.
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger5) v(trigger10) v(spad5) v(spad10) v(strobe) v(event)
-tran 0.25n 900n
+tran 0.5n 900n
 wrdata idle.txt v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger5) v(trigger10) v(spad5) v(spad10) v(strobe) v(event)
 .endc
 .end

@@ -27,7 +27,7 @@ rreset reset_source rst_n 1k
 * On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
-xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 column_logic
+xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 clk column_logic
 
 * Avalanches
 * The windows of moorbus.post.MODES follow these times.
@@ -62,7 +62,7 @@ set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) v(pd) v(ready) v(out) v(strobe) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision)
 + v(trigger1) v(trigger3) v(trigger5) v(trigger6) v(trigger9) v(trigger10) v(trigger12) v(trigger14) v(xcol.nrech_h) v(xcol.nout)
-tran 0.25n 2100n
+tran 0.5n 2100n
 * Capacitance-only extraction makes each track one node, so its far end is the track itself.
 let nrech_h_far = v(xcol.nrech_h)
 let nout_far = v(xcol.nout)

@@ -2,6 +2,11 @@ Moorbus noise: receiver jitter from .noise at its threshold over the line slope
 .include $ROOT/column/column.spice
 .include $ROOT/benches/lib/spad.spice
 
+* Integration
+* Trapezoidal integration moved the line slope, and with it the jitter
+* estimate, by up to 13%, so this deck keeps gear.
+.options method=gear
+
 * Supplies
 * The column powers up from zero in the transient and the lone receiver has
 * supplies of its own. The operating point of the whole column does not always
@@ -55,12 +60,20 @@ set num_threads=1
 option numdgt=8
 
 * Falling threshold of the lone receiver
+* Every point of a DC sweep solves the whole column too, so a 20 mV sweep from
+* the supply finds the threshold and a 1 mV sweep on the same grid places it.
 op
 let supply_value = v(vddh_receiver)
 let half_value = v(vdd_receiver) / 2
 set supply = "$&supply_value"
 set half = "$&half_value"
-dc vline $supply 0 -1m
+dc vline $supply 0 -20m
+meas dc coarse_threshold when v(receiver_out)=$half rise=1
+let fine_start_value = $supply - 0.02 * floor(($supply - coarse_threshold) / 0.02) + 0.02
+let fine_stop_value = fine_start_value - 0.06
+set fine_start = "$&fine_start_value"
+set fine_stop = "$&fine_stop_value"
+dc vline $fine_start $fine_stop -1m
 meas dc threshold when v(receiver_out)=$half rise=1
 set threshold = "$&threshold"
 

@@ -22,7 +22,13 @@ rreset reset_source rst_n 1k
 * On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
-xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 column_logic
+xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 clk column_logic
+
+* Clock seen from the analog side, for the figures that depend on its phase
+* Only the decks that need it carry it, because each of its edges costs a
+* cluster of short time steps.
+aclock_seen [clk] [clock_seen] clock_copy
+.model clock_copy dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * Avalanches
 * Lone events land 61 ns apart from 130 ns, soon after ready. 61 ns is 1 ns past a whole
@@ -52,14 +58,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) v(out) v(strobe) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(ready)
-+ v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(nrech) v(xlogic.clock_seen)
++ v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(nrech) v(clock_seen)
 + v(trigger0) v(trigger1) v(trigger2) v(trigger3) v(trigger4) v(trigger5) v(trigger6) v(trigger7)
 + v(trigger8) v(trigger9) v(trigger10) v(trigger11) v(trigger12) v(trigger13) v(trigger14) v(trigger15)
 + v(spad0) v(spad1) v(spad2) v(spad3) v(spad4) v(spad5) v(spad6) v(spad7)
 + v(spad8) v(spad9) v(spad10) v(spad11) v(spad12) v(spad13) v(spad14) v(spad15)
 + v(xcol.nrech_h) v(xcol.nout) v(xcol.na0) v(xcol.na1) v(xcol.na2) v(xcol.na3)
 + v(xcol.nab0) v(xcol.nab1) v(xcol.nab2) v(xcol.nab3)
-tran 0.25n 1230n
+tran 0.5n 1230n
 * Capacitance-only extraction makes each track one node, so its far end is the track itself.
 let nrech_h_far = v(xcol.nrech_h)
 let nout_far = v(xcol.nout)
@@ -71,7 +77,7 @@ let nab0_far = v(xcol.nab0)
 let nab1_far = v(xcol.nab1)
 let nab2_far = v(xcol.nab2)
 let nab3_far = v(xcol.nab3)
-let clock = v(xlogic.clock_seen)
+let clock = v(clock_seen)
 wrdata pattern.txt v(vdd) v(vddh) v(out) v(strobe) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(ready)
 + v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(nrech) clock
 + v(trigger0) v(trigger1) v(trigger2) v(trigger3) v(trigger4) v(trigger5) v(trigger6) v(trigger7)

@@ -22,7 +22,7 @@ rreset reset_source rst_n 1k
 * On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
-xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 column_logic
+xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 clk column_logic
 
 * Avalanches
 * One event inside the 200 ns to 1200 ns window.
@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger6)
-tran 0.25n 1200n
+tran 0.5n 1200n
 let vdd_power = v(vdd) * i(vvdd)
 let vddh_power = v(vddh) * i(vvddh)
 wrdata power.txt v(vdd) v(vddh) vdd_power vddh_power v(trigger6)

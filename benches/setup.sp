@@ -3,13 +3,18 @@ Moorbus setup: address at the latch ahead of the strobe, pixels 0000 and 1111
 .include $ROOT/benches/lib/spad.spice
 .include $ROOT/benches/lib/logic_inputs.spice
 
+* Tolerance and solver
+* At reltol=1e-3 the strobe edge came up to 45 ps early, and two of the sixty
+* mismatch samples lost their time step on pd during the power-up. With gear
+* and KLU one slow sample did. Trapezoidal integration with KLU at 1e-4 ran
+* all sixty.
+.options reltol=1e-4 klu
+
 * Supplies, up from zero in 5 ns
 * The operating point of the whole column does not always converge at the
 * slow corner, asleep or awake, while one with the column unpowered always
 * does. The bias starts through its own start-up branch and is settled long
-* before the first avalanche at 55 ns. Unlike the other column decks this one
-* keeps the default solver, because KLU lost its time step 17 to 19 ns into the
-* power-up in a few slow mismatch samples.
+* before the first avalanche at 55 ns.
 vvdd vdd 0 pwl(0 0 5n {vdd})
 vvddh vddh 0 pwl(0 0 5n {vddh})
 vvlogic vlogic 0 pwl(0 0 5n {vdd})

@@ -28,6 +28,10 @@ rnrech nrech_source nrech 1k
 * On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
+* Integration
+* At reltol=1e-3 the fast corner lost its time step 4.7 us into the 10 us ramp.
+.options method=gear reltol=1e-4
+
 vtrigger10 trigger10 0 pwl(0 0 30u 0)
 vtrigger0 trigger0 0 0
 vtrigger1 trigger1 0 0

@@ -22,7 +22,7 @@ rreset reset_source rst_n 1k
 * On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
-xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 column_logic
+xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 clk column_logic
 
 * Avalanches
 * Pixel 1010 fires once while asleep, then every 5 ns from the rise of ready.
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) v(pd) v(ready) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(trigger10)
-tran 0.25n 240n
+tran 0.5n 240n
 wrdata wake.txt v(vdd) v(vddh) v(pd) v(ready) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(trigger10)
 .endc
 .end

@@ -253,7 +253,7 @@ def test_templates_fill_and_refuse_leftovers():
         assert ".include /d/column_logic.spice" in lines
         assert "$" not in text
     arrivals = mb.fill((mb.TEMPLATES / "arrivals.sp").read_text(), values)
-    assert "tran 0.25n 2180n" in arrivals
+    assert "tran 0.5n 2180n" in arrivals
     with pytest.raises(BenchError, match=r"\$RUN_STOP"):
         mb.fill((mb.TEMPLATES / "arrivals.sp").read_text(), {k: v for k, v in values.items() if k != "RUN_STOP"})
     assert mb.fill("let x = $&threshold $ROOT", values) == "let x = $&threshold /r"

@@ -2,8 +2,9 @@
 
 * The deck defines the parameter vdd and includes logic_inputs.spice.
 * first_edge is the time of the first rising clock edge, from 1 ps to 4 ns.
+* clk is the digital bench clock, for the decks that copy it to an analog node.
 .subckt column_logic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n
-+ nrech addr0 addr1 addr2 addr3 event_o collision ready vlogic vss
++ nrech addr0 addr1 addr2 addr3 event_o collision ready vlogic vss clk
 + first_edge=2n
 
 * Input pins
@@ -21,9 +22,6 @@ aclock %v(vss) clk clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[250meg 250meg] duty_cycle=0.5
 + init_phase={180 - 90*first_edge/1n} rise_delay=1p fall_delay=1p
 
-* Clock seen from the analog side, for figures that depend on its phase
-abridge_clock [clk] [clock_seen] to_analog
-
 * State machine
 * The ports follow column_fsm_cosim, most significant bit first.
 afsm [clk ~rst_n_d ~pd_d ~strobe_d ~out_d ~a3_d ~a2_d ~a1_d ~a0_d ~ab3_d ~ab2_d ~ab1_d ~ab0_d]
@@ -33,6 +31,8 @@ afsm [clk ~rst_n_d ~pd_d ~strobe_d ~out_d ~a3_d ~a2_d ~a1_d ~a0_d ~ab3_d ~ab2_d 
 * made (time reversal errors), and at 300 ps to 700 ps the steps at the output
 * events collapsed (timestep too small). The default 1 ns gave clean runs, and
 * it stands for the clock-to-output time of the logic and its output buffers.
+* Every deck that runs it caps the time step at 0.5 ns, half that delay, so no
+* output is produced inside a step that ngspice may still reject.
 .model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/column_fsm"] delay=1n
 
 * Output drivers

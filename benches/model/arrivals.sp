@@ -26,7 +26,7 @@ rreset reset_source rst_n 1k
 * On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
-xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 column_logic
+xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 clk column_logic
 
 * Avalanches
 * One 0.25 ns trigger pulse per arrival, written from the arrival file, each
@@ -41,7 +41,7 @@ option numdgt=8
 save v(vdd) v(vddh) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(ready)
 + v(trigger0) v(trigger1) v(trigger2) v(trigger3) v(trigger4) v(trigger5) v(trigger6) v(trigger7)
 + v(trigger8) v(trigger9) v(trigger10) v(trigger11) v(trigger12) v(trigger13) v(trigger14) v(trigger15)
-tran 0.25n $RUN_STOP
+tran 0.5n $RUN_STOP
 wrdata arrivals.txt v(vdd) v(vddh) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(ready)
 + v(trigger0) v(trigger1) v(trigger2) v(trigger3) v(trigger4) v(trigger5) v(trigger6) v(trigger7)
 + v(trigger8) v(trigger9) v(trigger10) v(trigger11) v(trigger12) v(trigger13) v(trigger14) v(trigger15)

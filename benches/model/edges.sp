@@ -26,7 +26,13 @@ rreset reset_source rst_n 1k
 * On the extracted column it gave the pattern at slow the same figures in 30% less CPU time.
 .options klu
 
-xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 column_logic
+xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 clk column_logic
+
+* Clock seen from the analog side, for the figures that depend on its phase
+* Only the decks that need it carry it, because each of its edges costs a
+* cluster of short time steps.
+aclock_seen [clk] [clock_seen] clock_copy
+.model clock_copy dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * Avalanches
 * Each trigger crosses 0.5 at 200 ns and 350 ns. The gaps leave room for a wake-up
@@ -55,11 +61,11 @@ set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) v(trigger0) v(trigger15) v(spad0) v(spad15) v(xspad0.state) v(xspad15.state)
 + v(out) v(strobe) v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3)
-+ v(nrech) v(xlogic.clock_seen) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(ready)
++ v(nrech) v(clock_seen) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(ready)
 + v(xcol.nrech_h) v(xcol.nout) v(xcol.na0) v(xcol.na1) v(xcol.na2) v(xcol.na3)
 + v(xcol.nab0) v(xcol.nab1) v(xcol.nab2) v(xcol.nab3)
-tran 0.25n 500n
-let clock = v(xlogic.clock_seen)
+tran 0.5n 500n
+let clock = v(clock_seen)
 * Capacitance-only extraction makes each track one node, so its far end is the track itself.
 let nrech_h_far = v(xcol.nrech_h)
 let nout_far = v(xcol.nout)
