@@ -37,7 +37,7 @@ neighbouring wires), so signoff notes only the kit's standard cells at the
 logic interface as schematics. The SPAD stays a bench model, and each line
 keeps a 10 fF estimate for the route from the array into the column bottom.
 
-The figures below come from the `.ci/run` on a clean clone of commit 6161813
+The figures below come from the `.ci/run` on a clean clone of commit 937aa51
 with an empty HOME, which ended SIGNOFF PASS for the column and for each of
 the seven drawn blocks with exit 0, at the typical (tt, 1.2 V, 3.3 V, 27 C),
 slow (ss, 1.08 V, 3.0 V, -40 C, worst-case passives) and fast (ff, 1.32 V,
@@ -47,10 +47,10 @@ own configurations, on their extracted layouts.
 | row | bench | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|---|
 | function, pattern errors | `pattern` | 0 | 0 | 0 | 0 | met |
-| dead time | `pattern` | 50 ns | 40.1 ns | 40.3 ns | 39.0 ns | met, stretch 30 ns missed |
-| avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.68 ns | 0.72 ns | 0.66 ns | met |
-| edge spread over 16 positions, extracted column | `pattern` | 200 ps | 16.4 ps | 17.4 ps | 16.1 ps | met |
-| address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1235 ps | 1369 ps | 1222 ps | met |
+| dead time | `pattern` | 50 ns | 40.1 ns | 40.3 ns | 40.0 ns | met, stretch 30 ns missed |
+| avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.69 ns | 0.72 ns | 0.66 ns | met |
+| edge spread over 16 positions, extracted column | `pattern` | 200 ps | 16.0 ps | 17.1 ps | 17.1 ps | met |
+| address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1239 ps | 1371 ps | 1226 ps | met |
 | wake-up to the first correct `event` | `wake` | 100 ns | | 75.1 ns | | met |
 | power-down current, both supplies | `idle` | 1 uA | | | 0.091 uA | met |
 | active power at 1 Mevent/s | `power` | 0.4 mW | 0.216 mW | | | met |
@@ -61,7 +61,7 @@ own configurations, on their extracted layouts.
 | re-arming without VDD (project row) | `startup` | 500 ns | 116 ns | 113 ns | 118 ns | met |
 | overshoot of `ipu` and `idl` after `pd` falls (project row) | `startup` | 10% | 1.5% | 0.0% | 4.1% | met |
 | collision margin at the worst clock phase (project row) | `pattern` | 1 ns min | 5.3 ns | 5.4 ns | 5.3 ns | met |
-| pair's last receiver output to the edge that arms again (project row) | `pattern` | 0.5 ns min | 2.55 ns | 1.47 ns | 3.06 ns | met |
+| pair's last receiver output to the edge that arms again (project row) | `pattern` | 0.5 ns min | 2.55 ns | 1.46 ns | 3.06 ns | met |
 | `nrech_h` falling to the cathode at 90% of excess bias (block row) | `recharge`, `signoff/pixel.toml` | 2 ns | 1.11 ns | 1.38 ns | 0.92 ns | met |
 | lowest quiet line while both neighbours fall (block row) | `crosstalk`, `signoff/pixel_array.toml` | 0.8 VDDH min | 0.856 | 0.854 | 0.860 | met |
 | released line to 90% of VDDH (block row) | `rise`, `signoff/pullup.toml` | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | met |
@@ -70,7 +70,7 @@ own configurations, on their extracted layouts.
 | `in` to `out_h` at 10% or 90%, worse edge (block row) | `delay`, `signoff/level_shifter.toml` | 2.0 ns | 0.96 ns | 1.50 ns | 0.88 ns | met |
 | `ipu` to the pull-ups (block row) | `ipu`, `signoff/bias.toml` | 20 to 50 uA | 31.8 uA | 27.3 uA | 36.9 uA | met |
 | model against the column, 40 arrivals (model and column 23, 24, 23) | `model` | 1 event | 0 | 0 | 0 | met |
-| dead time that the model takes from its block runs | `model_timing` | 50 ns | 40.0 ns | 40.4 ns | 39.9 ns | met |
+| dead time that the model takes from its block runs | `model_timing` | 50 ns | 40.1 ns | 40.5 ns | 39.9 ns | met |
 | logic bench failures, RTL | `logic` | 0 | 0 | | | met |
 | unknown outputs after reset, RTL | `logic` | 0 | 0 | | | met |
 | setup slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.146 ns | | | met |
@@ -84,6 +84,17 @@ edge spread was 9.0, 8.7 and 9.1 ps at typ, slow and fast in the clean-clone
 `.ci/run` of commit 8b62192, before the array was drawn. The extracted column
 gives 16 to 17 ps, because each position's sense inverter and open drains now
 couple to the lines differently. Both are far inside 200 ps.
+
+The column decks integrate with the trapezoidal rule at reltol=1e-3, which
+takes about half the CPU time of gear at 1e-4. The setup deck keeps 1e-4 and
+the start-up deck gear at 1e-4, because the looser settings lost their time
+step there, and the noise deck keeps gear. Against runs of the same decks with
+the old settings, no row's figure moved by more than 1% of its distance to its
+limit, except the dead time at fast. That rose from 39.0 to 40.0 ns, because a
+strobe that lands 50 ps before a clock edge is now caught one cycle later,
+which is the worst phase that the model predicts. Single setup samples moved
+by up to 29 ps, and the least of each corner by 2 to 4 ps
+(`doc/notes/ci-cpu-budget.md`).
 
 Five faults are planted, each a patch applied to a copy:
 
@@ -99,24 +110,26 @@ The column configuration's two faults are caught: the model fault with a
 model dead time of 71.0, 73.9 and 68.4 ns at typ, slow and fast, and the logic fault
 with 60 failures of the logic bench.
 
-`signoff/pending` keeps the one row that stays open, the 30 ns stretch row on
-dead time. The plan's section "Dead time toward 30 ns" gives a route to it
-that has not been tried.
+`signoff/pending` keeps two items open: the 30 ns stretch row on dead time,
+and the CPU budget of `.ci/run` on a slow day (see CPU time below). The plan's
+section "Dead time toward 30 ns" gives a route to the stretch row that has not
+been tried.
 
 The pattern places a lone event right after each pair and prints the time from
 the last receiver output of the pair falling to the clock edge that arms the
 latch and the collision flag again (the arming row above). With the estimated
 line loads it was 0.42 ns at slow, and the drawn lines come back sooner. It also
 prints the `nrech_h` low time (7.6 to 8.2 ns, two 4 ns cycles) and the
-strobe-to-`nrech_h` delay (25.8 to 30.4 ns), which show that every clock edge
+strobe-to-`nrech_h` delay (25.7 to 30.4 ns), which show that every clock edge
 reaches the state machine once. These include the 1 ns output delay of the
 co-simulation.
 
 ### Wake-up
 
 At slow, the time from `pd` falling goes as follows. These figures come from
-one run of the slow wake deck of the clean-clone run of 6161813, with the
-lines, the level-shifter outputs and the strobe saved as well.
+one run of the slow wake deck of the clean-clone run of 6161813 (gear at
+reltol=1e-4), with the lines, the level-shifter outputs and the strobe saved
+as well. The wake-up figure of the current settings is the same 75.1 ns.
 
 | step | ends at |
 |---|---|
@@ -176,7 +189,8 @@ worst-case and with best-case passives (`make crossings`).
 slow and hot until the bias gave it more current. The benches of the pixel,
 the array, the level shifter and the bias were run at the crossings once they
 were drawn, and all met their rows. The column benches were not run again at
-the crossings after that.
+the crossings after that, nor after the column decks moved to the
+trapezoidal rule at reltol=1e-3.
 
 ### Layouts
 
@@ -192,44 +206,48 @@ the crossings after that.
 
 ### CPU time
 
-Each simulation uses one core, and `signoff run` runs at most five at once.
-These are the wall times of single runs in the same CI run, with five side by
-side on eight cores, so a run's wall time is close to its CPU time. The model
-benches print their own CPU time for each deck.
+Each simulation uses one core. `signoff run` runs at most five of the column's
+at once, and the drawn blocks' configurations run one after another beside it.
+These are the wall times of single runs in the clean-clone run of 937aa51, with
+up to six side by side on eight cores, so a run's wall time is close to its CPU
+time. The model benches print their own CPU time for each deck.
 
 | bench | corner | seconds |
 |---|---|---|
-| `pattern` | typ, slow, fast | 568, 598, 558 |
-| `modes` | typ | 517 |
-| `setup` | 60 samples, 33.0 s each | 1981 |
-| `wake` | slow | 153 |
-| `startup` | typ, slow, fast | 147, 146, 170 |
-| `power` | typ | 156 |
-| `idle` | fast | 118 |
-| `noise` | typ, slow, fast | 75, 81, 80 |
-| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 961, 965, 971 |
-| `model_timing` (edge run, CPU) | typ, slow, fast | 124, 118, 136 |
-| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 143, 139, 125 |
-| `logic` (bench and reset test) | | about 3 |
-| `flow` (stock OpenROAD flow, two threads) | | about 90 |
-| `signoff/pixel.toml`, `pixel_array.toml`, `level_shifter.toml`, `bias.toml` (CPU of single `signoff run` calls while they were drawn) | DRC, LVS, extraction, row and fault at every corner | 23, 80, 33, 24 |
-| `signoff/pullup.toml`, `receiver.toml`, `delay_line.toml` | DRC, LVS, extraction, row and fault at every corner | about 30 each |
+| `pattern` | typ, slow, fast | 356, 372, 372 |
+| `modes` | typ | 317 |
+| `setup` | 60 samples, 31.3 s each | 1879 |
+| `wake` | slow | 85 |
+| `startup` | typ, slow, fast | 201, 212, 219 |
+| `power` | typ | 81 |
+| `idle` | fast | 63 |
+| `noise` | typ, slow, fast | 42, 41, 41 |
+| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 536, 534, 529 |
+| `model_timing` (edge run, CPU) | typ, slow, fast | 79, 68, 74 |
+| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 86, 95, 81 |
+| `logic` (bench and reset test) | | 2 |
+| `flow` (stock OpenROAD flow, two threads) | | 129 |
+| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` | DRC, LVS, extraction, row and fault at every corner | 91, 125, 117, 78 |
+| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` | DRC, LVS, extraction, row and fault at every corner | 229, 76, 81 |
 
-The whole `.ci/run` took 37.8 minutes on 8 cores and 158.4 CPU minutes,
-which `.ci/run` prints at its end, against the 120 CPU minutes and 30 minutes
-that CI on 2 cores can afford, so the budget is not met in this run. The same
-work has run at very different speeds on this machine. Two earlier clean-clone
-runs of nearly the same commit, whose setup deck differed (KLU, 155 ns), took
-109.8 CPU minutes and 27.8 minutes, and 132.1 CPU minutes and 31.8 minutes,
-and the identical pattern deck took 413 to 425 s, 427 to 475 s and 558 to
-598 s in the three runs. A fourth run, of commit 9ca5c14, which changes only
-documents, took 136.8 CPU minutes and 32.8 minutes, with the pattern at 449 to
-499 s, and also ended SIGNOFF PASS on every configuration. `signoff/pending`
-carries the budget as an open item.
-The extracted column costs more than the schematic one, because every finger of
-the array and the bias is a device of its own. KLU in the transient decks but setup,
-single-finger side dummies in the bias, a shorter setup deck and at most five
-runs at once bought part of that back (`doc/notes/cpu-after-extraction.md`).
+The whole `.ci/run` of 937aa51 took 117.9 CPU minutes and 27.5 minutes on
+8 cores, which `.ci/run` prints at its end, against the 120 CPU minutes and
+30 minutes that CI on 2 cores can afford. The run before it, of 982a627 with the
+same decks and the blocks' configurations after the column's, took 129.8 CPU
+minutes and 32 minutes, with the pattern at 380 to 395 s. Both ended SIGNOFF
+PASS on every configuration with the same figures. This was a slow day on this
+machine: in the side-by-side runs of the same day the old pattern deck took
+806 to 868 s, against 413 to 598 s in the four earlier clean-clone runs (109.8
+to 158.4 CPU minutes).
+
+The column decks integrate with the trapezoidal rule at reltol=1e-3 and cap
+the time step at 0.5 ns, only the pattern and the model's edge run copy the
+clock to an analog node, and the noise deck finds its threshold with a coarse
+and a fine DC sweep. Side by side these halved the CPU time of most decks
+(`doc/notes/ci-cpu-budget.md`). The budget is met in the last run only by
+2 CPU minutes, less than the machine's speed moved between the two runs, so
+`signoff/pending` keeps it as an open item. Two thirds of the time now goes to
+the 60 setup samples, the three 40-arrival column runs and the three patterns.
 
 ## Running it
 

@@ -62,7 +62,7 @@ best-case passives). Each drives the logic from VDD.
 
 ## Results
 
-Every figure comes from the `.ci/run` on a clean clone of commit 6161813. The
+Every figure comes from the `.ci/run` on a clean clone of commit 937aa51. The
 block rows come from the drawn blocks' own configurations in that run. The
 plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from
 that run's `build/signoff/moorbus` folder. The column rows simulate every
@@ -77,13 +77,13 @@ at the same corner.
 | parameter | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
 | pattern errors (20 avalanches, two pairs) | 0 | 0 | 0 | 0 | `pattern`, extracted |
-| dead time, worst of 16 lone events | 50 ns | 40.1 ns | 40.3 ns | 39.0 ns | `pattern`, extracted |
-| avalanche to `out`, worst position | 2 ns | 0.68 ns | 0.72 ns | 0.66 ns | `pattern`, extracted |
-| spread of that delay over 16 positions | 200 ps | 16.4 ps | 17.4 ps | 16.1 ps | `pattern`, extracted |
+| dead time, worst of 16 lone events | 50 ns | 40.1 ns | 40.3 ns | 40.0 ns | `pattern`, extracted |
+| avalanche to `out`, worst position | 2 ns | 0.69 ns | 0.72 ns | 0.66 ns | `pattern`, extracted |
+| spread of that delay over 16 positions | 200 ps | 16.0 ps | 17.1 ps | 17.1 ps | `pattern`, extracted |
 | the same spread with the estimated line RC | 200 ps | 9.0 ps | 8.7 ps | 9.1 ps | `pattern` of commit 8b62192, schematic pixels and lines |
-| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1235 ps | 1369 ps | 1222 ps | `setup`, extracted |
+| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1239 ps | 1371 ps | 1226 ps | `setup`, extracted |
 | collision margin at the worst clock phase | 1 ns min | 5.3 ns | 5.4 ns | 5.3 ns | `pattern`, extracted |
-| last receiver output of a pair to the edge that arms again | 0.5 ns min | 2.55 ns | 1.47 ns | 3.06 ns | `pattern`, extracted |
+| last receiver output of a pair to the edge that arms again | 0.5 ns min | 2.55 ns | 1.46 ns | 3.06 ns | `pattern`, extracted |
 | wake-up to the first correct event | 100 ns | | 75.1 ns | | `wake`, extracted |
 | power-down current, both supplies, 85 C | 1 uA | | | 0.091 uA | `idle`, extracted |
 | active power at 1 Mevent/s | 0.4 mW | 0.216 mW | | | `power`, extracted |
@@ -92,7 +92,7 @@ at the same corner.
 | `nrech_h` with VDD absent, share of VDDH | 0.9 min | 0.9997 | 0.9996 | 0.9997 | `startup`, extracted |
 | added jitter of the timing edge (an estimate from `.noise`) | 5 ps | 0.020 ps | 0.021 ps | 0.018 ps | `noise`, extracted |
 | detected events on 40 arrivals in 2 us, model and column | | 23, 23 | 24, 24 | 23, 23 | `model` |
-| dead time of the model, worst phase and position | 50 ns | 40.0 ns | 40.4 ns | 39.9 ns | `model_timing`, from block runs |
+| dead time of the model, worst phase and position | 50 ns | 40.1 ns | 40.5 ns | 39.9 ns | `model_timing`, from block runs |
 | `nrech_h` falling to the cathode at 90% of excess bias | 2 ns | 1.11 ns | 1.38 ns | 0.92 ns | `signoff/pixel.toml`, extracted |
 | lowest quiet line while both neighbours fall | 0.8 VDDH min | 0.856 | 0.854 | 0.860 | `signoff/pixel_array.toml`, extracted |
 | released line to 90% of VDDH | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | `signoff/pullup.toml`, extracted |
@@ -120,8 +120,8 @@ the worst phase.
 
 | step | time |
 |---|---|
-| timing edge on `out` | 0.68 ns |
-| `strobe` latches the address | 1.95 ns |
+| timing edge on `out` | 0.69 ns |
+| `strobe` latches the address | 1.96 ns |
 | strobe seen through the two-flop synchroniser, state COLLECT | 10 to 14 ns, by clock phase |
 | end of the 4-cycle collision window: `event_o` with `addr` and `collision`, `nrech` low | 29.1 ns (27 to 31 ns by phase) |
 | `nrech_h` falls through VDDH/2 | 29.9 ns |
@@ -190,12 +190,16 @@ same CI run on the extracted column (`model_timing` gives the same figures):
 
 | delay | typ | slow | fast |
 |---|---|---|---|
-| avalanche to `out`, pixel 0 and 15 | 0.681, 0.666 ns | 0.719, 0.703 ns | 0.659, 0.644 ns |
-| avalanche to `strobe`, pixel 0 and 15 | 1.952, 1.936 ns | 2.134, 2.116 ns | 1.925, 1.910 ns |
+| avalanche to `out`, pixel 0 and 15 | 0.686, 0.670 ns | 0.723, 0.708 ns | 0.663, 0.647 ns |
+| avalanche to `strobe`, pixel 0 and 15 | 1.986, 1.968 ns | 2.145, 2.129 ns | 1.937, 1.918 ns |
 | clock edge to `nrech_h` through VDDH/2, falling | 1.93 ns | 2.58 ns | 1.70 ns |
-| clock edge to `nrech_h` above 90% of VDDH | 2.07 ns | 2.31 ns | 1.98 ns |
-| `nrech_h` low to the receivers idle, to the lines at 90% | 3.49, 3.80 ns | 3.92, 4.13 ns | 3.20, 3.52 ns |
-| MR holds an avalanche that starts this close before `nrech_h` falls | 0.45 ns | 0.43 ns | 0.46 ns |
+| clock edge to `nrech_h` above 90% of VDDH | 2.08 ns | 2.32 ns | 1.99 ns |
+| `nrech_h` low to the receivers idle, to the lines at 90% | 3.49, 3.80 ns | 3.93, 4.14 ns | 3.20, 3.52 ns |
+| MR holds an avalanche that starts this close before `nrech_h` falls | 0.44 ns | 0.41 ns | 0.44 ns |
+
+The edge run integrates with the trapezoidal rule at reltol=1e-3, which puts
+its strobe 11 to 34 ps later than gear at 1e-4 did. The setup bench keeps
+1e-4.
 
 At low rates the detected rate follows the non-paralysable form r/(1 + r tau)
 with tau the model's dead time. From about 5 Mcount/s it runs a few percent
@@ -205,13 +209,13 @@ strobe comes after the edge that ends the recharge pulse is counted before
 retries add dead time. With the typ parameters
 (`python3 -m moorbus.model rate`, 1000 us of arrivals a rate, seed 1):
 
-| incident | detected | r/(1 + r tau), tau = 40.03 ns |
+| incident | detected | r/(1 + r tau), tau = 40.06 ns |
 |---|---|---|
 | 1 Mcount/s | 0.97 Mcount/s | 0.96 Mcount/s |
 | 10 Mcount/s | 7.38 Mcount/s | 7.14 Mcount/s |
-| 20 Mcount/s | 11.69 Mcount/s | 11.11 Mcount/s |
-| 50 Mcount/s | 16.63 Mcount/s | 16.66 Mcount/s |
-| 100 Mcount/s | 17.60 Mcount/s | 19.99 Mcount/s |
+| 20 Mcount/s | 11.70 Mcount/s | 11.10 Mcount/s |
+| 50 Mcount/s | 16.64 Mcount/s | 16.65 Mcount/s |
+| 100 Mcount/s | 17.63 Mcount/s | 19.98 Mcount/s |
 
 For PPM the receiver decides on the slot of the first published event of a
 symbol, by its timing edge. The dead time sets an error floor whenever a
@@ -222,8 +226,8 @@ seed 1):
 
 | slot width | symbol | background 0 | background 1 Mcount/s | background 10 Mcount/s |
 |---|---|---|---|---|
-| 4 ns | 64 ns | 0.140 | 0.165 | 0.343 |
-| 8 ns | 128 ns | 0.040 | 0.094 | |
+| 4 ns | 64 ns | 0.140 | 0.166 | 0.342 |
+| 8 ns | 128 ns | 0.040 | 0.095 | |
 | 16 ns | 256 ns | 0.012 | 0.118 | |
 
 A guard interval longer than the dead time after each symbol would remove
@@ -261,4 +265,5 @@ only, so the line resistance shows only in the schematic run with estimated
 wires. The SPAD is a bench model with 100 fF of junction, 2.5 V of excess bias
 and no dark counts of its own. Jitter is an estimate from the receiver's
 `.noise` over the line slope, because ngspice has no periodic noise analysis.
-`signoff/pending` lists what stays open: the 30 ns dead-time stretch goal.
+`signoff/pending` lists what stays open: the 30 ns dead-time stretch goal, and
+the project's own CPU budget for its CI run on a slow day.
