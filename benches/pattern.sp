@@ -23,12 +23,7 @@ rreset reset_source rst_n 1k
 .options klu
 
 xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 addr3 event collision ready vlogic 0 clk column_logic
-
-* Clock seen from the analog side, for the figures that depend on its phase
-* Only the decks that need it carry it, because each of its edges costs a
-* cluster of short time steps.
-aclock_seen [clk] [clock_seen] clock_copy
-.model clock_copy dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+xclock clk clock_seen clock_copy
 
 * Avalanches
 * Lone events land 61 ns apart from 130 ns, soon after ready. 61 ns is 1 ns past a whole

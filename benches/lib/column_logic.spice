@@ -2,7 +2,7 @@
 
 * The deck defines the parameter vdd and includes logic_inputs.spice.
 * first_edge is the time of the first rising clock edge, from 1 ps to 4 ns.
-* clk is the digital bench clock, for the decks that copy it to an analog node.
+* clk is the digital bench clock, which clock_copy below turns into an analog node.
 .subckt column_logic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n
 + nrech addr0 addr1 addr2 addr3 event_o collision ready vlogic vss clk
 + first_edge=2n
@@ -76,3 +76,11 @@ xload_event event_n event_o vlogic vss sg13g2_inv_1
 xload_collision collision_n collision vlogic vss sg13g2_inv_1
 xload_ready ready_n ready vlogic vss sg13g2_inv_1
 .ends column_logic
+
+* Analog copy of the bench clock, for the decks whose figures depend on its phase
+* Its 100 ps edges each cost a cluster of short time steps, so only those decks
+* instantiate it.
+.subckt clock_copy clk clock_seen
+abridge_clock [clk] [clock_seen] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.ends clock_copy
