@@ -37,7 +37,7 @@ neighbouring wires), so signoff notes only the kit's standard cells at the
 logic interface as schematics. The SPAD stays a bench model, and each line
 keeps a 10 fF estimate for the route from the array into the column bottom.
 
-The figures below come from the `.ci/run` on a clean clone of commit 937aa51
+The figures below come from the `.ci/run` on a clean clone of commit 5f55481
 with an empty HOME, which ended SIGNOFF PASS for the column and for each of
 the seven drawn blocks with exit 0, at the typical (tt, 1.2 V, 3.3 V, 27 C),
 slow (ss, 1.08 V, 3.0 V, -40 C, worst-case passives) and fast (ff, 1.32 V,
@@ -208,44 +208,65 @@ trapezoidal rule at reltol=1e-3.
 
 Each simulation uses one core. `signoff run` runs at most five of the column's
 at once, and the drawn blocks' configurations run one after another beside it.
-These are the wall times of single runs in the clean-clone run of 937aa51, with
+These are the wall times of single runs in the clean-clone run of 5f55481, with
 up to six side by side on eight cores, so a run's wall time is close to its CPU
 time. The model benches print their own CPU time for each deck.
 
 | bench | corner | seconds |
 |---|---|---|
-| `pattern` | typ, slow, fast | 356, 372, 372 |
-| `modes` | typ | 317 |
-| `setup` | 60 samples, 31.3 s each | 1879 |
-| `wake` | slow | 85 |
-| `startup` | typ, slow, fast | 201, 212, 219 |
-| `power` | typ | 81 |
-| `idle` | fast | 63 |
-| `noise` | typ, slow, fast | 42, 41, 41 |
-| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 536, 534, 529 |
-| `model_timing` (edge run, CPU) | typ, slow, fast | 79, 68, 74 |
-| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 86, 95, 81 |
+| `pattern` | typ, slow, fast | 357, 361, 372 |
+| `modes` | typ | 370 |
+| `setup` | 60 samples, 30.2 s each | 1811 |
+| `wake` | slow | 93 |
+| `startup` | typ, slow, fast | 211, 209, 221 |
+| `power` | typ | 83 |
+| `idle` | fast | 66 |
+| `noise` | typ, slow, fast | 42, 47, 38 |
+| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 573, 596, 596 |
+| `model_timing` (edge run, CPU) | typ, slow, fast | 71, 79, 69 |
+| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 91, 87, 101 |
 | `logic` (bench and reset test) | | 2 |
 | `flow` (stock OpenROAD flow, two threads) | | 129 |
-| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` | DRC, LVS, extraction, row and fault at every corner | 91, 125, 117, 78 |
-| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` | DRC, LVS, extraction, row and fault at every corner | 229, 76, 81 |
+| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` (run of 937aa51) | DRC, LVS, extraction, row and fault at every corner | 91, 125, 117, 78 |
+| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` (run of 937aa51) | DRC, LVS, extraction, row and fault at every corner | 229, 76, 81 |
 
-The whole `.ci/run` of 937aa51 took 117.9 CPU minutes and 27.5 minutes on
+The whole `.ci/run` of 5f55481 took 120.5 CPU minutes and 26.8 minutes on
 8 cores, which `.ci/run` prints at its end, against the 120 CPU minutes and
-30 minutes that CI on 2 cores can afford. The run before it, of 982a627 with the
-same decks and the blocks' configurations after the column's, took 129.8 CPU
-minutes and 32 minutes, with the pattern at 380 to 395 s. Both ended SIGNOFF
-PASS on every configuration with the same figures. This was a slow day on this
-machine: in the side-by-side runs of the same day the old pattern deck took
-806 to 868 s, against 413 to 598 s in the four earlier clean-clone runs (109.8
-to 158.4 CPU minutes).
+30 minutes that CI on 2 cores can afford. Two runs of the same decks earlier
+that day took 129.8 CPU minutes and 32 minutes (982a627, with the blocks'
+configurations after the column's) and 117.9 CPU minutes and 27.5 minutes
+(937aa51). All three ended SIGNOFF PASS on every configuration with the same
+figures. This was a slow day on this machine: the old pattern deck took 750 to
+868 s in side-by-side runs of that day, against 413 to 598 s in the four
+earlier clean-clone runs (109.8 to 158.4 CPU minutes).
 
 The column decks integrate with the trapezoidal rule at reltol=1e-3 and cap
 the time step at 0.5 ns, only the pattern and the model's edge run copy the
 clock to an analog node, and the noise deck finds its threshold with a coarse
-and a fine DC sweep. Side by side these halved the CPU time of most decks
-(`doc/notes/ci-cpu-budget.md`). The budget is met in the last run only by
-2 CPU minutes, less than the machine's speed moved between the two runs, so
+and a fine DC sweep. The setup deck keeps reltol=1e-4 with trapezoidal
+integration and KLU, and the noise deck keeps gear. Every deck whose settings
+changed was run with the old settings (gear at reltol=1e-4, 0.25 ns step cap,
+clock copy in every co-simulated deck, 1 mV sweep; commit 7fe049c) and the new
+ones (commit 5f55481) side by side on this machine, between the clean-clone runs, with
+these CPU times in seconds:
+
+| deck | corner | old | new |
+|---|---|---|---|
+| `pattern` | typ | 750 | 290 |
+| `modes` | typ | 841 | 323 |
+| `idle` | fast | 142 | 59 |
+| `wake` | slow | 187 | 71 |
+| `power` | typ | 218 | 71 |
+| `noise` | typ | 102 | 42 |
+| edge run of `model_timing` | typ | 164 | 73 |
+| edge run and noise run of `model` | typ | 159, 102 | 68, 41 |
+| `setup`, mismatch samples 1 and 2 | typ | 41, 41 | 31, 28 |
+
+The 40-arrival run of `model` took 453 s with the new settings in the same set.
+Its old run was stopped before it finished, and earlier that day, not side by
+side, it took 1206 s. The start-up deck kept its settings. The figures of both
+settings are compared in `doc/notes/ci-cpu-budget.md`. On a slow day the
+budget sits at its edge, missed by 0.5 CPU minutes in the last run, so
 `signoff/pending` keeps it as an open item. Two thirds of the time now goes to
 the 60 setup samples, the three 40-arrival column runs and the three patterns.
 

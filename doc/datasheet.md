@@ -62,7 +62,7 @@ best-case passives). Each drives the logic from VDD.
 
 ## Results
 
-Every figure comes from the `.ci/run` on a clean clone of commit 937aa51. The
+Every figure comes from the `.ci/run` on a clean clone of commit 5f55481. The
 block rows come from the drawn blocks' own configurations in that run. The
 plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from
 that run's `build/signoff/moorbus` folder. The column rows simulate every

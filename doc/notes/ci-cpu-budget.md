@@ -92,6 +92,9 @@ The clean-clone `.ci/run` of 982a627 took 129.8 CPU minutes and 32 minutes on
 the drawn blocks' configurations beside the column's instead of after it, took
 117.9 CPU minutes and 27.5 minutes half an hour later, with the pattern at 356 to
 372 s. Both ended SIGNOFF PASS on every configuration with the same figures.
-The budget is met by less than the machine's speed moved between the two, so
-it stays an open item. What is left is mostly the 60 setup samples at about
+A third run, of 5f55481, which only moves the clock copy into one subcircuit
+of the logic wrapper, took 120.5 CPU minutes and 26.8 minutes with the same
+figures. The budget sits within the machine's speed swing of its limit on a
+slow day, so it stays an open item. The README gives one set of old and new
+decks run side by side. What is left is mostly the 60 setup samples at about
 31 s, the three 40-arrival column runs at about 420 s and the three patterns.
