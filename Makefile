@@ -8,10 +8,13 @@ LAYOUTS := pullup receiver delay_line pixel pixel_array level_shifter bias
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
 CONFIG := signoff/moorbus.toml
+# Drawn blocks of the column, each extracted by signoff from its own configuration
+DRAWN := pixel_array pullup receiver delay_line bias level_shifter
+MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all deps netlists logic layout plots datasheet-plots pattern test ci crossings clean
+.PHONY: all deps netlists logic layout merged plots datasheet-plots pattern test ci crossings clean
 
-all: netlists logic layout
+all: netlists logic layout merged
 
 netlists: $(NETLISTS)
 
@@ -31,6 +34,19 @@ build/gds/%.gds: layout/%.py
 
 # The array draws its tiles with the pixel script's own code
 build/gds/pixel_array.gds: layout/pixel.py
+
+# The column simulates each drawn block as signoff extracts it from its own
+# configuration, with the parallel fingers merged into one device each
+merged: $(MERGED)
+
+build/extracted/%.spice: build/gds/%.gds signoff/%.toml $(NETLISTS)
+	signoff extract signoff/$*.toml $* --to build/extracted
+
+build/extracted/pixel_array.spice: column/pixel_array.spice
+.PRECIOUS: build/extracted/%.spice
+
+build/merged/%.spice: build/extracted/%.spice tools/merge_fingers.py
+	python3 tools/merge_fingers.py $< $@
 
 # Pictures of the drawn blocks for the documentation, written into doc/
 plots: layout
