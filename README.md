@@ -34,10 +34,14 @@ the level shifter. Each is a KLayout script that passes the kit's DRC and LVS
 in a configuration of its own. The column configuration simulates all of them
 from their extracted layouts (capacitance only, with coupling between
 neighbouring wires), so signoff notes only the kit's standard cells at the
-logic interface as schematics. The SPAD stays a bench model, and each line
+logic interface as schematics. The extraction of each block comes from
+`signoff extract` on the block's own configuration, and `make` merges its
+parallel fingers into one device with `m` and leaves out the dummies whose
+four terminals are one net (`tools/merge_fingers.py`), which signoff checks
+against the schematic as the project's own extraction. The SPAD stays a bench model, and each line
 keeps a 10 fF estimate for the route from the array into the column bottom.
 
-The figures below come from the `.ci/run` on a clean clone of commit 5f55481
+The figures below come from the `.ci/run` on a clean clone of commit 2357136
 with an empty HOME, which ended SIGNOFF PASS for the column and for each of
 the seven drawn blocks with exit 0, at the typical (tt, 1.2 V, 3.3 V, 27 C),
 slow (ss, 1.08 V, 3.0 V, -40 C, worst-case passives) and fast (ff, 1.32 V,
@@ -49,19 +53,19 @@ own configurations, on their extracted layouts.
 | function, pattern errors | `pattern` | 0 | 0 | 0 | 0 | met |
 | dead time | `pattern` | 50 ns | 40.1 ns | 40.3 ns | 40.0 ns | met, stretch 30 ns missed |
 | avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.69 ns | 0.72 ns | 0.66 ns | met |
-| edge spread over 16 positions, extracted column | `pattern` | 200 ps | 16.0 ps | 17.1 ps | 17.1 ps | met |
-| address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1239 ps | 1371 ps | 1226 ps | met |
+| edge spread over 16 positions, extracted column | `pattern` | 200 ps | 16.4 ps | 16.5 ps | 17.0 ps | met |
+| address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1218 ps | 1378 ps | 1205 ps | met |
 | wake-up to the first correct `event` | `wake` | 100 ns | | 75.1 ns | | met |
 | power-down current, both supplies | `idle` | 1 uA | | | 0.091 uA | met |
 | active power at 1 Mevent/s | `power` | 0.4 mW | 0.216 mW | | | met |
-| bias start-up after both supplies reach 90% | `startup` | 1000 ns | 27 ns | 206 ns | 25 ns | met |
+| bias start-up after both supplies reach 90% | `startup` | 1000 ns | 26 ns | 204 ns | 25 ns | met |
 | added jitter (stretch, estimate) | `noise` | 5 ps | 0.020 ps | 0.021 ps | 0.018 ps | met |
 | mode sequences (project row) | `modes` | 0 | 0 | | | met |
 | `nrech_h` without VDD, share of VDDH (project row) | `startup` | 0.9 min | 0.9997 | 0.9996 | 0.9997 | met |
-| re-arming without VDD (project row) | `startup` | 500 ns | 116 ns | 113 ns | 118 ns | met |
+| re-arming without VDD (project row) | `startup` | 500 ns | 120 ns | 113 ns | 118 ns | met |
 | overshoot of `ipu` and `idl` after `pd` falls (project row) | `startup` | 10% | 1.5% | 0.0% | 4.1% | met |
 | collision margin at the worst clock phase (project row) | `pattern` | 1 ns min | 5.3 ns | 5.4 ns | 5.3 ns | met |
-| pair's last receiver output to the edge that arms again (project row) | `pattern` | 0.5 ns min | 2.55 ns | 1.46 ns | 3.06 ns | met |
+| pair's last receiver output to the edge that arms again (project row) | `pattern` | 0.5 ns min | 2.55 ns | 1.47 ns | 3.06 ns | met |
 | `nrech_h` falling to the cathode at 90% of excess bias (block row) | `recharge`, `signoff/pixel.toml` | 2 ns | 1.11 ns | 1.38 ns | 0.92 ns | met |
 | lowest quiet line while both neighbours fall (block row) | `crosstalk`, `signoff/pixel_array.toml` | 0.8 VDDH min | 0.856 | 0.854 | 0.860 | met |
 | released line to 90% of VDDH (block row) | `rise`, `signoff/pullup.toml` | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | met |
@@ -94,7 +98,9 @@ limit, except the dead time at fast. That rose from 39.0 to 40.0 ns, because a
 strobe that lands 50 ps before a clock edge is now caught one cycle later,
 which is the worst phase that the model predicts. Single setup samples moved
 by up to 29 ps, and the least of each corner by 2 to 4 ps
-(`doc/notes/ci-cpu-budget.md`).
+(`doc/notes/ci-cpu-budget.md`). Since the column simulates its blocks with
+their fingers merged (see CPU time below), the setup samples are new draws of
+the mismatch, and the least of each corner moved by 7 to 21 ps.
 
 Five faults are planted, each a patch applied to a copy:
 
@@ -110,10 +116,9 @@ The column configuration's two faults are caught: the model fault with a
 model dead time of 71.0, 73.9 and 68.4 ns at typ, slow and fast, and the logic fault
 with 60 failures of the logic bench.
 
-`signoff/pending` keeps two items open: the 30 ns stretch row on dead time,
-and the CPU budget of `.ci/run` on a slow day (see CPU time below). The plan's
-section "Dead time toward 30 ns" gives a route to the stretch row that has not
-been tried.
+`signoff/pending` keeps one item open: the 30 ns stretch row on dead time.
+The plan's section "Dead time toward 30 ns" gives a route to it that has not
+been tried. The CPU budget of `.ci/run` is met (see CPU time below).
 
 The pattern places a lone event right after each pair and prints the time from
 the last receiver output of the pair falling to the clock edge that arms the
@@ -208,67 +213,67 @@ trapezoidal rule at reltol=1e-3.
 
 Each simulation uses one core. `signoff run` runs at most five of the column's
 at once, and the drawn blocks' configurations run one after another beside it.
-These are the wall times of single runs in the clean-clone run of 5f55481, with
+These are the wall times of single runs in the clean-clone run of 2357136, with
 up to six side by side on eight cores, so a run's wall time is close to its CPU
 time. The model benches print their own CPU time for each deck.
 
 | bench | corner | seconds |
 |---|---|---|
-| `pattern` | typ, slow, fast | 357, 361, 372 |
-| `modes` | typ | 370 |
-| `setup` | 60 samples, 30.2 s each | 1811 |
-| `wake` | slow | 93 |
-| `startup` | typ, slow, fast | 211, 209, 221 |
-| `power` | typ | 83 |
-| `idle` | fast | 66 |
-| `noise` | typ, slow, fast | 42, 47, 38 |
-| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 573, 596, 596 |
-| `model_timing` (edge run, CPU) | typ, slow, fast | 71, 79, 69 |
-| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 91, 87, 101 |
+| `pattern` | typ, slow, fast | 138, 149, 141 |
+| `modes` | typ | 163 |
+| `setup` | 60 samples, 11.9 s each | 716 |
+| `wake` | slow | 34 |
+| `startup` | typ, slow, fast | 70, 71, 73 |
+| `power` | typ | 31 |
+| `idle` | fast | 27 |
+| `noise` | typ, slow, fast | 14, 12, 13 |
+| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 254, 242, 267 |
+| `model_timing` (edge run, CPU) | typ, slow, fast | 32, 31, 31 |
+| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 43, 38, 47 |
 | `logic` (bench and reset test) | | 2 |
-| `flow` (stock OpenROAD flow, two threads) | | 129 |
-| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` (run of 937aa51) | DRC, LVS, extraction, row and fault at every corner | 91, 125, 117, 78 |
-| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` (run of 937aa51) | DRC, LVS, extraction, row and fault at every corner | 229, 76, 81 |
+| `flow` (stock OpenROAD flow, two threads) | | 82 |
+| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` | DRC, LVS, extraction, row and fault at every corner | 44, 63, 55, 40 |
+| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` | DRC, LVS, extraction, row and fault at every corner | 140, 46, 42 |
 
-The whole `.ci/run` of 5f55481 took 120.5 CPU minutes and 26.8 minutes on
+The whole `.ci/run` of 2357136 took 50.9 CPU minutes and 11.3 minutes on
 8 cores, which `.ci/run` prints at its end, against the 120 CPU minutes and
-30 minutes that CI on 2 cores can afford. Two runs of the same decks earlier
-that day took 129.8 CPU minutes and 32 minutes (982a627, with the blocks'
-configurations after the column's) and 117.9 CPU minutes and 27.5 minutes
-(937aa51). All three ended SIGNOFF PASS on every configuration with the same
-figures. This was a slow day on this machine: the old pattern deck took 750 to
-868 s in side-by-side runs of that day, against 413 to 598 s in the four
-earlier clean-clone runs (109.8 to 158.4 CPU minutes).
+30 minutes that CI on 2 cores can afford. It ended SIGNOFF PASS on every
+configuration. An earlier run of 48df84a took 50.3 CPU minutes and 10.1
+minutes with the same column figures, and failed only because its planted
+bias fault did not rebuild the merged netlist (fixed in 2357136).
 
-The column decks integrate with the trapezoidal rule at reltol=1e-3 and cap
-the time step at 0.5 ns, only the pattern and the model's edge run copy the
-clock to an analog node, and the noise deck finds its threshold with a coarse
-and a fine DC sweep. The setup deck keeps reltol=1e-4 with trapezoidal
-integration and KLU, and the noise deck keeps gear. Every deck whose settings
-changed was run with the old settings (gear at reltol=1e-4, 0.25 ns step cap,
-clock copy in every co-simulated deck, 1 mV sweep; commit 7fe049c) and the new
-ones (commit 5f55481) side by side on this machine, between the clean-clone runs, with
-these CPU times in seconds:
+Most of the gain comes from the netlists that the column simulates. Magic
+extracts every finger of a transistor as a device of its own, so a column run
+held 674 transistors. The column now simulates each drawn block's extraction
+with its equal parallel fingers written as one device with `m` and its
+dummies tied to their own supply left out (`tools/merge_fingers.py`), 467
+transistors a run, and ngspice spends most of its time in the device models.
+The decks themselves did not change. Magic's netlists (as simulated up to
+5f55481) and the merged ones (2357136) ran side by side on this machine, one
+ngspice thread each, with these CPU times in seconds:
 
-| deck | corner | old | new |
+| deck | corner | Magic's netlists | merged |
 |---|---|---|---|
-| `pattern` | typ | 750 | 290 |
-| `modes` | typ | 841 | 323 |
-| `idle` | fast | 142 | 59 |
-| `wake` | slow | 187 | 71 |
-| `power` | typ | 218 | 71 |
-| `noise` | typ | 102 | 42 |
-| edge run of `model_timing` | typ | 164 | 73 |
-| edge run and noise run of `model` | typ | 159, 102 | 68, 41 |
-| `setup`, mismatch samples 1 and 2 | typ | 41, 41 | 31, 28 |
+| `pattern` | typ | 168 | 114 |
+| `setup`, mismatch samples 1 and 2 | typ | 18.2, 18.0 | 11.8, 11.2 |
+| edge run and noise run of `model` | typ | 46.1, 22.3 | 29.6, 16.5 |
+| 40-arrival run of `model` | typ | 285 | 187 |
 
-The 40-arrival run of `model` took 453 s with the new settings in the same set.
-Its old run was stopped before it finished, and earlier that day, not side by
-side, it took 1206 s. The start-up deck kept its settings. The figures of both
-settings are compared in `doc/notes/ci-cpu-budget.md`. On a slow day the
-budget sits at its edge, missed by 0.5 CPU minutes in the last run, so
-`signoff/pending` keeps it as an open item. Two thirds of the time now goes to
-the 60 setup samples, the three 40-arrival column runs and the three patterns.
+The pattern's figures moved only by numerical noise (dead time by 1.5 ps,
+edge spread by 0.4 ps), the model's dead time by 1.5 ps, and the 40-arrival
+run detected 23 events both ways. The setup samples are new draws, because a merged
+group takes one mismatch draw as an instance of the schematic does
+(`doc/notes/ci-cpu-budget.md`).
+
+The machine's speed moves from day to day. The pattern with Magic's netlists
+took 290 s beside other runs on the slow day of the 5f55481 runs, when the
+whole `.ci/run` took 117.9 to 129.8 CPU minutes, and 168 s on the day of the
+run above, so that day ran about 1.7 times slower, and the same `.ci/run` has
+taken from 110 to 225 CPU minutes here. At twice the time of the run above
+it would take about 102 CPU minutes. The earlier savings (trapezoidal
+integration at reltol=1e-3, a 0.5 ns step cap in the co-simulated decks, the
+clock copy only where its phase is measured, and a two-stage threshold sweep
+in the noise deck) are compared deck by deck in `doc/notes/ci-cpu-budget.md`.
 
 ## Running it
 
@@ -277,7 +282,7 @@ PDK under `$PDK_ROOT`:
 
 ```
 make pattern     # the main job: the 20-avalanche pattern at the typical corner, with its figures
-make test        # the project's tests: measurement scripts, the model, its bench, the flow report and the plots
+make test        # the project's tests: measurement scripts, the model, its bench, the flow report, the finger merge and the plots
 ```
 
 Both install the Python packages of `requirements.txt` first. `bash .ci/run`
@@ -308,6 +313,7 @@ figure.
 |---|---|
 | `cells/` | xschem schematics of the six leaf cells, with every device size and its reason |
 | `layout/` | KLayout scripts of the pixel tile and array, pull-up, receiver, delay line, bias and level shifter |
+| `tools/merge_fingers.py` | merges the parallel fingers of an extracted block for the column's runs (`make merged`) |
 | `tools/plot_layouts.py` | draws the built layouts into `doc/` |
 | `tools/plot_datasheet.py` | draws the datasheet's plots from a sign-off run (`make datasheet-plots`) |
 | `verif/` | the logic bench and the reset test of `column_fsm` |
@@ -318,5 +324,5 @@ figure.
 | `moorbus/` | measurement scripts that turn waveforms into figures, the model and its bench |
 | `signoff/` | sign-off configurations of the column and the seven drawn blocks, locked limits, open items |
 | `signoff/crossings/` | the configuration that `make crossings` runs outside CI |
-| `tests/` | tests of the measurement scripts and the SPAD model, and the planted faults |
+| `tests/` | tests of the measurement scripts, the finger merge and the SPAD model, and the planted faults |
 | `doc/` | datasheet, design review, notes on design failures and the pictures |

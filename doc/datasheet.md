@@ -62,13 +62,15 @@ best-case passives). Each drives the logic from VDD.
 
 ## Results
 
-Every figure comes from the `.ci/run` on a clean clone of commit 5f55481. The
+Every figure comes from the `.ci/run` on a clean clone of commit 2357136. The
 block rows come from the drawn blocks' own configurations in that run. The
 plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from
 that run's `build/signoff/moorbus` folder. The column rows simulate every
 block of the IP from its extracted layout (capacitance only, with coupling
 between neighbouring wires): the pixel array with its tracks, the pull-ups,
-the nine receivers, the delay line, the bias and both level shifters. The
+the nine receivers, the delay line, the bias and both level shifters. In
+those netlists the equal parallel fingers of each transistor are one device
+with `m`, and the dummies tied to their own supply are left out. The
 SPAD is a bench model, the logic interface uses the kit's standard cells, and
 each line carries a 10 fF estimate of the route into the column bottom. The
 model rows come from the Python model with parameters from block simulations
@@ -79,15 +81,15 @@ at the same corner.
 | pattern errors (20 avalanches, two pairs) | 0 | 0 | 0 | 0 | `pattern`, extracted |
 | dead time, worst of 16 lone events | 50 ns | 40.1 ns | 40.3 ns | 40.0 ns | `pattern`, extracted |
 | avalanche to `out`, worst position | 2 ns | 0.69 ns | 0.72 ns | 0.66 ns | `pattern`, extracted |
-| spread of that delay over 16 positions | 200 ps | 16.0 ps | 17.1 ps | 17.1 ps | `pattern`, extracted |
+| spread of that delay over 16 positions | 200 ps | 16.4 ps | 16.5 ps | 17.0 ps | `pattern`, extracted |
 | the same spread with the estimated line RC | 200 ps | 9.0 ps | 8.7 ps | 9.1 ps | `pattern` of commit 8b62192, schematic pixels and lines |
-| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1239 ps | 1371 ps | 1226 ps | `setup`, extracted |
+| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1218 ps | 1378 ps | 1205 ps | `setup`, extracted |
 | collision margin at the worst clock phase | 1 ns min | 5.3 ns | 5.4 ns | 5.3 ns | `pattern`, extracted |
-| last receiver output of a pair to the edge that arms again | 0.5 ns min | 2.55 ns | 1.46 ns | 3.06 ns | `pattern`, extracted |
+| last receiver output of a pair to the edge that arms again | 0.5 ns min | 2.55 ns | 1.47 ns | 3.06 ns | `pattern`, extracted |
 | wake-up to the first correct event | 100 ns | | 75.1 ns | | `wake`, extracted |
 | power-down current, both supplies, 85 C | 1 uA | | | 0.091 uA | `idle`, extracted |
 | active power at 1 Mevent/s | 0.4 mW | 0.216 mW | | | `power`, extracted |
-| bias start-up after both supplies reach 90% | 1000 ns | 27 ns | 206 ns | 25 ns | `startup`, extracted |
+| bias start-up after both supplies reach 90% | 1000 ns | 26 ns | 204 ns | 25 ns | `startup`, extracted |
 | overshoot of `ipu` and `idl` after `pd` falls | 10% | 1.5% | 0.0% | 4.1% | `startup`, extracted |
 | `nrech_h` with VDD absent, share of VDDH | 0.9 min | 0.9997 | 0.9996 | 0.9997 | `startup`, extracted |
 | added jitter of the timing edge (an estimate from `.noise`) | 5 ps | 0.020 ps | 0.021 ps | 0.018 ps | `noise`, extracted |
@@ -190,12 +192,12 @@ same CI run on the extracted column (`model_timing` gives the same figures):
 
 | delay | typ | slow | fast |
 |---|---|---|---|
-| avalanche to `out`, pixel 0 and 15 | 0.686, 0.670 ns | 0.723, 0.708 ns | 0.663, 0.647 ns |
-| avalanche to `strobe`, pixel 0 and 15 | 1.986, 1.968 ns | 2.145, 2.129 ns | 1.937, 1.918 ns |
+| avalanche to `out`, pixel 0 and 15 | 0.685, 0.669 ns | 0.724, 0.707 ns | 0.662, 0.647 ns |
+| avalanche to `strobe`, pixel 0 and 15 | 1.984, 1.962 ns | 2.137, 2.134 ns | 1.948, 1.912 ns |
 | clock edge to `nrech_h` through VDDH/2, falling | 1.93 ns | 2.58 ns | 1.70 ns |
 | clock edge to `nrech_h` above 90% of VDDH | 2.08 ns | 2.32 ns | 1.99 ns |
 | `nrech_h` low to the receivers idle, to the lines at 90% | 3.49, 3.80 ns | 3.93, 4.14 ns | 3.20, 3.52 ns |
-| MR holds an avalanche that starts this close before `nrech_h` falls | 0.44 ns | 0.41 ns | 0.44 ns |
+| MR holds an avalanche that starts this close before `nrech_h` falls | 0.42 ns | 0.42 ns | 0.44 ns |
 
 The edge run integrates with the trapezoidal rule at reltol=1e-3, which puts
 its strobe 11 to 34 ps later than gear at 1e-4 did. The setup bench keeps
@@ -265,5 +267,4 @@ only, so the line resistance shows only in the schematic run with estimated
 wires. The SPAD is a bench model with 100 fF of junction, 2.5 V of excess bias
 and no dark counts of its own. Jitter is an estimate from the receiver's
 `.noise` over the line slope, because ngspice has no periodic noise analysis.
-`signoff/pending` lists what stays open: the 30 ns dead-time stretch goal, and
-the project's own CPU budget for its CI run on a slow day.
+`signoff/pending` lists what stays open: the 30 ns dead-time stretch goal.

@@ -98,3 +98,55 @@ figures. The budget sits within the machine's speed swing of its limit on a
 slow day, so it stays an open item. The README gives one set of old and new
 decks run side by side. What is left is mostly the 60 setup samples at about
 31 s, the three 40-arrival column runs at about 420 s and the three patterns.
+
+## Fingers merged in the column's netlists
+
+Magic extracts every finger of a multi-finger transistor as a device of its
+own, and ngspice spends most of a column run in the device models (4.5 s of
+the 5.1 s analysis of the setup deck's first 40 ns went to loading the
+matrix). A column run held 674 transistors, 604 of them in the drawn blocks:
+the bias 137 (33 groups of equal fingers, and 48 dummies whose four terminals
+are one net), the array 224 (144 groups), the pull-ups 60 (46, and 5 such
+dummies), the delay line 33 (24, and 2), the nine receivers 126 and the two
+level shifters 24, which have no equal fingers. With the fingers merged a
+column run holds 467.
+
+The column configuration now names, for each drawn block, the extraction that
+`signoff extract` writes from the block's own configuration, with its equal
+parallel fingers written as one device with `m` and those dummies left out
+(`tools/merge_fingers.py`, run by `make merged`). signoff checks that netlist
+against the schematic and against Magic's capacitance as the project's own
+extraction. Fingers merge only where gate, bulk, every size and parameter, and
+the drain and source nets with their own areas and perimeters all agree; the
+kit's PSP model and its junctions are symmetric in drain and source, so a
+finger written the other way round merges too. In a nominal run this is the
+same circuit. With mismatch the kit draws one offset of width, length and
+threshold for each instance, the threshold's scaled by 1/sqrt(m), so a merged
+group varies as one multiplied instance of the schematic does rather than as
+fingers drawn one by one, and the samples of the setup deck are new draws.
+
+Side by side at typ, one ngspice thread each, the pattern took 168.2 s with
+Magic's netlists and 114.2 s with the merged ones. Its figures moved by
+numerical noise only: dead time 40.0704 to 40.0719 ns, edge delay 0.685967 to
+0.685846 ns, edge spread 16.00 to 16.43 ps, collision margin at the worst
+phase 5.3049 to 5.3081 ns, arming margin 2.5463 to 2.5453 ns. The test of the
+merge runs a mirror of twelve fingers and two dummies through the kit's models
+both ways and finds the same operating point to 1e-6.
+
+Other decks side by side at typ, Magic's netlists against the merged ones:
+two setup samples 18.2 and 18.0 s against 11.8 and 11.2 s, the model's edge
+run 46.1 against 29.6 s, its noise run 22.3 against 16.5 s, and its
+40-arrival run 285 against 187 s, with 23 events detected by the column and
+the model both ways.
+
+The first clean-clone run with the merged netlists (48df84a) failed only its
+planted bias fault: the fault patches the sheet and the layout, and its build
+did not write the merged netlist again, so the column's netlist no longer
+matched the patched sheet and no run gave a figure. The fault's build now
+makes `build/merged/bias.spice` too. The next run (2357136) ended SIGNOFF PASS
+on all eight configurations in 50.9 CPU minutes and 11.3 minutes, with every
+column figure within numerical noise of the run of 5f55481 and the setup
+samples drawn anew. The pattern with Magic's netlists took 168 s that day
+against 290 s on the slow day of the earlier runs, so at that day's speed the
+run would take about 88 CPU minutes, and at twice its time, the widest swing
+seen here, about 102.

@@ -13,3 +13,7 @@ The setup bench later lost KLU again (see the note on KLU in the setup bench) an
 The next clean-clone run took 109.8 CPU minutes and 27.8 minutes. Two more runs of nearly the same work took 132.1 and 158.4 CPU minutes (31.8 and 37.8 minutes), because the machine itself ran slower: the identical pattern deck took 413 to 425 s, 427 to 475 s and 558 to 598 s in the three runs. At the slow end the run is over the 120 CPU minutes and 30 minutes that CI on 2 cores allows, so the budget stays an open item. What would take more off is a shorter `modes` deck, whose windows hold long idle stretches, and fewer dummy fingers above and below the bias's array.
 
 The tolerance and integration method of the column decks, the step cap of the co-simulated decks, the clock copy and the noise deck's threshold sweep came next (see the note on the CI CPU budget).
+
+Later still, the column came to simulate each block's extraction with its
+equal fingers merged into one device and its shorted dummies left out, 467
+transistors a run instead of 674 (see the note on the CI CPU budget).
