@@ -248,6 +248,59 @@ def read_cycles(rtl_path=RTL):
     )
 
 
+# Configurations
+
+ARMING_RULES = ("entry", "rising")
+DELAYS = ("nrech_fall_ns", "nrech_rise_ns", "rearm_ns", "idle_ns", "lines_ns", "hold_ns")
+
+
+@dataclass(frozen=True)
+class Configuration:
+    """A what-if on top of the RTL and the block runs. The defaults are today's column.
+
+    With falling_sync, the strobe is also synchronised on the falling clock edge, and the
+    collision window closes window_halves half cycles after the first edge of either
+    polarity that captures the strobe flag. arming "entry" arms the clash gate on entry
+    to RELEASE, as today, and "rising" sets the flag only on a clash that rises while armed.
+    """
+    name: str = "today"
+    falling_sync: bool = False
+    window_halves: int = None
+    recharge_cycles: int = None
+    arming: str = "entry"
+    delays: tuple = ()
+
+    def __post_init__(self):
+        if self.falling_sync != (self.window_halves is not None):
+            raise ModelError(f"{self.name}: a window in half cycles needs the falling-edge synchroniser and back")
+        if self.window_halves is not None and (isinstance(self.window_halves, bool)
+                                               or not isinstance(self.window_halves, int)):
+            raise ModelError(f"{self.name}: window_halves is not a whole number: {self.window_halves!r}")
+        if self.recharge_cycles is not None and (isinstance(self.recharge_cycles, bool)
+                                                 or not isinstance(self.recharge_cycles, int)
+                                                 or not 1 <= self.recharge_cycles <= 16):
+            raise ModelError(f"{self.name}: recharge_cycles must be a whole number within 1..16")
+        if self.arming not in ARMING_RULES:
+            raise ModelError(f"{self.name}: arming rule {self.arming!r} is neither of {', '.join(ARMING_RULES)}")
+        for key, value in self.delays:
+            if key not in DELAYS:
+                raise ModelError(f"{self.name}: {key} is not a block delay ({', '.join(DELAYS)})")
+            number(value, f"{self.name}: {key}")
+
+    def resolve(self, parameters, cycles):
+        """Parameters and cycle counts with this configuration's overrides. Applying it twice changes nothing."""
+        parameters = replace(parameters, **{key: float(value) for key, value in self.delays})
+        if self.recharge_cycles is not None:
+            cycles = replace(cycles, recharge=self.recharge_cycles)
+        if self.falling_sync and self.window_halves <= 2 * cycles.sync_depth:
+            raise ModelError(f"{self.name}: a window of {self.window_halves} half cycles closes before "
+                             f"the state machine sees the strobe through {cycles.sync_depth} stages")
+        return parameters, cycles
+
+
+TODAY = Configuration()
+
+
 # Column
 
 @dataclass(frozen=True)
@@ -279,6 +332,7 @@ class Pulse:
     end_ns: float = math.nan
     fall_ns: float = math.nan
     rise_ns: float = math.nan
+    idle_ns: float = math.nan
     rearmed: list = field(default_factory=list)
 
 
@@ -291,6 +345,7 @@ class Result:
     retries: int
     fired: list
     pulses: list
+    clashes: list = field(default_factory=list)
 
 
 def driven_lines(pixel):
@@ -301,9 +356,10 @@ def driven_lines(pixel):
 class Column:
     """Pixels, receiver outputs and column_fsm, advanced by happenings and clock edges."""
 
-    def __init__(self, parameters, cycles):
+    def __init__(self, parameters, cycles, configuration=TODAY):
         self.p = parameters
         self.c = cycles
+        self.configuration = configuration
         self.queue = []
         self.order = 0
 
@@ -323,8 +379,11 @@ class Column:
         self.strobe_sync = [False] * cycles.sync_depth
         self.out_sync = [False] * cycles.sync_depth
         self.idle_sync = [True] * cycles.sync_depth
+        self.strobe_sync_falling = [False] * cycles.sync_depth
+        self.close_ns = self.release_ns = math.nan
 
         self.events = []
+        self.clashes = []
         self.pulses = []
         self.published = set()
 
@@ -337,9 +396,12 @@ class Column:
         ab = sum(1 << j for j in range(4) if self.holders[4 + j])
         return a, ab
 
-    def clash(self):
+    def pairs_active(self):
         a, ab = self.rails()
-        return self.arm and bool(a & ab)
+        return bool(a & ab)
+
+    def clash(self):
+        return self.arm and self.pairs_active()
 
     # Pixel side
 
@@ -370,9 +432,12 @@ class Column:
     def address_rises(self, now, firing):
         if firing.released:
             return
+        before = self.pairs_active()
         for line in driven_lines(firing.pixel):
             self.holders[line].add(id(firing))
-        if self.clash():
+        if self.pairs_active() and not before:
+            self.clashes.append(now)
+        if self.clash() and (self.configuration.arming == "entry" or not before):
             self.collision_flag = True
 
     def strobe_rises(self, now, firing):
@@ -389,14 +454,16 @@ class Column:
         pulse.fall_ns = now
         pulse.rearmed = [firing for firing in self.firing_of
                          if firing is not None and firing.time_ns < now - self.p.hold_ns]
-        self.schedule(now + self.p.idle_ns, self.lines_release, pulse.rearmed)
+        self.schedule(now + self.p.idle_ns, self.lines_release, pulse)
         self.schedule(now + self.p.rearm_ns, self.pixels_rearm, pulse.rearmed)
 
     def nrech_rises(self, now, pulse):
         pulse.rise_ns = now
 
-    def lines_release(self, now, firings):
-        for firing in firings:
+    def lines_release(self, now, pulse):
+        if pulse.rearmed:
+            pulse.idle_ns = now
+        for firing in pulse.rearmed:
             firing.released = True
             for holders in self.holders:
                 holders.discard(id(firing))
@@ -411,9 +478,12 @@ class Column:
     def clock(self, edge):
         """column_fsm at one rising edge: every register takes the values seen just before it."""
         c = self.c
+        halves = self.configuration.falling_sync
         out = bool(self.holders[OUT])
         lines_idle = not any(self.holders)
-        strobe_seen = self.strobe_sync[-1]
+        rising_seen = self.strobe_sync[-1]
+        falling_seen = halves and self.strobe_sync_falling[-1]
+        strobe_seen = rising_seen or falling_seen
         out_seen = self.out_sync[-1]
         idle_seen = self.idle_sync[-1]
 
@@ -425,10 +495,10 @@ class Column:
             elif out_seen and count == c.idle_wait - 1:
                 next_ = RECHARGE
         elif state == COLLECT:
-            if count == c.collect - 1:
+            if self.due(self.close_ns, edge) if halves else count == c.collect - 1:
                 next_ = RECHARGE
         elif state == RECHARGE:
-            if count == c.recharge - 1:
+            if self.due(self.release_ns, edge) if halves else count == c.recharge - 1:
                 next_ = RELEASE
         elif state == RELEASE:
             if strobe_seen:
@@ -437,7 +507,11 @@ class Column:
                 next_ = IDLE
             elif count == c.release_wait - 1:
                 next_ = RECHARGE
-        publish = state == COLLECT and next_ == RECHARGE
+
+        # Window end from the first edge that captured the strobe flag
+        if halves and next_ == COLLECT and state != COLLECT:
+            captured = 2 * c.sync_depth - (0 if rising_seen else 1)
+            self.close_ns = edge + (self.configuration.window_halves - captured) * self.p.clock_period_ns / 2
 
         # Synchronisers, the strobe one cleared while disarmed
         self.strobe_sync = [self.strobe_flag] + self.strobe_sync[:-1] if self.arm else [False] * c.sync_depth
@@ -448,6 +522,27 @@ class Column:
             self.count = 0
         else:
             self.count = (count + 1) % 16
+        self.step(edge, state, next_)
+
+    def clock_falling(self, edge):
+        """The falling edge: the second strobe synchroniser, and a window or pulse that ends on this edge."""
+        c = self.c
+        self.strobe_sync_falling = ([self.strobe_flag] + self.strobe_sync_falling[:-1] if self.arm
+                                    else [False] * c.sync_depth)
+        if self.state == COLLECT and self.due(self.close_ns, edge):
+            self.count = 0
+            self.step(edge, COLLECT, RECHARGE)
+        elif self.state == RECHARGE and self.due(self.release_ns, edge):
+            self.count = 0
+            self.step(edge, RECHARGE, RELEASE)
+
+    @staticmethod
+    def due(target_ns, edge):
+        return abs(edge - target_ns) < JUST_AFTER_NS / 2
+
+    def step(self, edge, state, next_):
+        """Move from state to next_ at this edge, with the event, nrech and arm that go with it."""
+        publish = state == COLLECT and next_ == RECHARGE
         self.state = next_
 
         if publish:
@@ -462,6 +557,7 @@ class Column:
         if next_ == RECHARGE and state != RECHARGE:
             pulse = Pulse(edge, retry=not publish)
             self.pulses.append(pulse)
+            self.release_ns = edge + self.c.recharge * self.p.clock_period_ns
             self.schedule(edge + self.p.nrech_fall_ns, self.nrech_falls, pulse)
         if next_ == RELEASE and state == RECHARGE:
             pulse = self.pulses[-1]
@@ -474,45 +570,54 @@ class Column:
             self.strobe_flag = False
             self.collision_flag = False
         self.arm = arm
-        if self.clash():
+        if self.configuration.arming == "entry" and self.clash():
             self.collision_flag = True
 
     def quiet(self):
         """Armed in IDLE with nothing pending, so further edges change nothing."""
         return (self.state == IDLE and self.count == 0 and not self.queue
                 and not self.strobe_flag and not self.collision_flag
-                and not any(self.strobe_sync) and not any(self.out_sync) and all(self.idle_sync)
+                and not any(self.strobe_sync) and not any(self.strobe_sync_falling)
+                and not any(self.out_sync) and all(self.idle_sync)
                 and all(firing is None for firing in self.firing_of))
 
 
-def simulate(arrivals, parameters, cycles, seed=1):
+def simulate(arrivals, parameters, cycles, seed=1, configuration=TODAY):
     """Replay arrivals through the column, which starts at time 0 armed in IDLE.
 
     Happenings between clock edges (firings, receiver outputs, strobes, nrech_h and
     re-arming) run in time order, and a happening exactly on an edge counts as before it.
     """
-    p = parameters
+    p, cycles = configuration.resolve(parameters, cycles)
     rng = np.random.default_rng(seed)
     jitter = rng.normal(0.0, p.jitter_ps * 1e-3, size=(len(arrivals), 3))
-    column = Column(p, cycles)
-
+    column = Column(p, cycles, configuration)
     index = 0
-    n = 0
-    idle_edges = 0
-    while True:
-        edge = p.clock_edge(n)
+
+    def run_to(edge):
+        nonlocal index
         while True:
             next_arrival = arrivals[index].time_ns if index < len(arrivals) else math.inf
             next_happening = column.queue[0][0] if column.queue else math.inf
             if min(next_arrival, next_happening) > edge:
-                break
+                return
             if next_happening <= next_arrival:
                 now, _, handler, subject = heapq.heappop(column.queue)
                 handler(now, subject)
             else:
                 column.arrive(index, arrivals[index], jitter[index])
                 index += 1
+
+    n = 0
+    idle_edges = 0
+    while True:
+        edge = p.clock_edge(n)
+        run_to(edge)
         column.clock(edge)
+        if configuration.falling_sync:
+            falling = edge + p.clock_period_ns / 2
+            run_to(falling)
+            column.clock_falling(falling)
 
         if column.quiet():
             if index == len(arrivals):
@@ -533,6 +638,7 @@ def simulate(arrivals, parameters, cycles, seed=1):
         retries=sum(pulse.retry for pulse in column.pulses),
         fired=[arrival for i, arrival in enumerate(arrivals) if i in fired],
         pulses=column.pulses,
+        clashes=column.clashes,
     )
 
 
@@ -558,22 +664,115 @@ def lone_dead_time(result, arrival, parameters):
     return done - arrival.time_ns
 
 
-def dead_time(parameters, cycles):
+def strobe_phases(parameters, phases, offset_ns=JUST_AFTER_NS):
+    """Strobe times over one period, the first offset_ns after a rising edge."""
+    if isinstance(phases, bool) or not isinstance(phases, int) or phases < 2 or phases % 2:
+        raise ModelError(f"the phase count must be even and 2 or more, so that both clock edges are met: {phases!r}")
+    period = parameters.clock_period_ns
+    return [parameters.clock_edge(10) + offset_ns + period * phase / phases for phase in range(phases)]
+
+
+def dead_time(parameters, cycles, configuration=TODAY, phases=DEAD_PHASES, pixels=range(PIXELS)):
     """Worst dead time of a lone avalanche over pixel position and clock phase, in ns.
 
-    The strobe is placed at DEAD_PHASES phases, the first 1 ps after an edge, which is
-    the worst phase because the synchroniser then waits almost a whole period.
+    The first phase puts the strobe 1 ps after a rising edge, which is the worst phase
+    because the synchroniser then waits almost a whole period. With the falling-edge
+    synchroniser, the phase 1 ps after a falling edge is as bad, and an even phase
+    count places it as well.
     """
-    quiet = replace(parameters, jitter_ps=0.0)
-    period = quiet.clock_period_ns
+    quiet, cycles = configuration.resolve(replace(parameters, jitter_ps=0.0), cycles)
     worst = -math.inf
-    for pixel in range(PIXELS):
-        for phase in range(DEAD_PHASES):
-            strobe = quiet.clock_edge(10) + JUST_AFTER_NS + period * phase / DEAD_PHASES
+    for pixel in pixels:
+        for strobe in strobe_phases(quiet, phases):
             arrival = Arrival(strobe - quiet.strobe(pixel), pixel, "photon")
-            result = simulate([arrival], quiet, cycles)
+            result = simulate([arrival], quiet, cycles, configuration=configuration)
             worst = max(worst, lone_dead_time(result, arrival, quiet))
     return worst
+
+
+# Sweep of the strobe phase
+
+PAIR_NS = 20.0
+LONE_AFTER_NS = 60.0
+SWEEP_PHASES = 40
+SWEEP_PIXELS = (0, PIXELS - 1)
+STRETCH_NS = 30.0
+PAIR_MARGIN_NS = 1.0
+ARM_MARGIN_NS = 0.5
+
+TARGETS = (("nrech_fall_ns", 1.8), ("lines_ns", 4.4), ("nrech_rise_ns", 2.0))
+SHIFTER = (("nrech_fall_ns", 1.8), ("nrech_rise_ns", 2.0))
+NEEDED = (("nrech_fall_ns", 1.7), ("nrech_rise_ns", 1.8))
+
+CONFIGURATIONS = (
+    TODAY,
+    *(Configuration(f"halves{n}", falling_sync=True, window_halves=n) for n in (9, 10, 11, 12)),
+    Configuration("halves10_pulse1", falling_sync=True, window_halves=10, recharge_cycles=1),
+    Configuration("halves10_pulse1_rising", falling_sync=True, window_halves=10, recharge_cycles=1,
+                  arming="rising"),
+    Configuration("halves10_pulse1_rising_targets", falling_sync=True, window_halves=10, recharge_cycles=1,
+                  arming="rising", delays=TARGETS),
+    Configuration("halves10_pulse1_rising_shifter", falling_sync=True, window_halves=10, recharge_cycles=1,
+                  arming="rising", delays=SHIFTER),
+    Configuration("halves10_pulse1_rising_needed", falling_sync=True, window_halves=10, recharge_cycles=1,
+                  arming="rising", delays=NEEDED),
+)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    dead_ns: float
+    pair_margin_ns: float
+    arm_margin_ns: float
+    lone_flagged: int
+
+
+def pair_then_lone(parameters, cycles, configuration, strobe_ns, first, second):
+    """A pair PAIR_NS apart whose first strobe lands at strobe_ns, then a lone event on the first pixel.
+
+    The pair margin is the closing edge of the window less the first moment both rails
+    of a pair are active. The arming margin is the edge that arms again less the last
+    receiver output of the pair falling. Both follow the pattern's measurements, at
+    one clock phase. The last value tells whether the lone event came out wrong.
+    """
+    start = strobe_ns - parameters.strobe(first)
+    arrivals = [Arrival(start, first, "photon"), Arrival(start + PAIR_NS, second, "photon"),
+                Arrival(start + LONE_AFTER_NS, first, "photon")]
+    result = simulate(arrivals, parameters, cycles, configuration=configuration)
+    if not result.clashes or not result.pulses:
+        raise ModelError(f"the pair on pixels {first} and {second} drove no pair of rails or gave no recharge pulse")
+    pulse = result.pulses[0]
+    if pulse.retry or not math.isfinite(pulse.idle_ns) or not math.isfinite(pulse.end_ns):
+        raise ModelError(f"the pair on pixels {first} and {second} was not published by a finished recharge pulse")
+    lone = [event for event in result.events if event.time_ns > start + LONE_AFTER_NS]
+    wrong = len(lone) != 1 or lone[0].address != first or lone[0].collision
+    return pulse.start_ns - result.clashes[0], pulse.end_ns - pulse.idle_ns, wrong
+
+
+def sweep(parameters, cycles, configuration, phases=SWEEP_PHASES, pixels=SWEEP_PIXELS):
+    """Worst lone dead time, pair margin and arming margin over strobe phase and the end pixels."""
+    quiet, cycles = configuration.resolve(replace(parameters, jitter_ps=0.0), cycles)
+    dead = dead_time(quiet, cycles, configuration, phases, pixels)
+    pair, arming, flagged = math.inf, math.inf, 0
+    for first in pixels:
+        for second in pixels:
+            if second == first:
+                continue
+            # The pair's worst phase puts the strobe just before an edge, the dead time's just after
+            for strobe in strobe_phases(quiet, phases) + strobe_phases(quiet, phases, -JUST_AFTER_NS):
+                margin, arm_margin, wrong = pair_then_lone(quiet, cycles, configuration, strobe, first, second)
+                pair, arming, flagged = min(pair, margin), min(arming, arm_margin), flagged + wrong
+    return Sweep(dead, pair, arming, flagged)
+
+
+def taken(configuration, figures):
+    """figures maps corner to Sweep. Dead time at slow, pair margin at every corner and no lone
+    event flagged. Arming on entry to RELEASE also needs its arming margin at every corner."""
+    if "slow" not in figures:
+        raise ModelError("the choice needs the slow corner")
+    arming = configuration.arming == "rising" or all(f.arm_margin_ns >= ARM_MARGIN_NS for f in figures.values())
+    return (figures["slow"].dead_ns <= STRETCH_NS and arming
+            and all(f.pair_margin_ns >= PAIR_MARGIN_NS and f.lone_flagged == 0 for f in figures.values()))
 
 
 def nonparalysable(rate, tau):
@@ -685,6 +884,35 @@ def command_ppm(args):
     print(f"slot_error = {error:.6f}")
 
 
+def command_sweep(args):
+    cycles = read_cycles()
+    corners = {}
+    for path in args.parameters:
+        parameters = load_parameters(path)
+        if parameters.corner in corners:
+            raise ModelError(f"corner {parameters.corner} is given twice")
+        corners[parameters.corner] = parameters
+        print(f"# parameters {path}: corner {parameters.corner}, made by {parameters.made_by}")
+    chosen = [c for c in CONFIGURATIONS if not args.configuration or c.name in args.configuration]
+    unknown = set(args.configuration or ()) - {c.name for c in CONFIGURATIONS}
+    if unknown:
+        raise ModelError(f"no configuration named {', '.join(sorted(unknown))}")
+    print(f"# {args.phases} strobe phases, pixels {' and '.join(map(str, SWEEP_PIXELS))}, "
+          f"pairs {PAIR_NS:g} ns apart, lone event {LONE_AFTER_NS:g} ns after the pair's first avalanche")
+    print(f"# {'configuration':<32} {'corner':<6} {'dead_ns':>8} {'pair_ns':>8} {'arm_ns':>8} {'flagged':>7}")
+    met = []
+    for configuration in chosen:
+        figures = {}
+        for corner, parameters in corners.items():
+            figures[corner] = sweep(parameters, cycles, configuration, args.phases)
+            f = figures[corner]
+            print(f"  {configuration.name:<32} {corner:<6} {f.dead_ns:8.3f} {f.pair_margin_ns:8.3f} "
+                  f"{f.arm_margin_ns:8.3f} {f.lone_flagged:7d}")
+        if taken(configuration, figures):
+            met.append(configuration.name)
+    print(f"met = {','.join(met) if met else 'none'}")
+
+
 def rates(text):
     try:
         values = [float(word) for word in text.split(",")]
@@ -731,6 +959,12 @@ def main(argv=None):
     ppm.add_argument("--symbols", type=int, default=10000)
     ppm.add_argument("--seed", type=int, default=1)
     ppm.set_defaults(handler=command_ppm)
+
+    sweep_ = commands.add_parser("sweep", help="dead time and margins over strobe phase, by configuration")
+    sweep_.add_argument("--parameters", nargs="+", required=True, help="one file a corner")
+    sweep_.add_argument("--configuration", nargs="+", help="names from the model's list, all by default")
+    sweep_.add_argument("--phases", type=int, default=SWEEP_PHASES)
+    sweep_.set_defaults(handler=command_sweep)
 
     args = parser.parse_args(argv)
     args.argv = argv

@@ -408,3 +408,154 @@ def test_run_prints_figures(capsys):
 def test_run_fails_on_missing_file(tmp_path, capsys):
     assert model.main(["run", "--parameters", str(tmp_path / "absent.json"), "--arrivals", str(ARRIVAL_FILE)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+# Configurations of the dead-time route
+
+HALVES10 = model.Configuration("halves10_pulse1_rising", falling_sync=True, window_halves=10,
+                               recharge_cycles=1, arming="rising")
+CORNER_FILES = [CASES / f"model_parameters_2357136_{corner}.json" for corner in ("typ", "slow", "fast")]
+
+
+def test_default_configuration_is_today():
+    assert model.TODAY.resolve(P, C) == (P, C)
+    assert model.CONFIGURATIONS[0] == model.TODAY
+
+
+def test_overrides_and_pulse():
+    configuration = model.Configuration("what-if", recharge_cycles=1, delays=(("lines_ns", 3.0),))
+    parameters, cycles = configuration.resolve(P, C)
+    assert (parameters.lines_ns, cycles.recharge) == (3.0, 1)
+    assert (cycles.collect, cycles.sync_depth) == (C.collect, C.sync_depth)
+    assert configuration.resolve(parameters, cycles) == (parameters, cycles)
+
+
+@pytest.mark.parametrize("offset, closing", [(-0.001, 20.0), (0.001, 22.0), (1.999, 22.0), (2.001, 24.0)])
+def test_window_closes_on_either_edge(offset, closing):
+    """Counted in half cycles from the first edge of either polarity after the strobe."""
+    rising = P.clock_edge(40)
+    strobe = rising + offset
+    result = model.simulate([photon(strobe - P.strobe(FIRST), FIRST)], P, C, configuration=HALVES10)
+    assert [(e.address, e.collision) for e in result.events] == [(FIRST, False)]
+    assert result.pulses[0].start_ns == pytest.approx(rising + closing)
+    assert result.pulses[0].end_ns == pytest.approx(rising + closing + P.clock_period_ns)
+
+
+def test_dead_time_known_answer_halves():
+    """Worst phase 1 ps after an edge: 2.08 + 1.999 + 20 ns to the closing edge, then a 4 ns
+    pulse and 2.2 ns of nrech_h rise, which beat 2.0 + 4.0 ns of fall and lines."""
+    assert model.dead_time(P, C, HALVES10) == pytest.approx(30.279, abs=0.002)
+    two_cycles = replace(HALVES10, recharge_cycles=2)
+    assert model.dead_time(P, C, two_cycles) == pytest.approx(34.279, abs=0.002)
+    lines = replace(HALVES10, delays=(("lines_ns", 5.0),))
+    assert model.dead_time(P, C, lines) == pytest.approx(31.079, abs=0.002)
+
+
+@pytest.mark.parametrize("first, second, margin", [(0, 15, 1.271), (15, 0, 1.331)])
+def test_pair_margin_known_answer(first, second, margin):
+    """Strobe 1 ps before a rising edge: the window closes 20 ns after it, and the second
+    address comes 20 ns after the first avalanche plus its own delay."""
+    strobe = P.clock_edge(40) - 0.001
+    quiet = replace(P, jitter_ps=0.0)
+    pair, arming, wrong = model.pair_then_lone(quiet, C, HALVES10, strobe, first, second)
+    assert pair == pytest.approx(margin, abs=1e-6)
+    assert arming == pytest.approx(P.clock_period_ns - P.nrech_fall_ns - P.idle_ns, abs=1e-6)
+    assert not wrong
+
+
+def test_pair_flagged_with_rising_arming():
+    t, _ = lone_start()
+    result = model.simulate([photon(t, 3), photon(t + 5.0, 12)], P, C, configuration=HALVES10)
+    assert [(e.address, e.collision) for e in result.events] == [(3, True)]
+
+
+@pytest.mark.parametrize("arming, flagged", [("entry", True), ("rising", False)])
+def test_lone_event_after_pair(arming, flagged):
+    """With a one-cycle pulse the pair's rails are still active when arm rises."""
+    configuration = replace(HALVES10, arming=arming)
+    t, _ = lone_start()
+    result = model.simulate([photon(t, 3), photon(t + 20.0, 12), photon(t + 60.0, 5)], P, C,
+                            configuration=configuration)
+    assert [(e.address, e.collision) for e in result.events] == [(3, True), (5, flagged)]
+
+
+def test_today_arming_margin():
+    strobe = P.clock_edge(40) + 1.0
+    pair, arming, wrong = model.pair_then_lone(replace(P, jitter_ps=0.0), C, model.TODAY, strobe, 0, 15)
+    assert arming == pytest.approx(C.recharge * P.clock_period_ns - P.nrech_fall_ns - P.idle_ns, abs=1e-6)
+    assert not wrong
+
+
+@pytest.mark.parametrize("address, margin", [((0.75, 0.78), 1.271), ((0.78, 0.75), 1.301)])
+def test_sweep_takes_worse_pair_order(address, margin):
+    figures = model.sweep(replace(P, address_ns=address), C, HALVES10)
+    assert figures.pair_margin_ns == pytest.approx(margin, abs=1e-6)
+    assert figures.lone_flagged == 0
+
+
+@pytest.mark.parametrize("strobe", [(2.0, 3.0), (3.0, 2.0)])
+def test_sweep_takes_slower_end(strobe):
+    figures = model.sweep(replace(P, strobe_ns=strobe), C, HALVES10)
+    assert figures.dead_ns == pytest.approx(3.0 + 1.999 + 20.0 + 4.0 + 2.2, abs=0.002)
+
+
+def test_taken():
+    good = model.Sweep(29.9, 1.2, -1.0, 0)
+    assert model.taken(HALVES10, {"typ": good, "slow": good, "fast": good})
+    assert not model.taken(HALVES10, {"slow": good, "fast": replace(good, pair_margin_ns=0.9)})
+    assert not model.taken(HALVES10, {"slow": replace(good, dead_ns=30.1)})
+    assert not model.taken(HALVES10, {"slow": replace(good, lone_flagged=1)})
+    entry = replace(HALVES10, arming="entry")
+    assert not model.taken(entry, {"slow": good})
+    assert model.taken(entry, {"slow": replace(good, arm_margin_ns=0.5)})
+    with pytest.raises(ModelError):
+        model.taken(HALVES10, {"typ": good})
+
+
+@pytest.mark.parametrize("settings", [
+    {"window_halves": 10},
+    {"falling_sync": True},
+    {"falling_sync": True, "window_halves": 10.0},
+    {"recharge_cycles": 0},
+    {"arming": "idle"},
+    {"delays": (("clock_period_ns", 2.0),)},
+    {"delays": (("lines_ns", -1.0),)},
+    {"delays": (("lines_ns", "fast"),)},
+])
+def test_configuration_garbled(settings):
+    with pytest.raises(ModelError):
+        model.Configuration("garbled", **settings)
+
+
+def test_window_shorter_than_synchroniser():
+    configuration = model.Configuration("short", falling_sync=True, window_halves=2 * C.sync_depth)
+    with pytest.raises(ModelError):
+        model.dead_time(P, C, configuration)
+
+
+def test_sweep_command(capsys):
+    assert model.main(["sweep", "--parameters", *map(str, CORNER_FILES),
+                       "--configuration", "today", "halves10_pulse1_rising"]) == 0
+    rows = {}
+    for line in capsys.readouterr().out.splitlines():
+        if not line.startswith("#") and " = " not in line:
+            name, corner, dead, pair, arming, flagged = line.split()
+            rows[name, corner] = (float(dead), float(pair), float(arming), int(flagged))
+    assert len(rows) == 6
+    slow = model.load_parameters(CORNER_FILES[1])
+    assert rows["today", "slow"][0] == pytest.approx(model.dead_time(slow, C), abs=1e-3)
+    assert rows["halves10_pulse1_rising", "slow"][0] < rows["today", "slow"][0] - 8.0
+    assert all(row[3] == 0 for row in rows.values())
+
+
+@pytest.mark.parametrize("words", [["--configuration", "absent"], ["--phases", "0"], ["--phases", "39"]])
+def test_sweep_command_refuses(words, capsys):
+    assert model.main(["sweep", "--parameters", *map(str, CORNER_FILES), *words]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_sweep_command_garbled_parameters(tmp_path, capsys):
+    garbled = tmp_path / "slow.json"
+    garbled.write_text(CORNER_FILES[1].read_text().replace('"lines_ns"', '"line_ns"'))
+    assert model.main(["sweep", "--parameters", str(CORNER_FILES[0]), str(garbled)]) == 1
+    assert "lines_ns" in capsys.readouterr().err

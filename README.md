@@ -117,8 +117,14 @@ model dead time of 71.0, 73.9 and 68.4 ns at typ, slow and fast, and the logic f
 with 60 failures of the logic bench.
 
 `signoff/pending` keeps one item open: the 30 ns stretch row on dead time.
-The plan's section "Dead time toward 30 ns" gives a route to it that has not
-been tried. The CPU budget of `.ci/run` is met (see CPU time below).
+The model has tried the route of the plan's section "Dead time toward 30 ns"
+(`python3 -m moorbus.model sweep`) with the extracted column's delays from the
+clean-clone run of 2357136. With a window of 10 half cycles that can
+close on either clock edge, a one-cycle recharge pulse and a collision flag
+set only by a rising clash, it gives 30.85 ns at slow with today's blocks and
+30.14 ns with the plan's faster level-shifter path, with a pair margin of
+1.29 ns or more, so the row stays open (note "Dead time against the 30 ns
+stretch row"). The CPU budget of `.ci/run` is met (see CPU time below).
 
 The pattern places a lone event right after each pair and prints the time from
 the last receiver output of the pair falling to the clock edge that arms the

@@ -106,9 +106,10 @@ at the same corner.
 Extraction turns each line into one node, so the line resistance (about
 150 Ohm over 400 um) is not in the extracted figures, and the edge spread is
 also given from the last run with the estimated line RC. Dead time falls short
-of the 30 ns stretch goal. A route to it has not been tried yet: a window that
-can close on either clock edge, a one-cycle recharge pulse, stronger pull-ups
-and a faster level shifter. The state machine's RTL passes its self-checking
+of the 30 ns stretch goal. The model, with the block delays of the extracted column from the clean-clone
+run of 2357136, puts the best route at 30.14 ns at slow:
+a window that can close on either clock edge, a one-cycle recharge pulse and a
+faster level shifter. The state machine's RTL passes its self-checking
 bench and the reset test, and after the kit's stock OpenROAD flow it has
 0.146 ns of setup slack (slow Liberty) and 0.111 ns of hold slack (fast
 Liberty) with a 5% derate and no routing violation.
