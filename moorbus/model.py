@@ -250,7 +250,7 @@ def read_cycles(rtl_path=RTL):
 
 # Configurations
 
-ARMING_RULES = ("entry", "rising")
+ARMING_RULES = ("entry", "rising", "clear")
 DELAYS = ("nrech_fall_ns", "nrech_rise_ns", "rearm_ns", "idle_ns", "lines_ns", "hold_ns")
 
 
@@ -261,7 +261,9 @@ class Configuration:
     With falling_sync, the strobe is also synchronised on the falling clock edge, and the
     collision window closes window_halves half cycles after the first edge of either
     polarity that captures the strobe flag. arming "entry" arms the clash gate on entry
-    to RELEASE, as today, and "rising" sets the flag only on a clash that rises while armed.
+    to RELEASE, as today, "rising" sets the flag only on a clash that rises while armed,
+    and "clear" arms again after a flagged event only once a synchroniser, held while the
+    recharge pulse lasts, has seen no pair with both rails active.
     """
     name: str = "today"
     falling_sync: bool = False
@@ -346,6 +348,7 @@ class Result:
     fired: list
     pulses: list
     clashes: list = field(default_factory=list)
+    arm_rises: list = field(default_factory=list)
 
 
 def driven_lines(pixel):
@@ -380,10 +383,13 @@ class Column:
         self.out_sync = [False] * cycles.sync_depth
         self.idle_sync = [True] * cycles.sync_depth
         self.strobe_sync_falling = [False] * cycles.sync_depth
+        self.clear_sync = [True] * cycles.sync_depth
+        self.flagged = False
         self.close_ns = self.release_ns = math.nan
 
         self.events = []
         self.clashes = []
+        self.arm_rises = []
         self.pulses = []
         self.published = set()
 
@@ -437,7 +443,7 @@ class Column:
             self.holders[line].add(id(firing))
         if self.pairs_active() and not before:
             self.clashes.append(now)
-        if self.clash() and (self.configuration.arming == "entry" or not before):
+        if self.clash() and (self.configuration.arming != "rising" or not before):
             self.collision_flag = True
 
     def strobe_rises(self, now, firing):
@@ -486,6 +492,7 @@ class Column:
         strobe_seen = rising_seen or falling_seen
         out_seen = self.out_sync[-1]
         idle_seen = self.idle_sync[-1]
+        clear_seen = self.clear_sync[-1]
 
         state, count = self.state, self.count
         next_ = state
@@ -517,12 +524,14 @@ class Column:
         self.strobe_sync = [self.strobe_flag] + self.strobe_sync[:-1] if self.arm else [False] * c.sync_depth
         self.out_sync = [out] + self.out_sync[:-1]
         self.idle_sync = [lines_idle] + self.idle_sync[:-1]
+        self.clear_sync = ([False] * c.sync_depth if RECHARGE in (state, next_)
+                           else [not self.pairs_active()] + self.clear_sync[:-1])
 
         if next_ != state or (state == IDLE and not out_seen):
             self.count = 0
         else:
             self.count = (count + 1) % 16
-        self.step(edge, state, next_)
+        self.step(edge, state, next_, clear_seen)
 
     def clock_falling(self, edge):
         """The falling edge: the second strobe synchroniser, and a window or pulse that ends on this edge."""
@@ -540,8 +549,10 @@ class Column:
     def due(target_ns, edge):
         return abs(edge - target_ns) < JUST_AFTER_NS / 2
 
-    def step(self, edge, state, next_):
-        """Move from state to next_ at this edge, with the event, nrech and arm that go with it."""
+    def step(self, edge, state, next_, clear_seen=None):
+        """Move from state to next_ at this edge, with the event, nrech and arm that go with it.
+        clear_seen is the pair-clear synchroniser's output before a rising edge; a falling edge
+        takes its present value."""
         publish = state == COLLECT and next_ == RECHARGE
         self.state = next_
 
@@ -550,6 +561,7 @@ class Column:
             collision = self.collision_flag or bool(~(a ^ ab) & 0xF)
             edge_ns = self.latched.out_ns if self.latched else math.nan
             self.events.append(Event(edge, a, collision, edge_ns))
+            self.flagged = collision
             if self.latched:
                 self.published.add(self.latched.arrival)
 
@@ -566,11 +578,17 @@ class Column:
 
         # arm, with the asynchronous clears and the clash flop
         arm = next_ in ARMED_STATES
+        if clear_seen is None:
+            clear_seen = self.clear_sync[-1]
+        if self.configuration.arming == "clear" and arm and not self.arm and self.flagged and not clear_seen:
+            arm = False
         if self.arm and not arm:
             self.strobe_flag = False
             self.collision_flag = False
+        if arm and not self.arm:
+            self.arm_rises.append(edge)
         self.arm = arm
-        if self.configuration.arming == "entry" and self.clash():
+        if self.configuration.arming != "rising" and self.clash():
             self.collision_flag = True
 
     def quiet(self):
@@ -578,7 +596,7 @@ class Column:
         return (self.state == IDLE and self.count == 0 and not self.queue
                 and not self.strobe_flag and not self.collision_flag
                 and not any(self.strobe_sync) and not any(self.strobe_sync_falling)
-                and not any(self.out_sync) and all(self.idle_sync)
+                and not any(self.out_sync) and all(self.idle_sync) and all(self.clear_sync)
                 and all(firing is None for firing in self.firing_of))
 
 
@@ -639,6 +657,7 @@ def simulate(arrivals, parameters, cycles, seed=1, configuration=TODAY):
         fired=[arrival for i, arrival in enumerate(arrivals) if i in fired],
         pulses=column.pulses,
         clashes=column.clashes,
+        arm_rises=column.arm_rises,
     )
 
 
@@ -703,6 +722,7 @@ ARM_MARGIN_NS = 0.5
 TARGETS = (("nrech_fall_ns", 1.8), ("lines_ns", 4.4), ("nrech_rise_ns", 2.0))
 SHIFTER = (("nrech_fall_ns", 1.8), ("nrech_rise_ns", 2.0))
 NEEDED = (("nrech_fall_ns", 1.7), ("nrech_rise_ns", 1.8))
+PULLUP = (("lines_ns", 2.77),)
 
 CONFIGURATIONS = (
     TODAY,
@@ -716,6 +736,12 @@ CONFIGURATIONS = (
                   arming="rising", delays=SHIFTER),
     Configuration("halves10_pulse1_rising_needed", falling_sync=True, window_halves=10, recharge_cycles=1,
                   arming="rising", delays=NEEDED),
+    Configuration("halves10_pulse1_clear", falling_sync=True, window_halves=10, recharge_cycles=1,
+                  arming="clear"),
+    Configuration("halves10_pulse1_clear_pullup", falling_sync=True, window_halves=10, recharge_cycles=1,
+                  arming="clear", delays=PULLUP),
+    Configuration("halves10_pulse1_clear_pullup_shifter", falling_sync=True, window_halves=10,
+                  recharge_cycles=1, arming="clear", delays=PULLUP + SHIFTER),
 )
 
 
@@ -746,7 +772,10 @@ def pair_then_lone(parameters, cycles, configuration, strobe_ns, first, second):
         raise ModelError(f"the pair on pixels {first} and {second} was not published by a finished recharge pulse")
     lone = [event for event in result.events if event.time_ns > start + LONE_AFTER_NS]
     wrong = len(lone) != 1 or lone[0].address != first or lone[0].collision
-    return pulse.start_ns - result.clashes[0], pulse.end_ns - pulse.idle_ns, wrong
+    armed = [edge for edge in result.arm_rises if edge >= pulse.end_ns]
+    if not armed:
+        raise ModelError(f"the column never armed again after the pair on pixels {first} and {second}")
+    return pulse.start_ns - result.clashes[0], armed[0] - pulse.idle_ns, wrong
 
 
 def sweep(parameters, cycles, configuration, phases=SWEEP_PHASES, pixels=SWEEP_PIXELS):

@@ -479,6 +479,40 @@ def test_lone_event_after_pair(arming, flagged):
     assert [(e.address, e.collision) for e in result.events] == [(3, True), (5, flagged)]
 
 
+CLEAR = replace(HALVES10, name="halves10_pulse1_clear", arming="clear")
+
+
+def test_clear_arming_waits_for_the_pair():
+    """After a flagged event arm waits for two rising edges that see no pair active, with the
+    synchroniser held through the pulse; the lone event after it comes out right."""
+    t, _ = lone_start()
+    result = model.simulate([photon(t, 3), photon(t + 20.0, 12), photon(t + 60.0, 5)], P, C, configuration=CLEAR)
+    assert [(e.address, e.collision) for e in result.events] == [(3, True), (5, False)]
+    pulse = result.pulses[0]
+    armed = [edge for edge in result.arm_rises if edge >= pulse.end_ns][0]
+    idle = pulse.idle_ns
+    first_rising = math.ceil((idle - P.clock_first_edge_ns) / P.clock_period_ns) * P.clock_period_ns + P.clock_first_edge_ns
+    assert armed == pytest.approx(first_rising + C.sync_depth * P.clock_period_ns)
+
+
+def test_clear_arming_after_a_lone_event_is_at_once():
+    """A lone event sets no flag, so arm rises as the pulse ends, as with the other rules."""
+    t, _ = lone_start()
+    for configuration in (CLEAR, HALVES10):
+        result = model.simulate([photon(t, 3)], P, C, configuration=configuration)
+        assert result.arm_rises[-1] == pytest.approx(result.pulses[0].end_ns)
+
+
+@pytest.mark.parametrize("offset", [-0.001, 0.001, 1.999, 2.001])
+def test_clear_arming_margin_positive(offset):
+    """A clash just before the window closes must not leave a stale clear in the synchroniser."""
+    strobe = P.clock_edge(40) + offset
+    quiet = replace(P, jitter_ps=0.0)
+    for first, second in ((0, 15), (15, 0)):
+        pair, arming, wrong = model.pair_then_lone(quiet, C, CLEAR, strobe, first, second)
+        assert arming >= P.clock_period_ns and not wrong
+
+
 def test_today_arming_margin():
     strobe = P.clock_edge(40) + 1.0
     pair, arming, wrong = model.pair_then_lone(replace(P, jitter_ps=0.0), C, model.TODAY, strobe, 0, 15)
