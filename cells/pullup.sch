@@ -54,26 +54,30 @@ T {one 1u unit,
 takes the 33 uA
 reference} 35 100 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MSO l=0.45u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MSO l=0.45u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 0 0 1 {name=l2 lab=vddh}
 N 220 -30 220 -80 {lab=vddh}
 N 180 0 180 60 {lab=ipu}
 N 220 30 220 120 {lab=source_nout}
 N 220 120 220 170 {lab=source_nout}
 C {lab_wire.sym} 220 120 3 0 {name=l29 lab=source_nout}
-T {three units, 100 uA,
-short so the shared
-gate settles fast} 235 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MWO l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {six 1u units against
+MD's one, 200 uA, twice
+the old pull-up from the
+same ipu; short so the
+shared gate settles fast} 235 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MWO l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 200 0 1 {name=l3 lab=vddh}
 N 180 200 180 260 {lab=pd_h}
 N 180 260 320 260 {lab=pd_h}
 N 220 230 220 320 {lab=nout}
 N 220 320 220 460 {lab=nout}
 N 220 320 280 320 {lab=nout}
-T {wide, keeps MSO
-saturated near
-90% of VDDH} 235 235 0 0 0.2 0.2 {}
+T {four 4u fingers,
+doubled with MSO so its
+drop stays as small and
+MSO stays saturated
+near 90% of VDDH} 235 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 350 0 1 {name=MCO l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 350 0 0 {name=l4 lab=vss}
 N 320 350 320 260 {lab=pd_h}
@@ -82,7 +86,7 @@ N 280 420 480 420 {lab=vss}
 T {holds leakage only,
 small on the line} 330 365 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MSA0 l=0.45u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MSA0 l=0.45u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 0 0 1 {name=l5 lab=vddh}
 N 420 -30 420 -80 {lab=vddh}
 N 380 0 380 60 {lab=ipu}
@@ -90,7 +94,7 @@ N 420 30 420 120 {lab=source_na0}
 N 420 120 420 170 {lab=source_na0}
 C {lab_wire.sym} 420 120 3 0 {name=l30 lab=source_na0}
 T {as MSO} 435 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MWA0 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MWA0 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 200 0 1 {name=l6 lab=vddh}
 N 380 200 380 260 {lab=pd_h}
 N 320 260 380 260 {lab=pd_h}
@@ -106,7 +110,7 @@ N 480 380 480 420 {lab=vss}
 N 480 420 680 420 {lab=vss}
 T {as MCO} 530 365 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MSB0 l=0.45u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MSB0 l=0.45u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vddh}
 N 620 -30 620 -80 {lab=vddh}
 N 580 0 580 60 {lab=ipu}
@@ -114,7 +118,7 @@ N 620 30 620 120 {lab=source_nab0}
 N 620 120 620 170 {lab=source_nab0}
 C {lab_wire.sym} 620 120 3 0 {name=l31 lab=source_nab0}
 T {as MSO} 635 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MWB0 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MWB0 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 200 0 1 {name=l9 lab=vddh}
 N 580 200 580 260 {lab=pd_h}
 N 520 260 580 260 {lab=pd_h}
@@ -130,7 +134,7 @@ N 680 380 680 420 {lab=vss}
 N 680 420 880 420 {lab=vss}
 T {as MCO} 730 365 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MSA1 l=0.45u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MSA1 l=0.45u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 0 0 1 {name=l11 lab=vddh}
 N 820 -30 820 -80 {lab=vddh}
 N 780 0 780 60 {lab=ipu}
@@ -138,7 +142,7 @@ N 820 30 820 120 {lab=source_na1}
 N 820 120 820 170 {lab=source_na1}
 C {lab_wire.sym} 820 120 3 0 {name=l32 lab=source_na1}
 T {as MSO} 835 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MWA1 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MWA1 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 200 0 1 {name=l12 lab=vddh}
 N 780 200 780 260 {lab=pd_h}
 N 720 260 780 260 {lab=pd_h}
@@ -154,7 +158,7 @@ N 880 380 880 420 {lab=vss}
 N 880 420 1080 420 {lab=vss}
 T {as MCO} 930 365 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MSB1 l=0.45u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MSB1 l=0.45u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 0 0 1 {name=l14 lab=vddh}
 N 1020 -30 1020 -80 {lab=vddh}
 N 980 0 980 60 {lab=ipu}
@@ -162,7 +166,7 @@ N 1020 30 1020 120 {lab=source_nab1}
 N 1020 120 1020 170 {lab=source_nab1}
 C {lab_wire.sym} 1020 120 3 0 {name=l33 lab=source_nab1}
 T {as MSO} 1035 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MWB1 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MWB1 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 200 0 1 {name=l15 lab=vddh}
 N 980 200 980 260 {lab=pd_h}
 N 920 260 980 260 {lab=pd_h}
@@ -178,7 +182,7 @@ N 1080 380 1080 420 {lab=vss}
 N 1080 420 1280 420 {lab=vss}
 T {as MCO} 1130 365 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MSA2 l=0.45u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MSA2 l=0.45u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 0 0 1 {name=l17 lab=vddh}
 N 1220 -30 1220 -80 {lab=vddh}
 N 1180 0 1180 60 {lab=ipu}
@@ -186,7 +190,7 @@ N 1220 30 1220 120 {lab=source_na2}
 N 1220 120 1220 170 {lab=source_na2}
 C {lab_wire.sym} 1220 120 3 0 {name=l34 lab=source_na2}
 T {as MSO} 1235 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MWA2 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MWA2 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 200 0 1 {name=l18 lab=vddh}
 N 1180 200 1180 260 {lab=pd_h}
 N 1120 260 1180 260 {lab=pd_h}
@@ -202,7 +206,7 @@ N 1280 380 1280 420 {lab=vss}
 N 1280 420 1480 420 {lab=vss}
 T {as MCO} 1330 365 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MSB2 l=0.45u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MSB2 l=0.45u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 0 0 1 {name=l20 lab=vddh}
 N 1420 -30 1420 -80 {lab=vddh}
 N 1380 0 1380 60 {lab=ipu}
@@ -210,7 +214,7 @@ N 1420 30 1420 120 {lab=source_nab2}
 N 1420 120 1420 170 {lab=source_nab2}
 C {lab_wire.sym} 1420 120 3 0 {name=l35 lab=source_nab2}
 T {as MSO} 1435 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MWB2 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MWB2 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 200 0 1 {name=l21 lab=vddh}
 N 1380 200 1380 260 {lab=pd_h}
 N 1320 260 1380 260 {lab=pd_h}
@@ -226,7 +230,7 @@ N 1480 380 1480 420 {lab=vss}
 N 1480 420 1680 420 {lab=vss}
 T {as MCO} 1530 365 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MSA3 l=0.45u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MSA3 l=0.45u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 0 0 1 {name=l23 lab=vddh}
 N 1620 -30 1620 -80 {lab=vddh}
 N 1580 0 1580 60 {lab=ipu}
@@ -234,7 +238,7 @@ N 1620 30 1620 120 {lab=source_na3}
 N 1620 120 1620 170 {lab=source_na3}
 C {lab_wire.sym} 1620 120 3 0 {name=l36 lab=source_na3}
 T {as MSO} 1635 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=MWA3 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=MWA3 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 200 0 1 {name=l24 lab=vddh}
 N 1580 200 1580 260 {lab=pd_h}
 N 1520 260 1580 260 {lab=pd_h}
@@ -250,7 +254,7 @@ N 1680 380 1680 420 {lab=vss}
 N 1680 420 1880 420 {lab=vss}
 T {as MCO} 1730 365 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MSB3 l=0.45u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MSB3 l=0.45u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 0 0 1 {name=l26 lab=vddh}
 N 1820 -30 1820 -80 {lab=vddh}
 N 1780 0 1780 60 {lab=ipu}
@@ -258,7 +262,7 @@ N 1820 30 1820 120 {lab=source_nab3}
 N 1820 120 1820 170 {lab=source_nab3}
 C {lab_wire.sym} 1820 120 3 0 {name=l37 lab=source_nab3}
 T {as MSO} 1835 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MWB3 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MWB3 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 200 0 1 {name=l27 lab=vddh}
 N 1780 200 1780 260 {lab=pd_h}
 N 1720 260 1780 260 {lab=pd_h}

@@ -43,13 +43,13 @@ def gate_bar(x, pitch, length, ng, y):
 
 
 # Mirror row, common-centroid about MD with a dummy at each end
-# A three-finger dummy left of MD balances MSO on its right, so both halves hold 15 fingers.
+# A six-finger dummy left of MD balances MSO on its right, so both halves hold 30 fingers.
 # Pairs sit side by side and mirror about MD: pair 0 and 1 to the left, 2 and 3 to the right.
-ROW = ["dummy1", "MSA1", "MSB1", "MSA0", "MSB0", "dummy3", "MD", "MSO", "MSB2", "MSA2", "MSB3", "MSA3", "dummy1"]
+ROW = ["dummy1", "MSA1", "MSB1", "MSA0", "MSB0", "dummy6", "MD", "MSO", "MSB2", "MSA2", "MSB3", "MSA3", "dummy1"]
 LINE = {"MSO": "nout", "MSA0": "na0", "MSA1": "na1", "MSA2": "na2", "MSA3": "na3",
         "MSB0": "nab0", "MSB1": "nab1", "MSB2": "nab2", "MSB3": "nab3"}
-UNIT_L, UNIT_PITCH, GAP = 450, 830, 700
-SWITCH_L, SWITCH_PITCH, SWITCH_W = 400, 780, 4000
+SOURCE_FINGERS, UNIT_L, UNIT_PITCH, GAP = 6, 450, 830, 700
+SWITCH_FINGERS, SWITCH_L, SWITCH_PITCH, SWITCH_W = 4, 400, 780, 4000
 
 # Heights in nm: mirror row at 0, switches below with their top at ROW2_TOP, clamps at ROW3_Y
 ROW2_TOP, ROW3_Y = -1600, -7900
@@ -60,7 +60,10 @@ CLAMP_PD_Y, VSS_Y, BOTTOM = ROW3_Y + 720, ROW3_Y - 1600, -9900
 x = 0
 columns = []
 for name in ROW:
-    ng = 1 if name in ("dummy1", "MD") else 3
+    if name.startswith("dummy"):
+        ng = int(name[5:])
+    else:
+        ng = 1 if name == "MD" else SOURCE_FINGERS
     width = ng * UNIT_PITCH + 300
     place("pmosHV", {"w": f"{ng}u", "l": "0.45u", "ng": str(ng)}, x, 0)
     strips = [x + 150 + i * UNIT_PITCH for i in range(ng + 1)]
@@ -90,11 +93,12 @@ label(8, "ipu", 300, IPU_Y + 130)
 # Switches under their sources, clamps beside the lines
 for name, x, drains in columns:
     line = LINE[name]
-    xs = x + (3 * UNIT_PITCH + 300 - (2 * SWITCH_PITCH + 300)) // 2
-    place("pmosHV", {"w": "8u", "l": "0.4u", "ng": "2"}, xs, ROW2_Y)
-    gate_bar(xs, SWITCH_PITCH, SWITCH_L, 2, ROW2_TOP + 180)
-    sources = [xs + 150, xs + 150 + 2 * SWITCH_PITCH]
-    middle = xs + 150 + SWITCH_PITCH
+    xs = x + (SOURCE_FINGERS * UNIT_PITCH - SWITCH_FINGERS * SWITCH_PITCH) // 2
+    place("pmosHV", {"w": f"{SWITCH_FINGERS * SWITCH_W // 1000}u", "l": "0.4u", "ng": str(SWITCH_FINGERS)}, xs, ROW2_Y)
+    gate_bar(xs, SWITCH_PITCH, SWITCH_L, SWITCH_FINGERS, ROW2_TOP + 180)
+    strips = [xs + 150 + i * SWITCH_PITCH for i in range(SWITCH_FINGERS + 1)]
+    sources, outputs = strips[0::2], strips[1::2]
+    middle = strips[SWITCH_FINGERS // 2]
 
     # drains of the source down to the switch, on Metal2
     for strip in drains:
@@ -106,10 +110,13 @@ for name, x, drains in columns:
     box(M2, min(drains + sources) - 150, SOURCE_Y, max(drains + sources) + 150, SOURCE_Y + 300)
 
     # line on Metal2 from the switch past the clamp to the port
+    # The line joins the two inner strips of the switch, so the outer diffusions stay off the line.
+    for strip in outputs:
+        via(strip, ROW2_Y + 500)
+    box(M2, outputs[0] - 150, ROW2_Y + 355, outputs[-1] + 150, ROW2_Y + 645)
     xc = middle - 150
     place("nmosHV", {"w": "0.5u", "l": "0.45u", "ng": "1"}, xc, ROW3_Y)
     gate_bar(xc, UNIT_PITCH, UNIT_L, 1, ROW3_Y + 680)
-    via(middle, ROW2_Y + 500)
     via(middle, ROW3_Y + 250)
     box(M2, middle - 150, BOTTOM, middle + 150, ROW2_Y + 500)
     box(M1, xc + 900, VSS_Y, xc + 1060, ROW3_Y)
@@ -118,7 +125,7 @@ for name, x, drains in columns:
 # pd_h bars over the switches and the clamps, joined at the left end
 left = 150
 box(M1, left - 145, PD_Y, right, PD_Y + 260)
-box(M1, left - 145, CLAMP_PD_Y, columns[-1][1] + 3000, CLAMP_PD_Y + 260)
+box(M1, left - 145, CLAMP_PD_Y, middle + 1000, CLAMP_PD_Y + 260)
 via(left, PD_Y + 130)
 via(left, CLAMP_PD_Y + 130)
 box(M2, left - 150, CLAMP_PD_Y + 130, left + 150, PD_Y + 130)

@@ -1,12 +1,12 @@
 # Pull-up layout
 
-The pull-up is drawn in three rows by `layout/pullup.py`. The top row holds the reference diode MD and the nine sources, all 1u/0.45u HV PMOS fingers with their gates on one poly bar per device and one Metal1 `ipu` bar under the row. Under each source sits its switch (two 4u fingers, gates on a Metal1 `pd_h` bar), and under each switch the line runs down on Metal2 past its clamp, which sits beside the line on the third row. The sources and switches share one NWell, tied by a 1 um ntap along the `vddh` rail above the row. The clamps' `vss` rail lies on a ptap along the bottom edge, so `vss` is the block's only substrate tie.
+The pull-up is drawn in three rows by `layout/pullup.py`. The top row holds the reference diode MD and the nine sources, all 1u/0.45u HV PMOS fingers with their gates on one poly bar per device and one Metal1 `ipu` bar under the row. Each source has six fingers against MD's one, so it gives six times `ipu` (about 200 uA at typical). Under each source sits its switch (four 4u fingers, gates on a Metal1 `pd_h` bar). The line is taken from the switch's two inner drain strips, which share their diffusion, so the outer strips sit on the source side and add nothing to the line. Under each switch the line runs down on Metal2 past its clamp, which sits beside the line on the third row. The sources and switches share one NWell, tied by a 1 um ntap along the `vddh` rail above the row. The clamps' `vss` rail lies on a ptap along the bottom edge, so `vss` is the block's only substrate tie.
 
 The mirror row reads, from left to right:
 
-    dummy  MSA1 MSB1 MSA0 MSB0  dummy(3)  MD  MSO  MSB2 MSA2 MSB3 MSA3  dummy
+    dummy  MSA1 MSB1 MSA0 MSB0  dummy(6)  MD  MSO  MSB2 MSA2 MSB3 MSA3  dummy
 
-MD sits exactly at the centre of the row. The two address pairs on each side mirror each other about MD, so pair 0 faces pair 2 and pair 1 faces pair 3, and the true and complement sources of a pair are neighbours, so a gradient moves both rails of a pair alike. MSO sits next to MD, and a three-finger dummy on the other side of MD balances it, so both halves hold 15 fingers and the centroid of all nine sources lies within 0.3 um of MD. Every dummy has its gate, source and drain on `vddh`, and netgen drops it.
+The block measures 65.8 by 14.5 um. MD sits exactly at the centre of the row. The two address pairs on each side mirror each other about MD, so pair 0 faces pair 2 and pair 1 faces pair 3, and the true and complement sources of a pair are neighbours, so a gradient moves both rails of a pair alike. MSO sits next to MD, and a six-finger dummy on the other side of MD balances it, so both halves hold 30 fingers besides the end dummies. The pairs' centroids fall exactly on MD, and MSO alone moves the centroid of all nine sources by 0.43 um. Every dummy has its gate, source and drain on `vddh`, and netgen drops it.
 
 | port | where it is labelled |
 |---|---|
