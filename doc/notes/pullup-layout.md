@@ -18,12 +18,34 @@ The block measures 65.8 by 14.5 um. MD sits exactly at the centre of the row. Th
 
 ## Line rise
 
-The figure is the row `line_rise` (limit 8 ns), from the testbench `benches/pullup_rise.sp`. The layout figures come from `signoff run signoff/pullup.toml` and the schematic figures from `signoff sim signoff/pullup.toml rise --corner CORNER --schematic`.
+The figure is the row `line_rise` (limit 8 ns), from the testbench `benches/pullup_rise.sp`. The extracted figures come from `signoff run signoff/pullup.toml` on commit 19f1006 and the schematic figures from `signoff sim signoff/pullup.toml rise --corner CORNER --schematic` on the same tree. The figures of the three-finger sources are given for comparison, from the clean-clone run of 2357136.
 
-| corner | schematic (ns) | extracted (ns) |
-|---|---|---|
-| typ | 4.56 | 4.47 |
-| slow | 4.82 | 4.74 |
-| fast | 4.30 | 4.20 |
+| corner | schematic (ns) | extracted (ns) | extracted, three-finger sources (ns) |
+|---|---|---|---|
+| typ | 2.50 | 2.40 | 4.47 |
+| slow | 2.62 | 2.52 | 4.74 |
+| fast | 2.37 | 2.27 | 4.20 |
 
-The extracted block is about 0.09 ns faster than the schematic, although the extraction adds wiring capacitance (0.08 ns of it on its own). This is expected, because the kit's HV models add an estimate of overlap and fringe capacitance to every device while `pre_layout=1` (the schematic), and the extracted devices come with `pre_layout=0` and their real junction areas.
+The extracted block is about 0.1 ns faster than the schematic, although the extraction adds wiring capacitance (74 fF over the block). This is expected, because the kit's HV models add an estimate of overlap and fringe capacitance to every device while `pre_layout=1` (the schematic), and the extracted devices come with `pre_layout=0` and their real junction areas.
+
+## In the column
+
+Doubling the sources changes what the column sees in three places. A released line comes back sooner, the open drains must pull against twice the current, and the shared gate of 55 source fingers settles more slowly after `pd_h` falls. The column rows were rerun one at a time on the tree of 19f1006, with every drawn block extracted and merged as `make all` writes it, against the clean-clone run of 2357136.
+
+| row | bench and corner | limit | three-finger sources | six-finger sources |
+|---|---|---|---|---|
+| wake-up | `wake`, slow | 100 ns | 75.1 ns | 75.1 ns |
+| active power | `power`, typ | 0.4 mW | 0.216 mW | 0.268 mW |
+| pattern errors | `pattern`, slow | 0 | 0 | 0 |
+| dead time | `pattern`, slow | 50 ns | 40.3 ns | 40.3 ns |
+| edge delay | `pattern`, slow | 2 ns | 0.72 ns | 0.77 ns |
+| edge spread | `pattern`, slow | 200 ps | 16.5 ps | 18.7 ps |
+| collision margin | `pattern`, slow | 1 ns min | 5.4 ns | 5.44 ns |
+| arming margin | `pattern`, slow | 0.5 ns min | 1.47 ns | 2.46 ns |
+| power-down current | `idle`, fast | 1 uA | 0.091 uA | 0.093 uA |
+| model dead time | `model_timing`, slow | 50 ns | 40.5 ns | 40.5 ns |
+| line release in the model (`lines_ns`) | `model_timing`, slow | | 4.13 ns | 2.77 ns |
+
+The wake-up does not move (`ready` at 43.1 ns both times), because `ready` waits for clock edges after the lines are seen idle, and the slower gate and faster lines did not move it across one. The power rises by 52 uW, since each source draws twice its current for as long as its line is held low. The dead time stays at 40.3 ns, because today the window's closing edge and the recharge pulse set it, not the lines. The shorter line release only pays once the window can close on either edge and the pulse is one cycle long. The arming margin gains a full nanosecond for the same reason.
+
+The block rows that load the pull-up in their own benches were rerun on the same tree and did not move: `ipu` 31.8, 27.3 and 36.9 uA (`signoff/bias.toml`) and the recharge 1.11, 1.38 and 0.92 ns (`signoff/pixel.toml`) at typ, slow and fast. The lowest quiet line of `signoff/pixel_array.toml` rose from 0.856, 0.854 and 0.860 VDDH to 0.893, 0.894 and 0.895 VDDH, because the stronger sources hold the quiet line up while its neighbours fall.
