@@ -60,7 +60,6 @@ end
 
 let fall_ns = fall_s * 1e9
 let rise_ns = rise_s * 1e9
-let delay_ns = max(fall_ns, rise_ns)
-print delay_ns fall_ns rise_ns
+print fall_ns rise_ns
 .endc
 .end

@@ -13,8 +13,8 @@ C {opin.sym} 760 0 0 0 {name=p2 lab=out_h}
 C {iopin.sym} -780 -180 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -780 -150 0 1 {name=p4 lab=vddh}
 C {iopin.sym} -780 240 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -660 -60 0 0 {name=MI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -660 60 0 0 {name=MI2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -660 -60 0 0 {name=MI1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 60 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -780 0 -680 0 {lab=in}
 N -680 -60 -680 0 {lab=in}
 N -680 0 -680 60 {lab=in}
@@ -26,8 +26,8 @@ C {lab_pin.sym} -640 -90 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -640 -60 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -640 90 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} -640 60 0 1 {name=l5 lab=vss}
-T {MI1, MI2: small,
-only drive MN2} -760 120 0 0 0.2 0.2 {}
+T {MI1, MI2: MI1 turns MN2's
+10u gate on within 0.06 ns at slow} -760 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 100 0 0 {name=MK l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -400 70 -400 0 {lab=xa}
 N -400 0 -220 0 {lab=xa}
@@ -37,8 +37,8 @@ C {lab_pin.sym} -400 100 0 1 {name=l8 lab=vss}
 T {MK: weak, MN2 still
 flips xb past it. Sets
 the power-up state} -520 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -100 0 1 {name=MP1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -240 100 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -100 0 1 {name=MP1 l=0.6u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -240 100 0 0 {name=MN1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -220 -70 -220 -40 {lab=xa}
 N -220 -40 -220 0 {lab=xa}
 N -220 0 -220 70 {lab=xa}
@@ -47,19 +47,20 @@ C {lab_pin.sym} -220 -100 0 0 {name=l10 lab=vddh}
 C {lab_pin.sym} -260 100 0 0 {name=l11 lab=in}
 C {lab_pin.sym} -220 130 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -220 100 0 1 {name=l13 lab=vss}
-T {MP1: narrow and long, so
-MN1 wins with only VDD
-on its gate at slow} -380 -230 0 0 0.2 0.2 {}
-T {MN1, MN2: 4u, overpower
-MP1 and MP2 from 1.08 V} -250 170 0 0 0.2 0.2 {}
+T {MP1: long and much narrower
+than MN1, so MN1 wins with
+only VDD on its gate at slow} -380 -230 0 0 0.2 0.2 {}
+T {MN1, MN2: 10u. The pair's flip
+is most of the falling edge, and
+only width helps from 1.08 V} -250 170 0 0 0.2 0.2 {}
 N -180 -100 -140 -100 {lab=xb}
 N -140 -100 60 -40 {lab=xb}
 N 60 -40 120 -40 {lab=xb}
 N 80 -100 40 -100 {lab=xa}
 N 40 -100 -160 -40 {lab=xa}
 N -160 -40 -220 -40 {lab=xa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=MP2 l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=MP2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MN2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 -70 120 -40 {lab=xb}
 N 120 -40 120 0 {lab=xb}
 N 120 0 120 70 {lab=xb}
@@ -68,9 +69,10 @@ C {lab_pin.sym} 120 -100 0 1 {name=l15 lab=vddh}
 C {lab_pin.sym} 80 100 0 0 {name=l16 lab=inb}
 C {lab_pin.sym} 120 130 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l18 lab=vss}
-T {MP2: a little wider than
-MP1, so with MK xb wins
-at power-up} 40 -230 0 0 0.2 0.2 {}
+T {MP2: 1u, as strong as the falling
+edge allows, since it alone lifts xb
+on the rising edge. Wider than MP1,
+so with MK xb wins at power-up} 40 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -100 0 0 {name=MLP l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 280 -70 280 -40 {lab=xb}
 N 280 -40 120 -40 {lab=xb}
@@ -82,7 +84,7 @@ MN2 holds xb low against it
 from 1.08 V; with VDD gone
 it lifts xb in about 20 ns} 200 -230 0 0 0.2 0.2 {}
 N 120 0 380 0 {lab=xb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MB1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MB1 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MB2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 380 -100 380 0 {lab=xb}
 N 380 0 380 100 {lab=xb}
@@ -92,8 +94,9 @@ C {lab_pin.sym} 420 -130 0 1 {name=l22 lab=vddh}
 C {lab_pin.sym} 420 -100 0 1 {name=l23 lab=vddh}
 C {lab_pin.sym} 420 130 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l25 lab=vss}
-T {MB1, MB2: a fifth
-of the output stage} 360 170 0 0 0.2 0.2 {}
+T {MB1, MB2: skewed 3:1, so xc
+turns as soon as xb starts
+to fall} 360 170 0 0 0.2 0.2 {}
 N 420 0 580 0 {lab=xc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MB3 l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MB4 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

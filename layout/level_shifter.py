@@ -84,13 +84,13 @@ def pmos_gate(x, length):
 
 
 # LV inverter, gates joined through the channel: vss | MI2 | inb, vdd | MI1 | inb
-place("nmos", {"w": "0.4u", "l": "0.13u", "ng": "1"}, LV_X, -400)
-place("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}, LV_X, PMOS_Y)
+place("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}, LV_X, -1000)
+place("pmos", {"w": "3u", "l": "0.13u", "ng": "1"}, LV_X, PMOS_Y)
 box(POLY, LV_X + 340, 100, LV_X + 470, PMOS_Y - 100)
 box(POLY, LV_X + 100, IN_Y - 170, LV_X + 470, IN_Y + 170)
 gate_via(LV_X + 265, IN_Y)
-wire(LV_X + 660, -400, PMOS_Y + 600)
-wire(LV_X + 150, VSS_Y + 500, -400)
+wire(LV_X + 660, -1000, PMOS_Y + 3000)
+wire(LV_X + 150, VSS_Y + 500, -1000)
 
 # MK, its drain joined to MN1's over the top of the row
 place("nmosHV", {"w": "0.3u", "l": "2u", "ng": "1"}, MK_X, -300)
@@ -102,18 +102,18 @@ wire(MK_X + 150, VSS_Y + 500, -300)
 # Cross-coupled pair, mirrored about CENTRE, drains outside and sources inside.
 # MP2 is wider than MP1 on purpose, since it sets the power-up state, so the
 # pmos pair mirrors in place and wiring but not in width.
-for side, pmos_w in ((1, "0.5u"), (-1, "0.6u")):
+for side, pmos_w in ((1, "0.8u"), (-1, "1u")):
     def at(x):
         return x if side > 0 else mirrored(x)
 
-    place("nmosHV", {"w": "4u", "l": "0.45u", "ng": "1"}, at(PAIR_X), -4000, mirror=side < 0)
+    place("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}, at(PAIR_X), -10000, mirror=side < 0)
     place("pmosHV", {"w": pmos_w, "l": "0.6u", "ng": "1"}, at(PAIR_X), PMOS_Y, mirror=side < 0)
     box(POLY, at(PAIR_X + 340), 100, at(PAIR_X + 790), 420)
     contact(at(PAIR_X + 565), NMOS_GATE_Y)
     box(POLY, at(PAIR_X + 340), PMOS_Y - 420, at(PAIR_X + 940), PMOS_Y - 100)
     contact(at(PAIR_X + 640), PMOS_GATE_Y)
     wire(at(PAIR_X + 150), 0, PMOS_Y)
-    wire(at(PAIR_X + 980), VSS_Y + 500, -4000)
+    wire(at(PAIR_X + 980), VSS_Y + 500, -10000)
     wire(at(PAIR_X + 1130), PMOS_Y + 500, RAIL_Y + 100)
 
 # Gates: MN1 from in, MN2 from inb, MP1 from xb, MP2 from xa
@@ -123,7 +123,7 @@ wire(PAIR_X + 640, XB_Y, PMOS_GATE_Y)
 wire(mirrored(PAIR_X + 640), XA_Y, PMOS_GATE_Y)
 
 # Driver, each stage with its gates joined through the channel
-for x, nmos_w, pmos_w in ((DRIVER1_X, "2u", "4u"), (DRIVER2_X, "10u", "20u")):
+for x, nmos_w, pmos_w in ((DRIVER1_X, "2u", "6u"), (DRIVER2_X, "10u", "20u")):
     nmos_height = int(float(nmos_w[:-1]) * 1000)
     pmos_height = int(float(pmos_w[:-1]) * 1000)
     place("nmosHV", {"w": nmos_w, "l": "0.45u", "ng": "1"}, x, -nmos_height)
@@ -155,24 +155,24 @@ top.shapes(METAL2_LABEL).insert(pya.Text("in", LV_X + 265, IN_Y))
 
 # Rails and ties: vddh over the HV wells, vdd beside the LV pmos, vss along the bottom
 place("ntap1", {"w": f"{(RIGHT - 5600) / 1000}u", "l": "1u"}, 5600, RAIL_Y)
-place("ntap1", {"w": "1u", "l": "1u"}, LV_X - 100, PMOS_Y + 1600)
+place("ntap1", {"w": "1u", "l": "1u"}, LV_X - 100, PMOS_Y + 4000)
 place("ptap1", {"w": f"{(RIGHT + 400) / 1000}u", "l": "1u"}, -400, VSS_Y)
 box(METAL1, 5600, RAIL_Y + 30, RIGHT, RAIL_Y + 970)
-box(METAL1, LV_X - 100, PMOS_Y + 1630, LV_X + 900, PMOS_Y + 2570)
-wire(LV_X + 150, PMOS_Y + 600, PMOS_Y + 1700)
+box(METAL1, LV_X - 100, PMOS_Y + 4030, LV_X + 900, PMOS_Y + 4970)
+wire(LV_X + 150, PMOS_Y + 3000, PMOS_Y + 4100)
 box(METAL1, -400, VSS_Y + 30, RIGHT, VSS_Y + 970)
-for text, x, y in (("vddh", 9000, RAIL_Y + 500), ("vdd", LV_X + 400, PMOS_Y + 2100), ("vss", 6000, VSS_Y + 500)):
+for text, x, y in (("vddh", 9000, RAIL_Y + 500), ("vdd", LV_X + 400, PMOS_Y + 4500), ("vss", 6000, VSS_Y + 500)):
     top.shapes(METAL1_LABEL).insert(pya.Text(text, x, y))
 
 # A second vddh tie sits at the foot of the well. Beside MB3 the well is over
 # 20 um tall, and the tie at its head alone fails the latch-up rule LU.a.
-place("ntap1", {"w": "1u", "l": "1u"}, 4300, PMOS_Y)
-box(METAL1, 4380, PMOS_Y + 900, mirrored(PAIR_X + 1050), PMOS_Y + 1160)
+place("ntap1", {"w": "1u", "l": "1u"}, 4300, PMOS_Y + 600)
+box(METAL1, 4380, PMOS_Y + 1300, mirrored(PAIR_X + 1050), PMOS_Y + 1560)
 
 # Wells, implant and thick oxide drawn whole over each group, so no PCell edge leaves a notch
-box(NWELL, LV_X - 500, PMOS_Y - 400, LV_X + 1300, PMOS_Y + 3000)
+box(NWELL, LV_X - 500, PMOS_Y - 400, LV_X + 1300, PMOS_Y + 5400)
 box(NWELL, 3680, PMOS_Y - 620, RIGHT + 620, RAIL_Y + 1620)
 box(PSD, 5700, PMOS_Y - 500, RIGHT - 300, PMOS_Y + 20860)
-box(THICK_OXIDE, 2200, -10400, RIGHT + 620, RAIL_Y + 1620)
+box(THICK_OXIDE, 2200, -10600, RIGHT + 620, RAIL_Y + 1620)
 
 layout.write(sys.argv[1])

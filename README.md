@@ -71,7 +71,8 @@ own configurations, on their extracted layouts.
 | released line to 90% of VDDH (block row) | `rise`, `signoff/pullup.toml` | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | met |
 | receiver hysteresis (block row) | `hysteresis`, `signoff/receiver.toml` | 0.15 VDDH min | 0.184 | 0.204 | 0.170 | met |
 | delay at code 10 (block row) | `delay`, `signoff/delay_line.toml` | 0.8 to 2.0 ns | 1.30 ns | 1.45 ns | 1.29 ns | met |
-| `in` to `out_h` at 10% or 90%, worse edge (block row) | `delay`, `signoff/level_shifter.toml` | 2.0 ns | 0.96 ns | 1.50 ns | 0.88 ns | met |
+| `in` to `out_h` falling to 10% of VDDH (block row) | `delay`, `signoff/level_shifter.toml` | 1.0 ns | 0.51 ns | 0.88 ns | 0.40 ns | met |
+| `in` to `out_h` rising to 90% of VDDH (block row) | `delay`, `signoff/level_shifter.toml` | 1.25 ns | 0.89 ns | 1.07 ns | 0.81 ns | met |
 | `ipu` to the pull-ups (block row) | `ipu`, `signoff/bias.toml` | 20 to 50 uA | 31.8 uA | 27.3 uA | 36.9 uA | met |
 | model against the column, 40 arrivals (model and column 23, 24, 23) | `model` | 1 event | 0 | 0 | 0 | met |
 | dead time that the model takes from its block runs | `model_timing` | 50 ns | 40.1 ns | 40.5 ns | 39.9 ns | met |
@@ -80,6 +81,12 @@ own configurations, on their extracted layouts.
 | setup slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.146 ns | | | met |
 | hold slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.111 ns | | | met |
 | routing violations | `flow` | 0 | 0 | | | met |
+
+The two level-shifter rows come from a later `signoff run
+signoff/level_shifter.toml` on the resized shifter, which replaced one row
+for the worse edge at 2.0 ns. The column rows above still come from the
+clean-clone run with the earlier shifter (see `doc/notes/level-shifter-layout.md`
+for the column figures with the new one).
 
 Extraction is capacitance only, so each 400 um line becomes one node and its
 resistance, about 150 Ohm, drops out of the extracted figures. With the

@@ -100,7 +100,8 @@ at the same corner.
 | released line to 90% of VDDH | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | `signoff/pullup.toml`, extracted |
 | receiver hysteresis | 0.15 VDDH min | 0.184 | 0.204 | 0.170 | `signoff/receiver.toml`, extracted |
 | delay line at code 10 | 0.8 to 2.0 ns | 1.30 ns | 1.45 ns | 1.29 ns | `signoff/delay_line.toml`, extracted |
-| level shifter, `in` to `out_h` at 10% or 90%, worse edge | 2.0 ns | 0.96 ns | 1.50 ns | 0.88 ns | `signoff/level_shifter.toml`, extracted |
+| level shifter, `in` to `out_h` falling to 10% of VDDH | 1.0 ns | 0.51 ns | 0.88 ns | 0.40 ns | `signoff/level_shifter.toml`, extracted |
+| level shifter, `in` to `out_h` rising to 90% of VDDH | 1.25 ns | 0.89 ns | 1.07 ns | 0.81 ns | `signoff/level_shifter.toml`, extracted |
 | `ipu` to the pull-ups | 20 to 50 uA | 31.8 uA | 27.3 uA | 36.9 uA | `signoff/bias.toml`, extracted |
 
 Extraction turns each line into one node, so the line resistance (about
