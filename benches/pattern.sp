@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) v(vddh) v(out) v(strobe) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(ready)
-+ v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(nrech) v(clock_seen)
++ v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(nrech) v(clock_seen) v(xlogic.arm_seen)
 + v(trigger0) v(trigger1) v(trigger2) v(trigger3) v(trigger4) v(trigger5) v(trigger6) v(trigger7)
 + v(trigger8) v(trigger9) v(trigger10) v(trigger11) v(trigger12) v(trigger13) v(trigger14) v(trigger15)
 + v(spad0) v(spad1) v(spad2) v(spad3) v(spad4) v(spad5) v(spad6) v(spad7)
@@ -73,8 +73,9 @@ let nab1_far = v(xcol.nab1)
 let nab2_far = v(xcol.nab2)
 let nab3_far = v(xcol.nab3)
 let clock = v(clock_seen)
+let arm = v(xlogic.arm_seen)
 wrdata pattern.txt v(vdd) v(vddh) v(out) v(strobe) v(event) v(addr0) v(addr1) v(addr2) v(addr3) v(collision) v(ready)
-+ v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(nrech) clock
++ v(a0) v(a1) v(a2) v(a3) v(ab0) v(ab1) v(ab2) v(ab3) v(nrech) clock arm
 + v(trigger0) v(trigger1) v(trigger2) v(trigger3) v(trigger4) v(trigger5) v(trigger6) v(trigger7)
 + v(trigger8) v(trigger9) v(trigger10) v(trigger11) v(trigger12) v(trigger13) v(trigger14) v(trigger15)
 + v(spad0) v(spad1) v(spad2) v(spad3) v(spad4) v(spad5) v(spad6) v(spad7)

@@ -196,6 +196,9 @@ class Cycles:
     idle_wait: int
     settle_timeout: int
     sync_depth: int
+    falling_sync: bool = False
+    window_halves: int = None
+    arming: str = "entry"
 
 
 def state_branch(case, state):
@@ -212,6 +215,10 @@ def count_to(branch, state, target):
     if not found:
         raise ModelError(f"no count compare from {state} to {target} in the next-state logic")
     return int(found.group(1)) + 1
+
+
+def declared(text, name):
+    return re.search(rf"logic\s*\[\s*\d+\s*:\s*0\s*\]\s*{name}\s*;", text) is not None
 
 
 def sync_depth(text, name):
@@ -234,17 +241,35 @@ def read_cycles(rtl_path=RTL):
         raise ModelError("no next-state case statement in the RTL")
     case = case.group(1)
 
-    depths = {name: sync_depth(text, name) for name in ("strobe_sync", "out_sync", "idle_sync")}
+    # The falling-edge chain and the pair-clear synchroniser are optional
+    names = ["strobe_sync", "out_sync", "idle_sync"]
+    falling = declared(text, "strobe_sync_falling")
+    clear = declared(text, "clear_sync")
+    names += ["strobe_sync_falling"] * falling + ["clear_sync"] * clear
+    depths = {name: sync_depth(text, name) for name in names}
     if len(set(depths.values())) != 1:
         raise ModelError(f"synchronisers of unequal depth {depths}, which the model does not replicate")
+    if falling and not re.search(r"always_ff\s*@\s*\(\s*negedge\s+clk\b[^;]*?strobe_sync_falling\s*<=", text, re.S):
+        raise ModelError("strobe_sync_falling is declared but not clocked on the falling edge")
 
+    gate = re.search(r"assign\s+clash\s*=\s*([^;]*);", text)
+    if not gate:
+        raise ModelError("no clash gate in the RTL")
+    arming = "clear" if clear else ("entry" if re.search(r"\barm\b", gate.group(1)) else "rising")
+
+    collect = count_to(state_branch(case, COLLECT), COLLECT, RECHARGE)
+    depth = depths["strobe_sync"]
     return Cycles(
-        collect=count_to(state_branch(case, COLLECT), COLLECT, RECHARGE),
+        collect=collect,
         recharge=count_to(state_branch(case, RECHARGE), RECHARGE, RELEASE),
         release_wait=count_to(state_branch(case, RELEASE), RELEASE, RECHARGE),
         idle_wait=count_to(state_branch(case, IDLE), IDLE, RECHARGE),
         settle_timeout=count_to(state_branch(case, "SETTLE"), "SETTLE", RECHARGE),
-        sync_depth=depths["strobe_sync"],
+        sync_depth=depth,
+        falling_sync=falling,
+        # Capture edge to the rising edge that enters COLLECT, then COLLECT itself
+        window_halves=2 * (depth + collect) if falling else None,
+        arming=arming,
     )
 
 
@@ -256,7 +281,7 @@ DELAYS = ("nrech_fall_ns", "nrech_rise_ns", "rearm_ns", "idle_ns", "lines_ns", "
 
 @dataclass(frozen=True)
 class Configuration:
-    """A what-if on top of the RTL and the block runs. The defaults are today's column.
+    """A what-if on top of the RTL and the block runs. A setting left at None is the RTL's.
 
     With falling_sync, the strobe is also synchronised on the falling clock edge, and the
     collision window closes window_halves half cycles after the first edge of either
@@ -265,16 +290,16 @@ class Configuration:
     and "clear" arms again after a flagged event only once a synchroniser, held while the
     recharge pulse lasts, has seen no pair with both rails active.
     """
-    name: str = "today"
-    falling_sync: bool = False
+    name: str = "rtl"
+    falling_sync: bool = None
     window_halves: int = None
     recharge_cycles: int = None
-    arming: str = "entry"
+    arming: str = None
     delays: tuple = ()
 
     def __post_init__(self):
-        if self.falling_sync != (self.window_halves is not None):
-            raise ModelError(f"{self.name}: a window in half cycles needs the falling-edge synchroniser and back")
+        if self.falling_sync is False and self.window_halves is not None:
+            raise ModelError(f"{self.name}: a window in half cycles needs the falling-edge synchroniser")
         if self.window_halves is not None and (isinstance(self.window_halves, bool)
                                                or not isinstance(self.window_halves, int)):
             raise ModelError(f"{self.name}: window_halves is not a whole number: {self.window_halves!r}")
@@ -282,7 +307,7 @@ class Configuration:
                                                  or not isinstance(self.recharge_cycles, int)
                                                  or not 1 <= self.recharge_cycles <= 16):
             raise ModelError(f"{self.name}: recharge_cycles must be a whole number within 1..16")
-        if self.arming not in ARMING_RULES:
+        if self.arming is not None and self.arming not in ARMING_RULES:
             raise ModelError(f"{self.name}: arming rule {self.arming!r} is neither of {', '.join(ARMING_RULES)}")
         for key, value in self.delays:
             if key not in DELAYS:
@@ -292,15 +317,20 @@ class Configuration:
     def resolve(self, parameters, cycles):
         """Parameters and cycle counts with this configuration's overrides. Applying it twice changes nothing."""
         parameters = replace(parameters, **{key: float(value) for key, value in self.delays})
-        if self.recharge_cycles is not None:
-            cycles = replace(cycles, recharge=self.recharge_cycles)
-        if self.falling_sync and self.window_halves <= 2 * cycles.sync_depth:
-            raise ModelError(f"{self.name}: a window of {self.window_halves} half cycles closes before "
+        settings = {"recharge": self.recharge_cycles, "falling_sync": self.falling_sync,
+                    "window_halves": self.window_halves, "arming": self.arming}
+        cycles = replace(cycles, **{key: value for key, value in settings.items() if value is not None})
+        if self.falling_sync is False:
+            cycles = replace(cycles, window_halves=None)
+        if cycles.falling_sync and cycles.window_halves is None:
+            raise ModelError(f"{self.name}: the falling-edge synchroniser needs a window in half cycles")
+        if cycles.falling_sync and cycles.window_halves <= 2 * cycles.sync_depth:
+            raise ModelError(f"{self.name}: a window of {cycles.window_halves} half cycles closes before "
                              f"the state machine sees the strobe through {cycles.sync_depth} stages")
         return parameters, cycles
 
 
-TODAY = Configuration()
+RTL_AS_BUILT = Configuration()
 
 
 # Column
@@ -359,7 +389,7 @@ def driven_lines(pixel):
 class Column:
     """Pixels, receiver outputs and column_fsm, advanced by happenings and clock edges."""
 
-    def __init__(self, parameters, cycles, configuration=TODAY):
+    def __init__(self, parameters, cycles, configuration=RTL_AS_BUILT):
         self.p = parameters
         self.c = cycles
         self.configuration = configuration
@@ -443,7 +473,7 @@ class Column:
             self.holders[line].add(id(firing))
         if self.pairs_active() and not before:
             self.clashes.append(now)
-        if self.clash() and (self.configuration.arming != "rising" or not before):
+        if self.clash() and (self.c.arming != "rising" or not before):
             self.collision_flag = True
 
     def strobe_rises(self, now, firing):
@@ -484,7 +514,7 @@ class Column:
     def clock(self, edge):
         """column_fsm at one rising edge: every register takes the values seen just before it."""
         c = self.c
-        halves = self.configuration.falling_sync
+        halves = c.falling_sync
         out = bool(self.holders[OUT])
         lines_idle = not any(self.holders)
         rising_seen = self.strobe_sync[-1]
@@ -518,7 +548,7 @@ class Column:
         # Window end from the first edge that captured the strobe flag
         if halves and next_ == COLLECT and state != COLLECT:
             captured = 2 * c.sync_depth - (0 if rising_seen else 1)
-            self.close_ns = edge + (self.configuration.window_halves - captured) * self.p.clock_period_ns / 2
+            self.close_ns = edge + (c.window_halves - captured) * self.p.clock_period_ns / 2
 
         # Synchronisers, the strobe one cleared while disarmed
         self.strobe_sync = [self.strobe_flag] + self.strobe_sync[:-1] if self.arm else [False] * c.sync_depth
@@ -580,7 +610,7 @@ class Column:
         arm = next_ in ARMED_STATES
         if clear_seen is None:
             clear_seen = self.clear_sync[-1]
-        if self.configuration.arming == "clear" and arm and not self.arm and self.flagged and not clear_seen:
+        if self.c.arming == "clear" and arm and not self.arm and self.flagged and not clear_seen:
             arm = False
         if self.arm and not arm:
             self.strobe_flag = False
@@ -588,7 +618,7 @@ class Column:
         if arm and not self.arm:
             self.arm_rises.append(edge)
         self.arm = arm
-        if self.configuration.arming != "rising" and self.clash():
+        if self.c.arming != "rising" and self.clash():
             self.collision_flag = True
 
     def quiet(self):
@@ -600,7 +630,7 @@ class Column:
                 and all(firing is None for firing in self.firing_of))
 
 
-def simulate(arrivals, parameters, cycles, seed=1, configuration=TODAY):
+def simulate(arrivals, parameters, cycles, seed=1, configuration=RTL_AS_BUILT):
     """Replay arrivals through the column, which starts at time 0 armed in IDLE.
 
     Happenings between clock edges (firings, receiver outputs, strobes, nrech_h and
@@ -632,7 +662,7 @@ def simulate(arrivals, parameters, cycles, seed=1, configuration=TODAY):
         edge = p.clock_edge(n)
         run_to(edge)
         column.clock(edge)
-        if configuration.falling_sync:
+        if cycles.falling_sync:
             falling = edge + p.clock_period_ns / 2
             run_to(falling)
             column.clock_falling(falling)
@@ -691,7 +721,7 @@ def strobe_phases(parameters, phases, offset_ns=JUST_AFTER_NS):
     return [parameters.clock_edge(10) + offset_ns + period * phase / phases for phase in range(phases)]
 
 
-def dead_time(parameters, cycles, configuration=TODAY, phases=DEAD_PHASES, pixels=range(PIXELS)):
+def dead_time(parameters, cycles, configuration=RTL_AS_BUILT, phases=DEAD_PHASES, pixels=range(PIXELS)):
     """Worst dead time of a lone avalanche over pixel position and clock phase, in ns.
 
     The first phase puts the strobe 1 ps after a rising edge, which is the worst phase
@@ -725,9 +755,10 @@ NEEDED = (("nrech_fall_ns", 1.7), ("nrech_rise_ns", 1.8))
 PULLUP = (("lines_ns", 2.77),)
 
 CONFIGURATIONS = (
-    TODAY,
-    *(Configuration(f"halves{n}", falling_sync=True, window_halves=n) for n in (9, 10, 11, 12)),
-    Configuration("halves10_pulse1", falling_sync=True, window_halves=10, recharge_cycles=1),
+    RTL_AS_BUILT,
+    *(Configuration(f"halves{n}", falling_sync=True, window_halves=n, recharge_cycles=2, arming="entry")
+      for n in (9, 10, 11, 12)),
+    Configuration("halves10_pulse1", falling_sync=True, window_halves=10, recharge_cycles=1, arming="entry"),
     Configuration("halves10_pulse1_rising", falling_sync=True, window_halves=10, recharge_cycles=1,
                   arming="rising"),
     Configuration("halves10_pulse1_rising_targets", falling_sync=True, window_halves=10, recharge_cycles=1,
@@ -794,12 +825,13 @@ def sweep(parameters, cycles, configuration, phases=SWEEP_PHASES, pixels=SWEEP_P
     return Sweep(dead, pair, arming, flagged)
 
 
-def taken(configuration, figures):
+def taken(configuration, figures, cycles):
     """figures maps corner to Sweep. Dead time at slow, pair margin at every corner and no lone
     event flagged. Arming on entry to RELEASE also needs its arming margin at every corner."""
     if "slow" not in figures:
         raise ModelError("the choice needs the slow corner")
-    arming = configuration.arming == "rising" or all(f.arm_margin_ns >= ARM_MARGIN_NS for f in figures.values())
+    rule = configuration.arming or cycles.arming
+    arming = rule == "rising" or all(f.arm_margin_ns >= ARM_MARGIN_NS for f in figures.values())
     return (figures["slow"].dead_ns <= STRETCH_NS and arming
             and all(f.pair_margin_ns >= PAIR_MARGIN_NS and f.lone_flagged == 0 for f in figures.values()))
 
@@ -914,7 +946,7 @@ def command_ppm(args):
 
 
 def command_sweep(args):
-    cycles = read_cycles()
+    cycles = read_cycles(args.rtl)
     corners = {}
     for path in args.parameters:
         parameters = load_parameters(path)
@@ -937,7 +969,7 @@ def command_sweep(args):
             f = figures[corner]
             print(f"  {configuration.name:<32} {corner:<6} {f.dead_ns:8.3f} {f.pair_margin_ns:8.3f} "
                   f"{f.arm_margin_ns:8.3f} {f.lone_flagged:7d}")
-        if taken(configuration, figures):
+        if taken(configuration, figures, cycles):
             met.append(configuration.name)
     print(f"met = {','.join(met) if met else 'none'}")
 
@@ -993,6 +1025,7 @@ def main(argv=None):
     sweep_.add_argument("--parameters", nargs="+", required=True, help="one file a corner")
     sweep_.add_argument("--configuration", nargs="+", help="names from the model's list, all by default")
     sweep_.add_argument("--phases", type=int, default=SWEEP_PHASES)
+    sweep_.add_argument("--rtl", type=Path, default=RTL, help="the state machine whose counts are read")
     sweep_.set_defaults(handler=command_sweep)
 
     args = parser.parse_args(argv)

@@ -177,21 +177,28 @@ def pixel_delays(waves, vdd, pixel, stop):
 
 
 def clock_edges(waves, vdd, period_ns, first_edge_ns):
-    """Rising edges of the clock as the logic sees them, checked against the wrapper's period and first edge."""
-    seen = crossings(waves.time, waves["clock"], vdd / 2, 1)
-    if len(seen) < 2:
-        raise BenchError("the clock never runs in the edge run")
+    """Both edges of the clock as the logic sees them, checked against the wrapper's period and first edge.
+
+    The state machine acts on either edge, so a pulse may start or end on a falling one.
+    """
     edges = []
-    for t in seen:
-        index = round((t / NS - first_edge_ns) / period_ns)
-        nominal = first_edge_ns + index * period_ns
-        if index < 0 or abs(t / NS - nominal) > CLOCK_TOLERANCE_NS:
-            raise BenchError(f"clock edge at {t / NS:.3f} ns is off the {period_ns:g} ns grid from {first_edge_ns:g} ns")
-        edges.append(nominal * NS)
-    missing = round((edges[-1] - edges[0]) / NS / period_ns) + 1 - len(set(edges))
-    if missing:
-        raise BenchError(f"{missing} clock edges missing in the edge run")
-    return edges
+    for direction, first in ((1, first_edge_ns), (-1, first_edge_ns + period_ns / 2)):
+        seen = crossings(waves.time, waves["clock"], vdd / 2, direction)
+        if len(seen) < 2:
+            raise BenchError("the clock never runs in the edge run")
+        grid = []
+        for t in seen:
+            index = round((t / NS - first) / period_ns)
+            nominal = first + index * period_ns
+            if index < 0 or abs(t / NS - nominal) > CLOCK_TOLERANCE_NS:
+                kind = "rising" if direction > 0 else "falling"
+                raise BenchError(f"{kind} clock edge at {t / NS:.3f} ns is off the {period_ns:g} ns grid from {first:g} ns")
+            grid.append(nominal * NS)
+        missing = round((grid[-1] - grid[0]) / NS / period_ns) + 1 - len(set(grid))
+        if missing:
+            raise BenchError(f"{missing} clock edges missing in the edge run")
+        edges += grid
+    return sorted(edges)
 
 
 def edge_before(edges, t, what):
@@ -221,8 +228,8 @@ def settled_at(waves, names, level, direction, start, stop):
 def recharge_pulse(waves, vdd, vddh, edges, pixel, stop):
     """Offsets of the first recharge pulse after the pixel fires, all in ns.
 
-    The pulse starts at the last clock edge before the logic's nrech falls and ends at the
-    last one before it rises. Re-arming, idle outputs and lines count from nrech_h
+    The pulse starts at the last clock edge, of either polarity, before the logic's nrech
+    falls and ends at the last one before it rises. Re-arming, idle outputs and lines count from nrech_h
     falling through VDDH/2, and each must hold until stop. hold_ns is how long
     before that fall an avalanche may start and still be running when MR starts to charge
     the cathode, so that MR holds it instead of re-arming it.

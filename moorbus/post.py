@@ -97,42 +97,50 @@ def pattern(waves):
     return figures, notes
 
 
+def clock_edges(waves, vdd):
+    """Both edges of the bench clock, because the state machine acts on either."""
+    return sorted(crossings(waves.time, waves["clock"], vdd / 2, 1) + crossings(waves.time, waves["clock"], vdd / 2, -1))
+
+
 def arm_margin(waves, vdd, group, stop):
     """Time from the last receiver output of a pair falling to the logic arming again.
 
-    arm rises at the clock edge that enters RELEASE, the last edge before the logic's
-    nrech rises, and the clash gate acts on it at that edge. The 1 ns output delay of
-    the co-simulation comes after it, so it is not counted.
+    arm falls with the pair's window and rises again at a clock edge of either polarity.
+    The bench sees it through the 1 ns output delay of the co-simulation, so the edge
+    that armed is the last one before the observed rise.
     """
     first = group[0]
     fall = first_crossing_after(waves, "nrech", vdd / 2, -1, first.time, stop)
-    rise = None if fall is None else first_crossing_after(waves, "nrech", vdd / 2, 1, fall, stop)
-    if rise is None:
+    if fall is None:
         raise WaveError(f"no recharge pulse after the pair at {first.time * 1e9:.1f} ns")
-    edges = [e for e in crossings(waves.time, waves["clock"], vdd / 2, 1) if e < rise]
+    down = first_crossing_after(waves, "arm", vdd / 2, -1, first.time, stop)
+    rise = None if down is None else first_crossing_after(waves, "arm", vdd / 2, 1, down, stop)
+    if rise is None:
+        raise WaveError(f"arm does not fall and rise again after the pair at {first.time * 1e9:.1f} ns")
+    edges = [e for e in clock_edges(waves, vdd) if e < rise]
     if not edges:
         raise WaveError("the clock does not cover the pair's recharge")
     last = fall
     for name in OUTPUTS:
         if waves.at(name, fall) < vdd / 2:
             continue
-        down = first_crossing_after(waves, name, vdd / 2, -1, fall, stop)
-        if down is None:
+        released = first_crossing_after(waves, name, vdd / 2, -1, fall, stop)
+        if released is None:
             raise WaveError(f"{name} stays high after the pair at {first.time * 1e9:.1f} ns")
-        last = max(last, down)
+        last = max(last, released)
     return edges[-1] - last
 
 
 def pair_margin(waves, vdd, group):
     """Time by which a pair's clash beats the clock edge that ends the collision window.
 
-    The window closes at the edge that drops nrech, and it opens a fixed number of edges
-    after the first edge that sees the strobe. A strobe just ahead of an edge therefore
-    gives the shortest window, so the worst clock phase takes the strobe's wait for
-    that edge off the measured margin.
+    The window closes at the edge that drops nrech, and it ends a fixed number of half
+    cycles after the first edge of either polarity that sees the strobe. A strobe just
+    ahead of an edge therefore gives the shortest window, so the worst clock phase takes
+    the strobe's wait for that edge off the measured margin.
     """
     first, second = group[0], group[1]
-    edges = crossings(waves.time, waves["clock"], vdd / 2, 1)
+    edges = clock_edges(waves, vdd)
     strobe = first_crossing_after(waves, "strobe", vdd / 2, 1, first.time, second.time + 60e-9)
     if strobe is None:
         raise WaveError(f"no strobe for the pair at {first.time * 1e9:.1f} ns")

@@ -3,8 +3,12 @@
 // d_cosim wrapper with one input and one output vector
 module column_fsm_cosim (
     input  logic [12:0] inputs,
-    output logic [7:0]  outputs
+    output logic [8:0]  outputs
 );
+
+    // The internal arm is brought out for the benches alone, which measure
+    // the arming margin against it. It is no port of column_fsm.
+    assign outputs[8] = fsm.arm;
 
     // d_cosim lists the nodes of a vector from its most significant bit down.
     column_fsm fsm (

@@ -17,7 +17,8 @@ PARAMETER_FILE = CASES / "model_parameters.json"
 ARRIVAL_FILE = CASES / "arrivals.csv"
 
 P = model.load_parameters(PARAMETER_FILE)
-C = model.read_cycles()
+FULL_CYCLE_RTL = CASES / "column_fsm_full_cycle.sv"
+C = model.read_cycles(FULL_CYCLE_RTL)
 
 FIRST, SECOND = 5, 10
 
@@ -417,9 +418,9 @@ HALVES10 = model.Configuration("halves10_pulse1_rising", falling_sync=True, wind
 CORNER_FILES = [CASES / f"model_parameters_2357136_{corner}.json" for corner in ("typ", "slow", "fast")]
 
 
-def test_default_configuration_is_today():
-    assert model.TODAY.resolve(P, C) == (P, C)
-    assert model.CONFIGURATIONS[0] == model.TODAY
+def test_default_configuration_is_the_rtl():
+    assert model.RTL_AS_BUILT.resolve(P, C) == (P, C)
+    assert model.CONFIGURATIONS[0] == model.RTL_AS_BUILT
 
 
 def test_overrides_and_pulse():
@@ -515,7 +516,7 @@ def test_clear_arming_margin_positive(offset):
 
 def test_today_arming_margin():
     strobe = P.clock_edge(40) + 1.0
-    pair, arming, wrong = model.pair_then_lone(replace(P, jitter_ps=0.0), C, model.TODAY, strobe, 0, 15)
+    pair, arming, wrong = model.pair_then_lone(replace(P, jitter_ps=0.0), C, model.RTL_AS_BUILT, strobe, 0, 15)
     assert arming == pytest.approx(C.recharge * P.clock_period_ns - P.nrech_fall_ns - P.idle_ns, abs=1e-6)
     assert not wrong
 
@@ -535,20 +536,22 @@ def test_sweep_takes_slower_end(strobe):
 
 def test_taken():
     good = model.Sweep(29.9, 1.2, -1.0, 0)
-    assert model.taken(HALVES10, {"typ": good, "slow": good, "fast": good})
-    assert not model.taken(HALVES10, {"slow": good, "fast": replace(good, pair_margin_ns=0.9)})
-    assert not model.taken(HALVES10, {"slow": replace(good, dead_ns=30.1)})
-    assert not model.taken(HALVES10, {"slow": replace(good, lone_flagged=1)})
+    assert model.taken(HALVES10, {"typ": good, "slow": good, "fast": good}, C)
+    assert not model.taken(HALVES10, {"slow": good, "fast": replace(good, pair_margin_ns=0.9)}, C)
+    assert not model.taken(HALVES10, {"slow": replace(good, dead_ns=30.1)}, C)
+    assert not model.taken(HALVES10, {"slow": replace(good, lone_flagged=1)}, C)
     entry = replace(HALVES10, arming="entry")
-    assert not model.taken(entry, {"slow": good})
-    assert model.taken(entry, {"slow": replace(good, arm_margin_ns=0.5)})
+    assert not model.taken(entry, {"slow": good}, C)
+    assert model.taken(entry, {"slow": replace(good, arm_margin_ns=0.5)}, C)
+    # Without a rule of its own a configuration takes the RTL's
+    assert not model.taken(replace(HALVES10, arming=None), {"slow": good}, C)
+    assert model.taken(replace(HALVES10, arming=None), {"slow": good}, replace(C, arming="rising"))
     with pytest.raises(ModelError):
-        model.taken(HALVES10, {"typ": good})
+        model.taken(HALVES10, {"typ": good}, C)
 
 
 @pytest.mark.parametrize("settings", [
-    {"window_halves": 10},
-    {"falling_sync": True},
+    {"falling_sync": False, "window_halves": 10},
     {"falling_sync": True, "window_halves": 10.0},
     {"recharge_cycles": 0},
     {"arming": "idle"},
@@ -561,6 +564,12 @@ def test_configuration_garbled(settings):
         model.Configuration("garbled", **settings)
 
 
+def test_falling_synchroniser_needs_a_window():
+    """The full-cycle RTL has no window in half cycles to lend."""
+    with pytest.raises(ModelError):
+        model.Configuration("no window", falling_sync=True).resolve(P, C)
+
+
 def test_window_shorter_than_synchroniser():
     configuration = model.Configuration("short", falling_sync=True, window_halves=2 * C.sync_depth)
     with pytest.raises(ModelError):
@@ -568,8 +577,8 @@ def test_window_shorter_than_synchroniser():
 
 
 def test_sweep_command(capsys):
-    assert model.main(["sweep", "--parameters", *map(str, CORNER_FILES),
-                       "--configuration", "today", "halves10_pulse1_rising"]) == 0
+    assert model.main(["sweep", "--rtl", str(FULL_CYCLE_RTL), "--parameters", *map(str, CORNER_FILES),
+                       "--configuration", "rtl", "halves10_pulse1_rising"]) == 0
     rows = {}
     for line in capsys.readouterr().out.splitlines():
         if not line.startswith("#") and " = " not in line:
@@ -577,8 +586,8 @@ def test_sweep_command(capsys):
             rows[name, corner] = (float(dead), float(pair), float(arming), int(flagged))
     assert len(rows) == 6
     slow = model.load_parameters(CORNER_FILES[1])
-    assert rows["today", "slow"][0] == pytest.approx(model.dead_time(slow, C), abs=1e-3)
-    assert rows["halves10_pulse1_rising", "slow"][0] < rows["today", "slow"][0] - 8.0
+    assert rows["rtl", "slow"][0] == pytest.approx(model.dead_time(slow, C), abs=1e-3)
+    assert rows["halves10_pulse1_rising", "slow"][0] < rows["rtl", "slow"][0] - 8.0
     assert all(row[3] == 0 for row in rows.values())
 
 

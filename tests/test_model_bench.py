@@ -108,6 +108,24 @@ def edge_waves(pixels=None, skip=(), ready_from=50.0, clock_shift=0.0, addresses
     return wave.build()
 
 
+def test_pulse_on_falling_edges():
+    """A window caught by the falling chain starts and ends its pulse on falling edges."""
+    pixels = {0: dict(PIXEL0), 15: dict(PIXEL15, start=PIXEL15["start"] + PERIOD / 2)}
+    measured, _ = mb.measure_edges(edge_waves(pixels), PERIOD, FIRST)
+    assert measured["nrech_fall_ns"] == pytest.approx(1.99, abs=TOLERANCE)
+    assert measured["nrech_rise_ns"] == pytest.approx(2.19, abs=TOLERANCE)
+
+
+def test_falling_edge_off_the_grid_fails():
+    waves = edge_waves()
+    shifted = waves["clock"].copy()
+    late = (waves.time > 300 * NS) & (waves.time < 301 * NS)
+    shifted[late] = VDD
+    waves.vectors["clock"] = shifted
+    with pytest.raises(BenchError, match="falling clock edge .* off the 4 ns grid"):
+        mb.measure_edges(waves, PERIOD, FIRST)
+
+
 def expected_hold(p):
     """Avalanche length less the time from nrech_h's fall to the cathode leaving its floor by MR_ONSET_V."""
     onset = p["rearm"] - RAMP * (VDDH - 0.25 - 0.8) / (VDDH - 0.8) + RAMP * mb.MR_ONSET_V / (VDDH - 0.8)

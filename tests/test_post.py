@@ -87,7 +87,10 @@ def pattern_waves(dead=None, edge=None, address=None, flag=None, drop=(), extra=
             else:
                 merged.append((rise, fall))
         wave.pulses(name, 0.0, VDD, merged)
-    wave.dips("nrech", VDD, 0.0, [(t + 28 * NS, t + 36 * NS) for t, _, _ in starts])
+    # the logic's nrech, 1 ns after the edge of t + 26 ns that closes the window
+    wave.dips("nrech", VDD, 0.0, [(t + 27 * NS, t + 35 * NS) for t, _, _ in starts])
+    # arm as the bench sees it, 1 ns after the edges that drop and raise it
+    wave.dips("arm", VDD, 0.0, [(t + 29 * NS, t + 35 * NS) for t, _, _ in starts])
     cycles = int(STOP / (4 * NS))
     wave.pulses("clock", 0.0, VDD, [(2 * NS + 4 * NS * i, 4 * NS + 4 * NS * i) for i in range(cycles)])
 
@@ -139,10 +142,10 @@ def test_worst_dead_time_and_edge_in_both_orders(order):
 
 def test_pair_margin_known_answer():
     # pair B: clash at 2021.5 ns, window closes at the edge of 2026 ns, strobe at
-    # 2002.7 ns waits 3.3 ns for its edge
+    # 2002.7 ns waits 1.3 ns for the falling edge at 2004 ns
     figures, _ = post.pattern(pattern_waves())
     assert figures["pair_margin_ns"] == pytest.approx(4.5, abs=0.01)
-    assert figures["pair_margin_worst_phase_ns"] == pytest.approx(1.2, abs=0.01)
+    assert figures["pair_margin_worst_phase_ns"] == pytest.approx(3.2, abs=0.01)
 
 
 @pytest.mark.parametrize("late", [{0: 17.0}, {1: 2.0}])
@@ -150,7 +153,7 @@ def test_pair_margin_takes_the_tighter_pair(late):
     figures, _ = post.pattern(pattern_waves(clash_late=late))
     tight = {0: 19.5 - 17.0, 1: 4.5 - 2.0}[next(iter(late))]
     assert figures["pair_margin_ns"] == pytest.approx(tight, abs=0.01)
-    assert figures["pair_margin_worst_phase_ns"] == pytest.approx(tight - 3.3, abs=0.01)
+    assert figures["pair_margin_worst_phase_ns"] == pytest.approx(tight - 1.3, abs=0.01)
 
 
 def test_pair_margin_goes_negative_after_the_window():
@@ -160,7 +163,7 @@ def test_pair_margin_goes_negative_after_the_window():
 
 def test_arm_margin_known_answer():
     # each pair's outputs fall 30 ns after its first avalanche, and arm rises at the
-    # edge 34 ns after it, the last before the logic's nrech rises at 36 ns
+    # edge 34 ns after it, seen 1 ns later
     figures, _ = post.pattern(pattern_waves())
     assert figures["arm_margin_ns"] == pytest.approx(4.0, abs=0.01)
 
@@ -541,3 +544,17 @@ def test_pattern_with_a_missing_trigger_fails():
 def test_arm_margin_fails_when_a_rail_never_falls():
     with pytest.raises(WaveError, match="stays high"):
         post.pattern(pattern_waves(rails_late={0: 250.0}))
+
+
+def test_arm_margin_needs_the_arm_wave():
+    waves = pattern_waves()
+    del waves.vectors["arm"]
+    with pytest.raises(WaveError, match="arm"):
+        post.pattern(waves)
+
+
+def test_arm_margin_fails_when_arm_never_rises_again():
+    waves = pattern_waves()
+    waves.vectors["arm"] = np.where(waves.time > 1990 * NS, 0.0, VDD)
+    with pytest.raises(WaveError, match="arm does not fall and rise"):
+        post.pattern(waves)

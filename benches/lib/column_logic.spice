@@ -25,7 +25,7 @@ aclock %v(vss) clk clock
 * State machine
 * The ports follow column_fsm_cosim, most significant bit first.
 afsm [clk ~rst_n_d ~pd_d ~strobe_d ~out_d ~a3_d ~a2_d ~a1_d ~a0_d ~ab3_d ~ab2_d ~ab1_d ~ab0_d]
-+ [nrech_d addr3_d addr2_d addr1_d addr0_d event_d collision_d ready_d] fsm
++ [arm_d nrech_d addr3_d addr2_d addr1_d addr0_d event_d collision_d ready_d] fsm
 * Icarus cannot step back when ngspice rejects a time step. With a 1 ps
 * output delay ngspice stepped back across outputs that Icarus had already
 * made (time reversal errors), and at 300 ps to 700 ps the steps at the output
@@ -40,6 +40,8 @@ afsm [clk ~rst_n_d ~pd_d ~strobe_d ~out_d ~a3_d ~a2_d ~a1_d ~a0_d ~ab3_d ~ab2_d 
 * With 1 ps edges the time step collapsed at output events, whether the bridges
 * were shared or not.
 abridge_nrech [nrech_d] [nrech_a] to_analog
+* arm, the latch's and the flag's internal enable, seen by the benches only
+abridge_arm [arm_d] [arm_seen] to_analog
 abridge_addr3 [addr3_d] [addr3_a] to_analog
 abridge_addr2 [addr2_d] [addr2_a] to_analog
 abridge_addr1 [addr1_d] [addr1_a] to_analog
