@@ -12,6 +12,10 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
+# Outputs leave from their joining gate without a port buffer, which would
+# take 0.18 ns of the 1 ns output budget at slow
+export BUFFER_PORTS_ARGS = -inputs
+
 # The power grid stops on a smaller core (PDN-0185)
 export DIE_AREA = 0 0 160 160
 export CORE_AREA = 20 20 140 140

@@ -44,17 +44,37 @@ EOF
 # Worst slack at each corner, after the final extraction
 # This OpenSTA takes no -corner on report_worst_slack, and set_scene fails,
 # so the worst path of each scene is found and written in the same form.
+# The half-cycle paths between the two edges of clk get lines of their own,
+# so that a constraint which stops timing them shows as INF.
 cat > "$work/corners.tcl" <<'EOF'
+proc worst_slack {args} {
+    set slack INF
+    foreach path [find_timing_paths {*}$args -sort_by_slack] {
+        if { $slack == "INF" || [$path slack] < $slack } {
+            set slack [$path slack]
+        }
+    }
+    if { $slack == "INF" } {
+        return INF
+    }
+    return [sta::format_time $slack 4]
+}
+
 set corner_report [open $::env(REPORTS_DIR)/6_corners.rpt w]
 foreach corner $::env(CORNERS) {
     puts $corner_report "corner $corner"
     foreach delay {max min} {
-        set path [lindex [find_timing_paths -path_delay $delay -scenes $corner -sort_by_slack] 0]
-        if { $path == "" } {
-            puts $corner_report "worst slack $delay INF"
-        } else {
-            puts $corner_report "worst slack $delay [sta::format_time [$path slack] 4]"
+        puts $corner_report "worst slack $delay [worst_slack -path_delay $delay -scenes $corner]"
+    }
+    foreach delay {max min} {
+        set slack [worst_slack -path_delay $delay -scenes $corner \
+                       -rise_from [get_clocks clk] -fall_to [get_clocks clk]]
+        set other [worst_slack -path_delay $delay -scenes $corner \
+                       -fall_from [get_clocks clk] -rise_to [get_clocks clk]]
+        if { $slack == "INF" || ($other != "INF" && $other < $slack) } {
+            set slack $other
         }
+        puts $corner_report "half-cycle slack $delay $slack"
     }
     report_checks -path_delay min_max -scenes $corner -format full_clock_expanded \
         >> $::env(REPORTS_DIR)/6_corners_paths.rpt

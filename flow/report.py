@@ -9,7 +9,8 @@ CORNERS = ("slow", "fast")
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 
 CORNER_LINE = re.compile(r"corner\s+(\S+)")
-SLACK_LINE = re.compile(r"worst slack (max|min)\s+(\S+)")
+SLACK_LINE = re.compile(r"(worst|half-cycle) slack (max|min)\s+(\S+)")
+KINDS = ("max", "min", "half_max", "half_min")
 
 
 class ReportError(Exception):
@@ -17,7 +18,8 @@ class ReportError(Exception):
 
 
 def corner_slacks(text, corners=CORNERS):
-    """Setup and hold slack of each corner, {corner: {"max": ns, "min": ns}}."""
+    """Setup and hold slack of each corner, of every path and of the half-cycle paths
+    between the two edges of clk, {corner: {"max": ns, "min": ns, "half_max": ns, "half_min": ns}}."""
     slacks = {}
     corner = None
     for number, line in enumerate(text.splitlines(), 1):
@@ -34,7 +36,9 @@ def corner_slacks(text, corners=CORNERS):
         match = SLACK_LINE.fullmatch(line)
         if not match or corner is None:
             raise ReportError(f"line {number}: cannot read '{line}'")
-        kind, value = match.groups()
+        group, kind, value = match.groups()
+        if group == "half-cycle":
+            kind = "half_" + kind
         try:
             slack = float(value)
         except ValueError:
@@ -49,7 +53,7 @@ def corner_slacks(text, corners=CORNERS):
     for corner in corners:
         if corner not in slacks:
             raise ReportError(f"corner {corner} missing")
-        for kind in ("max", "min"):
+        for kind in KINDS:
             if kind not in slacks[corner]:
                 raise ReportError(f"{kind} slack of corner {corner} missing")
     return slacks
@@ -78,6 +82,8 @@ def figures(corner_text, route_text, corners=CORNERS):
     for corner in corners:
         result[f"setup_slack_{corner}_ns"] = slacks[corner]["max"]
         result[f"hold_slack_{corner}_ns"] = slacks[corner]["min"]
+        result[f"half_cycle_setup_slack_{corner}_ns"] = slacks[corner]["half_max"]
+        result[f"half_cycle_hold_slack_{corner}_ns"] = slacks[corner]["half_min"]
     result["route_violations"] = route_violations(route_text)
     return result
 

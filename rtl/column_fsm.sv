@@ -1,9 +1,11 @@
 `timescale 1ns / 1ps
 
 // The first strobe after the column is armed latches the dual-rail address,
-// and a collision flag is set whenever both rails of a pair are active until
-// nrech falls. Each address is published once with an event pulse, after
-// which nrech goes low for two cycles. A column that stays busy without a
+// and a collision flag is set by any pair clash that rises while armed, up to
+// the edge that closes the window. The strobe is synchronised on both clock
+// edges, so the window closes 10 half cycles after the first edge that caught
+// it, and that edge's polarity also starts and ends the one-cycle nrech pulse
+// that comes with each published event. A column that stays busy without a
 // strobe is cleared by further recharge pulses, waking starts with one, and
 // pd sends every state to SLEEP at once.
 module column_fsm (
@@ -34,6 +36,7 @@ module column_fsm (
     state_t     next;
     logic [3:0] count;
     logic       arm;
+    logic       falling_close;
 
     // Reset and power-down
     // pd and rst_n clear the machine at once and are released on the clock,
@@ -69,12 +72,14 @@ module column_fsm (
         else      strobe_flag <= 1'b1;
 
     // Collision flag
-    // The flop is clocked by the clash itself and sampled once as nrech falls,
-    // so a second avalanche counts right up to that edge.
+    // The flop is held clear while disarmed and set only by a rising clash, so
+    // a pair whose lines are still active when arm rises flags nothing. The
+    // flag is sampled once as nrech falls, so a second avalanche counts right
+    // up to that edge.
     logic clash;
     logic collision_flag;
 
-    assign clash = arm & |(a & ab);
+    assign clash = |(a & ab);
 
     always_ff @(posedge clash or negedge arm)
         if (!arm) collision_flag <= 1'b0;
@@ -85,8 +90,10 @@ module column_fsm (
     // the last event cannot reach RELEASE.
     logic       lines_idle;
     logic [1:0] strobe_sync;
+    logic [1:0] strobe_sync_falling;
     logic [1:0] out_sync;
     logic [1:0] idle_sync;
+    logic       rising_seen;
     logic       strobe_seen;
     logic       out_seen;
     logic       idle_seen;
@@ -104,7 +111,12 @@ module column_fsm (
             idle_sync   <= {idle_sync[0], lines_idle};
         end
 
-    assign strobe_seen = strobe_sync[1];
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) strobe_sync_falling <= 2'b00;
+        else        strobe_sync_falling <= arm ? {strobe_sync_falling[0], strobe_flag} : 2'b00;
+
+    assign rising_seen = strobe_sync[1];
+    assign strobe_seen = rising_seen | strobe_sync_falling[1];
     assign out_seen    = out_sync[1];
     assign idle_seen   = idle_sync[1];
 
@@ -125,9 +137,9 @@ module column_fsm (
                 else if (out_seen && count == 4'd3)
                                            next = RECHARGE;
             COLLECT:
-                if (count == 4'd3)         next = RECHARGE;
+                if (count == 4'd2)         next = RECHARGE;
             RECHARGE:
-                if (count == 4'd1)         next = RELEASE;
+                if (count == 4'd0)         next = RELEASE;
             RELEASE:
                 if (strobe_seen)           next = COLLECT;
                 else if (idle_seen)        next = IDLE;
@@ -137,46 +149,107 @@ module column_fsm (
         endcase
     end
 
-    // State, counter and outputs
+    // Closing edge
+    // A strobe seen by the falling chain alone was caught half a cycle before
+    // the rising chain would have it. Its window, event and pulse then run on
+    // the falling edge, half a cycle behind the state register, which is why
+    // COLLECT counts to 2 from either entry.
+    logic falling_close_next;
+
+    always_comb
+        if (next == COLLECT && state != COLLECT)
+            falling_close_next = !rising_seen;
+        else if (next == COLLECT || (next == RECHARGE && (state == COLLECT || state == RECHARGE)))
+            falling_close_next = falling_close;
+        else
+            falling_close_next = 1'b0;
+
+    // State, counter and rising-edge outputs
     // ready is high while the column waits armed in IDLE. SETTLE opens with a
     // recharge pulse of two cycles, so a pixel that fired while asleep is
     // re-armed by MR instead of by its slow quench device.
-    logic publish;
-    logic wake_pulse;
+    logic       publish;
+    logic       wake_pulse;
+    logic [3:0] result_addr;
+    logic       result_flag;
+    logic       pulse_rising;
+    logic       disarm_rising;
+    logic       event_rising;
+    logic [3:0] addr_rising;
+    logic       collision_rising;
+    logic       pulse_falling;
+    logic [3:0] addr_falling;
+    logic       collision_falling;
 
     assign publish    = (state == COLLECT) && (next == RECHARGE);
     assign wake_pulse = (next == SETTLE) && (state == SLEEP || count == 4'd0);
 
+    // A pair with neither rail latched is flagged as well, since such an
+    // address came from a strobe ahead of its lines.
+    assign result_addr = latch_a;
+    assign result_flag = collision_flag | (|(latch_a ~^ latch_ab));
+
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
-            state     <= SLEEP;
-            count     <= 4'd0;
-            arm       <= 1'b0;
-            nrech     <= 1'b1;
-            event_o   <= 1'b0;
-            addr      <= 4'b0000;
-            collision <= 1'b0;
-            ready     <= 1'b0;
+            state            <= SLEEP;
+            count            <= 4'd0;
+            falling_close    <= 1'b0;
+            pulse_rising     <= 1'b0;
+            disarm_rising    <= 1'b1;
+            event_rising     <= 1'b0;
+            addr_rising      <= 4'b0000;
+            collision_rising <= 1'b0;
+            ready            <= 1'b0;
         end else begin
-            state <= next;
+            state         <= next;
+            falling_close <= falling_close_next;
 
             if (next != state || (state == IDLE && !out_seen))
                 count <= 4'd0;
             else
                 count <= count + 4'd1;
 
-            arm     <= (next == IDLE) || (next == COLLECT) || (next == RELEASE);
-            nrech   <= !(next == RECHARGE || wake_pulse);
-            event_o <= publish;
+            pulse_rising  <= ((next == RECHARGE) && !falling_close_next) || wake_pulse;
+            disarm_rising <= !((next == IDLE) || (next == COLLECT) || (next == RELEASE))
+                             && !falling_close_next;
+            event_rising  <= publish && !falling_close;
 
-            // A pair with neither rail latched is flagged as well, since
-            // such an address came from a strobe ahead of its lines.
-            if (publish) begin
-                addr      <= latch_a;
-                collision <= collision_flag | (|(latch_a ~^ latch_ab));
+            if (publish && !falling_close) begin
+                addr_rising      <= result_addr ^ addr_falling;
+                collision_rising <= result_flag ^ collision_falling;
             end
 
             ready <= (next == IDLE);
         end
+
+    // Falling-edge outputs
+    // These follow the state register half a cycle late while falling_close
+    // is set, which only a publishing RECHARGE of one cycle can be, so one
+    // flop serves as pulse, disarm and event.
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) begin
+            pulse_falling     <= 1'b0;
+            addr_falling      <= 4'b0000;
+            collision_falling <= 1'b0;
+        end else begin
+            pulse_falling <= (state == RECHARGE) && falling_close;
+
+            if ((state == RECHARGE) && falling_close) begin
+                addr_falling      <= result_addr ^ addr_rising;
+                collision_falling <= result_flag ^ collision_rising;
+            end
+        end
+
+    // Outputs from both edges
+    // Each output joins one rising and one falling flop in a single gate. The
+    // two flops never change on the same edge, so the gate sees one input move
+    // at a time and cannot glitch, which nrech and the clears on arm rely on.
+    // The held outputs use XOR, and the publishing flop loads the new value
+    // XOR the other flop.
+    assign nrech     = !(pulse_rising | pulse_falling);
+    assign arm       = !(disarm_rising | pulse_falling);
+    assign event_o   = event_rising | pulse_falling;
+    assign addr      = addr_rising ^ addr_falling;
+    assign collision = collision_rising ^ collision_falling;
 
 endmodule

@@ -34,6 +34,12 @@ def test_worst_in_the_other_order():
     assert result["hold_slack_ns"] == pytest.approx(-0.0450, abs=1e-9)
 
 
+def test_half_cycle_slacks_of_each_corner():
+    result = report.figures(text("flow_corners_clean.txt"), text("flow_route_clean.txt"))
+    assert result["half_cycle_setup_slack_slow_ns"] == pytest.approx(0.4120, abs=1e-9)
+    assert result["half_cycle_hold_slack_fast_ns"] == pytest.approx(0.1502, abs=1e-9)
+
+
 def test_route_violations_are_the_final_count():
     result = report.figures(text("flow_corners_clean.txt"), text("flow_route_violations.txt"))
     assert result["route_violations"] == 7
@@ -47,6 +53,9 @@ def test_route_violations_are_the_final_count():
         "flow_corners_garbled.txt",
         "flow_corners_unconstrained.txt",
         "flow_corners_stray_line.txt",
+        "flow_corners_missing_half_cycle.txt",
+        "flow_corners_half_cycle_unconstrained.txt",
+        "flow_corners_half_cycle_garbled.txt",
     ],
 )
 def test_bad_corner_report_fails(name):

@@ -4,19 +4,25 @@
 module column_fsm_tb;
 
     localparam real PERIOD       = 4.0;
-    localparam real FIRST_EDGE   = 2.0;
+    localparam real HALF         = PERIOD / 2;
+    localparam real FIRST_EDGE   = 2.0;   // first rising edge
+    localparam real CHECK_DELAY  = 0.5;   // edge to output check
     localparam real STROBE_DELAY = 1.3;   // delay line, out to strobe
     localparam real LINE_RELEASE = 3.0;   // nrech falling to the lines idle
     localparam real BIAS_START   = 48.0;  // pd falling to the lines idle
-    localparam int  LAST         = 4095;  // last clock edge the bench can check
+    localparam int  LAST         = 12287; // last clock edge the bench can check
 
-    // Reference model timing, from the architecture's state table
-    localparam int SYNC_EDGES      = 2;   // two-flop synchronisers
-    localparam int COLLECT_CYCLES  = 4;
-    localparam int RECHARGE_CYCLES = 2;
-    localparam int RELEASE_CYCLES  = 4;
-    localparam int OUT_CYCLES      = 4;   // out high in IDLE without a flag
-    localparam int SETTLE_CYCLES   = 16;
+    // Reference model timing in half cycles, counted on both clock edges
+    // Even edges rise. The window closes WINDOW_HALVES after the first edge of
+    // either polarity that catches the strobe, and the pulse that follows ends
+    // on the same polarity. Everything else happens on rising edges.
+    localparam int SYNC_HALVES     = 4;   // two-flop synchronisers
+    localparam int WINDOW_HALVES   = 10;
+    localparam int RECHARGE_HALVES = 2;
+    localparam int WAKE_HALVES     = 4;
+    localparam int RELEASE_HALVES  = 8;
+    localparam int OUT_HALVES      = 8;   // out high in IDLE without a flag
+    localparam int SETTLE_HALVES   = 32;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -73,22 +79,33 @@ module column_fsm_tb;
     always @(out) strobe_line <= #(STROBE_DELAY) out;
     assign strobe = pd | strobe_line;
 
+    real line_release = LINE_RELEASE;
+
     task automatic fire(input int pixel, input real time_ns);
+        real release_delay;
         wait_until(time_ns);
         fired[pixel] = 1'b1;
         @(negedge nrech or posedge pd);
-        if (!pd) #(LINE_RELEASE);
+        release_delay = line_release;
+        if (!pd) #(release_delay);
         fired[pixel] = 1'b0;
     endtask
 
-    // Clock edges
+    // Clock edges, rising and falling
     function automatic real edge_time(input int edge_index);
-        return FIRST_EDGE + PERIOD * edge_index;
+        return FIRST_EDGE + HALF * edge_index;
     endfunction
 
     function automatic int edge_after(input real time_ns);
-        return $rtoi($floor((time_ns - FIRST_EDGE) / PERIOD)) + 1;
+        return $rtoi($floor((time_ns - FIRST_EDGE) / HALF)) + 1;
     endfunction
+
+    function automatic int rising_after(input real time_ns);
+        int edge_index;
+        edge_index = edge_after(time_ns);
+        return edge_index + (edge_index & 1);
+    endfunction
+
 
     function automatic int max2(input int x, input int y);
         return x > y ? x : y;
@@ -121,6 +138,11 @@ module column_fsm_tb;
     int events_expected = 0;
     string signal_names [5] = '{"nrech", "event", "addr", "collision", "ready"};
 
+    // Rising edge `cycles` after the last one seen
+    function automatic real cycle_time(input int cycles);
+        return edge_time(2 * (edge_count >>> 1) + 2 * cycles);
+    endfunction
+
     function automatic bit writable(input int from);
         if (from <= checked || from > LAST) begin
             bench_faults++;
@@ -148,9 +170,11 @@ module column_fsm_tb;
             end
     endfunction
 
+    // An event lasts one cycle, two checks
     function automatic void set_event(input int at);
-        if (writable(at)) begin
+        if (writable(at) && at < LAST) begin
             expect_event[at] = 1'b1;
+            expect_event[at + 1] = 1'b1;
             events_expected++;
         end
     endfunction
@@ -165,88 +189,103 @@ module column_fsm_tb;
         end
 
     // Reference model
-    // A strobe while armed is seen through the synchroniser and moves the
-    // machine to COLLECT; the event, the address and the flag come with the
-    // fall of nrech when COLLECT ends, and the flag counts every clash before
-    // that edge.
+    // A strobe while armed is caught by the next edge of either polarity and
+    // seen through a synchroniser on that polarity. The rising chain moves the
+    // machine to COLLECT on the fourth half cycle after the catch and the
+    // falling chain on the third. The event, the address and the flag come
+    // with the fall of nrech at the closing edge, and the flag counts every
+    // clash that rose while armed before that edge.
+    function automatic int catch_edge(input real strobe_time);
+        return edge_after(strobe_time);
+    endfunction
+
     function automatic int collect_edge(input real strobe_time);
-        return edge_after(strobe_time) + SYNC_EDGES;
+        int caught;
+        caught = catch_edge(strobe_time);
+        return caught + SYNC_HALVES - (caught & 1);
     endfunction
 
-    function automatic void expect_recharge(input int at);
+    function automatic int close_edge(input real strobe_time);
+        return catch_edge(strobe_time) + WINDOW_HALVES;
+    endfunction
+
+    function automatic void expect_recharge(input int at, input int halves);
         set_nrech(at, 1'b0);
-        set_nrech(at + RECHARGE_CYCLES, 1'b1);
+        set_nrech(at + halves, 1'b1);
     endfunction
 
-    // Returns the edge that enters RELEASE
-    function automatic int expect_publish(input int collect, input logic [3:0] address,
+    // Returns the edge that ends the pulse and arms again
+    function automatic int expect_publish(input real strobe_time, input logic [3:0] address,
                                           input logic flag);
         int publish;
-        publish = collect + COLLECT_CYCLES;
-        set_ready(collect, 1'b0);
+        publish = close_edge(strobe_time);
+        set_ready(collect_edge(strobe_time), 1'b0);
         set_event(publish);
         set_result(publish, address, flag);
-        expect_recharge(publish);
-        return publish + RECHARGE_CYCLES;
+        expect_recharge(publish, RECHARGE_HALVES);
+        return publish + RECHARGE_HALVES;
     endfunction
 
-    // Lines of the pixels published at this RELEASE go idle
+    // Lines of the pixels re-armed by the pulse that ended at this edge go idle
     function automatic real lines_free(input int release_edge);
-        return edge_time(release_edge - RECHARGE_CYCLES) + LINE_RELEASE;
+        return edge_time(release_edge - RECHARGE_HALVES) + line_release;
     endfunction
 
-    // RELEASE goes to IDLE once the lines are seen idle, or retries after
-    // RELEASE_CYCLES. A pixel that fired inside the recharge pulse holds its
-    // lines until the retry pulls nrech low again. Returns the IDLE edge.
+    // RELEASE goes to IDLE once the lines are seen idle, or retries on the
+    // rising edge RELEASE_HALVES after the last rising edge of the pulse. A
+    // pixel that fired inside the recharge pulse holds its lines until the
+    // retry pulls nrech low again. Returns the IDLE edge.
     function automatic int expect_release(input int release_edge, input real idle_time,
                                           input bit held);
         int idle;
         int retry;
+        int start;
         forever begin
-            idle = max2(release_edge + 1, edge_after(idle_time) + SYNC_EDGES);
-            if (!held && idle <= release_edge + RELEASE_CYCLES) begin
+            start = release_edge - (release_edge & 1);
+            idle = max2(start + 2, rising_after(idle_time) + SYNC_HALVES);
+            if (!held && idle <= start + RELEASE_HALVES) begin
                 set_ready(idle, 1'b1);
                 return idle;
             end
-            retry = release_edge + RELEASE_CYCLES;
-            expect_recharge(retry);
-            if (held) idle_time = edge_time(retry) + LINE_RELEASE;
+            retry = start + RELEASE_HALVES;
+            expect_recharge(retry, RECHARGE_HALVES);
+            if (held) idle_time = edge_time(retry) + line_release;
             held = 1'b0;
-            release_edge = retry + RECHARGE_CYCLES;
+            release_edge = retry + RECHARGE_HALVES;
         end
     endfunction
 
-    // IDLE with out high and no strobe flag retries after OUT_CYCLES cycles
-    // of out seen. Returns the edge that enters RELEASE.
+    // IDLE with out high and no strobe flag retries after OUT_HALVES of out
+    // seen. Returns the edge that ends the pulse.
     function automatic int expect_idle_retry(input int idle, input real out_time);
         int retry;
-        retry = max2(idle + 1, edge_after(out_time) + SYNC_EDGES) + OUT_CYCLES - 1;
+        retry = max2(idle + 2, rising_after(out_time) + SYNC_HALVES) + OUT_HALVES - 2;
         set_ready(retry, 1'b0);
-        expect_recharge(retry);
-        return retry + RECHARGE_CYCLES;
+        expect_recharge(retry, RECHARGE_HALVES);
+        return retry + RECHARGE_HALVES;
     endfunction
 
-    // Wake-up: SETTLE opens with a recharge pulse two edges after pd falls,
-    // goes to IDLE once the lines are seen idle, and times out to RECHARGE
-    // after SETTLE_CYCLES. Returns the IDLE edge.
+    // Wake-up: SETTLE opens with a pulse of two cycles two rising edges after
+    // pd falls, goes to IDLE once the lines are seen idle, and times out to
+    // RECHARGE after SETTLE_HALVES. Returns the IDLE edge.
     function automatic int expect_wake(input real pd_fall, input real idle_time);
         int settle;
         int idle;
-        settle = edge_after(pd_fall) + SYNC_EDGES;
-        expect_recharge(settle);
-        idle = max2(settle + 2, edge_after(idle_time) + SYNC_EDGES);
-        if (idle <= settle + SETTLE_CYCLES) begin
+        settle = rising_after(pd_fall) + SYNC_HALVES;
+        expect_recharge(settle, WAKE_HALVES);
+        idle = max2(settle + 4, rising_after(idle_time) + SYNC_HALVES);
+        if (idle <= settle + SETTLE_HALVES) begin
             set_ready(idle, 1'b1);
             return idle;
         end
-        expect_recharge(settle + SETTLE_CYCLES);
-        return expect_release(settle + SETTLE_CYCLES + RECHARGE_CYCLES, idle_time, 1'b0);
+        expect_recharge(settle + SETTLE_HALVES, RECHARGE_HALVES);
+        return expect_release(settle + SETTLE_HALVES + RECHARGE_HALVES, idle_time, 1'b0);
     endfunction
 
     // pd quiets every output at once
     function automatic void expect_quiet(input real rise);
         int from;
-        from = edge_after(rise - PERIOD / 2);
+        from = edge_after(rise - CHECK_DELAY);
         set_nrech(from, 1'b1);
         set_ready(from, 1'b0);
         set_result(from, 4'b0000, 1'b0);
@@ -254,13 +293,13 @@ module column_fsm_tb;
             for (int k = from; k <= LAST; k++)
                 if (expect_event[k]) begin
                     expect_event[k] = 1'b0;
-                    events_expected--;
+                    if ((k & 1) == 0) events_expected--;
                 end
     endfunction
 
     // Checker
-    // Outputs are compared half a period after each edge, and right after
-    // every rise of pd.
+    // Outputs are compared CHECK_DELAY after each edge of either polarity,
+    // and right after every rise of pd.
     function automatic void compare(input int index, input logic [3:0] got,
                                     input logic [3:0] want, input real at);
         checks++;
@@ -272,9 +311,10 @@ module column_fsm_tb;
         end
     endfunction
 
-    always @(posedge clk) edge_count++;
+    always @(posedge clk or negedge clk) edge_count++;
 
-    always @(negedge clk)
+    always @(posedge clk or negedge clk) begin
+        #(CHECK_DELAY);
         if (edge_count >= 0 && edge_count <= LAST) begin
             checked = edge_count;
             compare(0, nrech, expect_nrech[edge_count], $realtime);
@@ -282,8 +322,9 @@ module column_fsm_tb;
             compare(2, addr, expect_addr[edge_count], $realtime);
             compare(3, collision, expect_flag[edge_count], $realtime);
             compare(4, ready, expect_ready[edge_count], $realtime);
-            if (event_o === 1'b1) events_seen++;
+            if (event_o === 1'b1 && (edge_count & 1) == 0) events_seen++;
         end
+    end
 
     // Outputs right after pd rises
     task automatic check_quiet();
@@ -297,6 +338,7 @@ module column_fsm_tb;
     // Cases
     // Each case starts with the column in IDLE and ends back in IDLE.
     int idle_edge;
+    bit in_window;
 
     // Two pixels, then the column back in IDLE
     task automatic fire_pair(input int first, input real first_time,
@@ -305,19 +347,19 @@ module column_fsm_tb;
             fire(first, first_time);
             fire(second, second_time);
         join_none
-        wait_edge(idle_edge + 2);
+        wait_edge(idle_edge + 4);
     endtask
 
     task automatic lone(input int pixel, input real phase);
         real strobe_time;
         int release_edge;
-        strobe_time = edge_time(edge_count + 3) + phase;
-        release_edge = expect_publish(collect_edge(strobe_time), pixel, 1'b0);
+        strobe_time = cycle_time(3) + phase;
+        release_edge = expect_publish(strobe_time, pixel, 1'b0);
         idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0);
         fork
             fire(pixel, strobe_time - STROBE_DELAY);
         join_none
-        wait_edge(idle_edge + 2);
+        wait_edge(idle_edge + 4);
     endtask
 
     // The second avalanche comes `offset` after the first (from_close = 0)
@@ -328,20 +370,38 @@ module column_fsm_tb;
         real second_time;
         real close;
         int release_edge;
-        bit in_window;
-        strobe_time = edge_time(edge_count + 3) + phase;
-        close = edge_time(collect_edge(strobe_time) + COLLECT_CYCLES);
+        strobe_time = cycle_time(3) + phase;
+        close = edge_time(close_edge(strobe_time));
         second_time = from_close ? close + offset : strobe_time - STROBE_DELAY + offset;
         in_window = second_time < close;
-        release_edge = expect_publish(collect_edge(strobe_time), first, in_window);
+        release_edge = expect_publish(strobe_time, first, in_window);
         if (in_window)
-            idle_edge = expect_release(release_edge, close + LINE_RELEASE, 1'b0);
+            idle_edge = expect_release(release_edge, close + line_release, 1'b0);
         else
             idle_edge = expect_release(release_edge, 0.0, 1'b1);
         fire_pair(first, strobe_time - STROBE_DELAY, second, second_time);
     endtask
 
-    // A photon `offset` after the edge that enters RELEASE, fired while MR
+    // A 20 ns pair must be flagged at every phase
+    task automatic pair_20ns(input int first, input int second, input real phase);
+        pair(first, second, phase, 20.0, 1'b0);
+        if (!in_window) begin
+            bench_faults++;
+            $display("bench fault: the 20 ns pair at phase %0.3f ns falls outside the window", phase);
+        end
+    endtask
+
+    // A pair whose lines are still both active when arm rises, then a lone
+    // event that must come out unflagged with its own address
+    task automatic pair_then_lone(input int first, input int second, input real phase,
+                                  input int pixel, input real lone_phase);
+        line_release = 6.5;
+        pair(first, second, phase, 5.0, 1'b0);
+        line_release = LINE_RELEASE;
+        lone(pixel, lone_phase);
+    endtask
+
+    // A photon `offset` after the edge that ends the pulse, fired while MR
     // still holds the first pixel's lines (offset < 0) or just after.
     task automatic after_release(input int first, input int second, input real phase,
                                  input real offset);
@@ -349,31 +409,35 @@ module column_fsm_tb;
         real second_time;
         int release_edge;
         int idle;
-        strobe_time = edge_time(edge_count + 3) + phase;
-        release_edge = expect_publish(collect_edge(strobe_time), first, 1'b0);
+        strobe_time = cycle_time(3) + phase;
+        release_edge = expect_publish(strobe_time, first, 1'b0);
         idle = expect_release(release_edge, lines_free(release_edge), 1'b0);
         second_time = edge_time(release_edge) + offset;
-        release_edge = expect_publish(collect_edge(second_time + STROBE_DELAY), second, 1'b0);
+        release_edge = expect_publish(second_time + STROBE_DELAY, second, 1'b0);
         idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0);
         fire_pair(first, strobe_time - STROBE_DELAY, second, second_time);
     endtask
 
-    // A photon late in the recharge pulse, after the first pixel's lines were
-    // seen idle, strobes while disarmed: IDLE sees out without a flag and
-    // retries, with no event.
+    // A photon late in the recharge pulse strobes while disarmed, after the
+    // first pixel's lines were seen idle. IDLE then sees out without a flag
+    // and retries, with no event. Only a pulse that began on a falling edge
+    // leaves a rising edge to see the lines idle, and only with lines that
+    // come back within half a cycle.
     task automatic late_in_recharge(input int first, input int second, input real phase,
                                     input real offset);
         real strobe_time;
         real second_time;
         int release_edge;
         int idle;
-        strobe_time = edge_time(edge_count + 3) + phase;
-        release_edge = expect_publish(collect_edge(strobe_time), first, 1'b0);
-        second_time = edge_time(release_edge - RECHARGE_CYCLES) + offset;
+        line_release = 1.5;
+        strobe_time = cycle_time(3) + phase;
+        release_edge = expect_publish(strobe_time, first, 1'b0);
+        second_time = edge_time(release_edge - RECHARGE_HALVES) + offset;
         idle = expect_release(release_edge, lines_free(release_edge), 1'b0);
         release_edge = expect_idle_retry(idle, second_time);
         idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0);
         fire_pair(first, strobe_time - STROBE_DELAY, second, second_time);
+        line_release = LINE_RELEASE;
     endtask
 
     task automatic power_down(input real rise);
@@ -390,17 +454,18 @@ module column_fsm_tb;
         pd = 1'b0;
         wait_until(fall + lines_busy);
         clamp = 1'b0;
-        wait_edge(idle_edge + 2);
+        wait_edge(idle_edge + 4);
     endtask
 
     task automatic wake_and_fire(input int pixel);
-        power_up(edge_time(edge_count + 4) + 0.7, BIAS_START);
+        power_up(cycle_time(4) + 0.7, BIAS_START);
         lone(pixel, 2.3);
     endtask
 
     // Stimulus
     real phases [18] = '{0.1, 0.3, 0.55, 0.8, 1.05, 1.3, 1.55, 1.8, 1.95,
                          2.05, 2.3, 2.55, 2.8, 3.05, 3.3, 3.55, 3.8, 3.9};
+    real edge_phases [4] = '{0.001, 1.999, 2.001, 3.999};
     int settle;
     int publish;
     real fall;
@@ -410,12 +475,18 @@ module column_fsm_tb;
         // Reset with pd high, then the first wake-up
         wait_until(10.3);
         rst_n = 1'b1;
-        power_up(edge_time(8) + 1.1, BIAS_START);
+        power_up(edge_time(16) + 1.1, BIAS_START);
         lone(5, 1.7);
 
         // Lone events at every clock phase
         foreach (phases[i])
             lone((3 * i + 1) % 16, phases[i]);
+
+        // Strobes 1 ps after and before a falling and a rising edge
+        foreach (edge_phases[i]) begin
+            lone(4'b0000, edge_phases[i]);
+            lone(4'b1111, edge_phases[i]);
+        end
 
         // Pairs inside the window, up to its last instant
         pair(4'b0000, 4'b1000, 0.4, 5.0, 1'b0);
@@ -428,66 +499,77 @@ module column_fsm_tb;
         pair(4'b0001, 4'b0000, 0.2, -0.5, 1'b1);
         pair(4'b1011, 4'b0011, 1.6, -0.1, 1'b1);
 
-        // Pairs outside it: the second is held through RELEASE and retried
+        // 20 ns pairs at both ends of the window, on either edge
+        foreach (edge_phases[i])
+            pair_20ns(4'b0000, 4'b1111, edge_phases[i]);
+
+        // Pairs outside it: the second fires inside the one-cycle pulse, is
+        // held through RELEASE and retried
         pair(4'b0010, 4'b1101, 2.6, 0.1, 1'b1);
         pair(4'b1110, 4'b0001, 0.6, 1.0, 1'b1);
         pair(4'b0111, 4'b1000, 3.1, 2.0, 1'b1);
+        pair(4'b1010, 4'b0110, 1.2, 2.5, 1'b1);
+        pair(4'b0100, 4'b1001, 2.2, 2.9, 1'b1);
+
+        // A pair still active when arm rises, then a lone event, on either edge
+        pair_then_lone(4'b0011, 4'b1100, 0.5, 4'b0110, 2.5);
+        pair_then_lone(4'b1001, 4'b0110, 2.5, 4'b1110, 0.5);
 
         // Photons in the recharge pulse are lost without an event, and a
         // strobe after the arming edge is published with its own address
-        late_in_recharge(4'b1010, 4'b0101, 1.4, 6.0);
-        after_release(4'b0100, 4'b1011, 2.7, -1.0);
+        late_in_recharge(4'b1010, 4'b0101, 1.4, 2.4);
+        after_release(4'b0100, 4'b1011, 2.7, -0.5);
         after_release(4'b1101, 4'b0110, 0.5, 0.5);
+        after_release(4'b0001, 4'b1110, 1.7, -0.5);
 
         // pd in SLEEP, before and after the reset synchroniser lets go
-        power_down(edge_time(edge_count + 2) + 1.0);
-        fall = edge_time(edge_count + 4) + 0.3;
+        power_down(cycle_time(2) + 1.0);
+        fall = cycle_time(4) + 0.3;
         wait_until(fall);
         pd = 1'b0;
-        power_down(edge_time(edge_after(fall)) + 1.0);
-        fall = edge_time(edge_count + 4) + 0.3;
+        power_down(edge_time(rising_after(fall)) + 1.0);
+        fall = cycle_time(4) + 0.3;
         wait_until(fall);
         pd = 1'b0;
-        power_down(edge_time(edge_after(fall) + 1) + 1.0);
+        power_down(edge_time(rising_after(fall) + 2) + 1.0);
         wake_and_fire(4'b1000);
 
         // pd in SETTLE, during its recharge pulse
-        power_down(edge_time(edge_count + 2) + 1.0);
-        fall = edge_time(edge_count + 4) + 1.9;
-        settle = edge_after(fall) + SYNC_EDGES;
-        expect_recharge(settle);
+        power_down(cycle_time(2) + 1.0);
+        fall = cycle_time(4) + 1.9;
+        settle = rising_after(fall) + SYNC_HALVES;
+        expect_recharge(settle, WAKE_HALVES);
         wait_until(fall);
         pd = 1'b0;
         power_down(edge_time(settle) + 1.0);
         wake_and_fire(4'b0111);
 
         // pd in IDLE
-        power_down(edge_time(edge_count + 2) + 1.0);
+        power_down(cycle_time(2) + 1.0);
         wake_and_fire(4'b1001);
 
         // pd in COLLECT, RECHARGE and RELEASE
         for (int state = 0; state < 3; state++) begin
-            strobe_time = edge_time(edge_count + 3) + 0.8 + state;
+            strobe_time = cycle_time(3) + 0.8 + state;
             fork
                 fire(4'b0110 + state, strobe_time - STROBE_DELAY);
             join_none
             if (state == 0) begin
                 set_ready(collect_edge(strobe_time), 1'b0);
-                power_down(edge_time(collect_edge(strobe_time) + 1) + 1.0);
+                power_down(edge_time(collect_edge(strobe_time) + 2) + 1.0);
             end else begin
-                publish = expect_publish(collect_edge(strobe_time), 4'b0110 + state, 1'b0)
-                          - RECHARGE_CYCLES;
-                power_down(edge_time(publish + (state == 1 ? 1 : RECHARGE_CYCLES)) + 1.0);
+                publish = expect_publish(strobe_time, 4'b0110 + state, 1'b0) - RECHARGE_HALVES;
+                power_down(edge_time(publish + (state == 1 ? 1 : RECHARGE_HALVES)) + 1.0);
             end
             wake_and_fire(4'b1100 + state);
         end
 
         // SETTLE times out while the lines are still clamped
-        power_down(edge_time(edge_count + 2) + 1.0);
-        power_up(edge_time(edge_count + 4) + 2.9, 100.0);
+        power_down(cycle_time(2) + 1.0);
+        power_up(cycle_time(4) + 2.9, 100.0);
         lone(4'b0011, 3.1);
 
-        wait_edge(edge_count + 4);
+        wait_edge(edge_count + 8);
         $display("checks = %0d", checks);
         $display("events = %0d seen, %0d expected", events_seen, events_expected);
         for (int i = 0; i < 5; i++)
@@ -499,7 +581,7 @@ module column_fsm_tb;
 
     // Watchdog: no figure is printed if the cases hang
     initial begin
-        #(PERIOD * LAST);
+        #(HALF * LAST);
         $display("watchdog: the cases did not finish");
         $finish;
     end

@@ -180,16 +180,38 @@ fast, and they agree event by event in time, address and flag.
 
 ### Logic and flow
 
+`column_fsm` synchronises the strobe flag on both clock edges. A strobe caught
+first by a rising edge closes its window on the third rising edge after COLLECT
+is entered, and one caught first by a falling edge on the falling edge after
+that, so every window ends 10 half cycles (20 ns) after the edge that caught
+the strobe. The event, the address, the flag and the one-cycle `nrech` pulse
+then leave on that edge's polarity. Each of these outputs joins one rising and
+one falling flop in a single gate, and the two never change on the same edge,
+so the gate cannot glitch. The collision flag is set only by a clash that rises
+while armed, so a pair whose lines are still active when `arm` rises leaves the
+next event unflagged.
+
 `verif/column_fsm_tb.sv` checks `column_fsm` against a reference model of its
-sequences: lone events at 18 clock phases, pairs inside and outside the
-collision window, photons in the recharge pulse and just after release, `pd`
-in every state, the wake-up and the SETTLE time-out. `verif/column_fsm_reset_tb.sv`
-applies reset with every input unknown and then random, and counts unknown
-outputs after release. `flow/flow.sh` takes `column_fsm` through the kit's
-stock OpenROAD flow with slow and fast Liberty, a 5% derate and the 250 MHz
-clock. `flow/constraint.sdc` gives the strobe and the pair clash clocks of
-their own and bounds every crossing to one period, with the reasons written
-beside each exception.
+sequences, counted in half cycles: lone events at 18 clock phases and 1 ps
+either side of a rising and a falling edge, pairs inside and outside the
+collision window, 20 ns pairs at both ends of the window, a pair still active
+when `arm` rises followed by a lone event, photons in the recharge pulse and
+just after release, `pd` in every state, the wake-up and the SETTLE time-out.
+`verif/column_fsm_reset_tb.sv` applies reset with every input unknown and then
+random, and counts unknown outputs after release. `flow/flow.sh` takes
+`column_fsm` through the kit's stock OpenROAD flow with slow and fast Liberty,
+a 5% derate and the 250 MHz clock. `flow/constraint.sdc` gives the strobe and
+the pair clash clocks of their own, bounds every crossing to one period and
+checks each output against the clock edge that launched it, with the reasons
+written beside each exception. The flow's report gives the half-cycle paths
+between the two edges a slack of their own, and a report without it fails.
+
+On this logic the bench makes 11355 checks with 0 failures and 65 events, and
+the reset test finds 0 unknown outputs. The flow routes with 0 violations, and
+its half-cycle paths meet with 0.245 ns at slow, but the worst setup slack at
+slow is -0.0097 ns, on an address output through its XOR
+(see the note "Output gate against the 1 ns output budget"), so the flow row is missed. Hold is met
+with 0.123 ns at fast.
 
 ### Crossings
 

@@ -73,3 +73,11 @@ No configuration built on the plan's targets reaches 30 ns, so 30 ns is out of r
 In the RTL, IDLE and RELEASE go to COLLECT once either synchroniser's last stage is set, and the state machine keeps a bit that says whether only the falling chain had it. A strobe captured on a rising edge enters COLLECT 4 half cycles after capture and closes the window 6 half cycles later, on the third rising edge (COLLECT compares `count` with 2 instead of 3). A strobe captured on a falling edge enters one half cycle sooner and closes the window 7 half cycles later, on the falling edge after that third rising edge, so `arm`, `nrech` and `publish` need a falling-edge path selected by that bit. RECHARGE compares `count` with 0 instead of 1, and a pulse that began on a falling edge ends on one. The clash gate loses `arm` and the flag flop keeps its asynchronous clear on `arm` falling, so a pair already active when `arm` rises gives no edge. The model still reads today's counts from the RTL, so once the RTL changes, its falling-edge path must be read from the RTL as well.
 
 The faster shifter path (1.8 ns falling and 2.0 ns rising at slow) is the next step, and the flow must then be judged with both clock edges used.
+
+## In the RTL
+
+`column_fsm` now has this logic. A strobe caught first on a rising edge enters COLLECT four half cycles later and publishes on the third rising edge after that (COLLECT counts to 2). One caught first on a falling edge enters COLLECT on the rising edge three half cycles later, and the bit `falling_close` moves the event, the address, the flag, `arm` and the one-cycle `nrech` pulse onto falling-edge flops, so they follow the state register half a cycle late. Each output joins its rising and falling flop in one gate (NOR for `nrech` and `arm`, OR for the event, XOR for the address and the flag), and the two flops never change on the same edge. For eight strobe phases on pixel 0, among them 1 ps either side of a rising and a falling edge, the model's `halves10_pulse1_rising` at slow closes the window on the same edge as the logic bench's reference, which the RTL passes.
+
+The slow pattern on the new RTL (`signoff sim signoff/moorbus.toml pattern --corner slow`) gives 0 errors, 18 events from 20 avalanches and 30.77 ns of dead time against 40.3 ns before, and the model's 30.85 ns. The pair margin at the worst phase is 1.45 ns. The arming margin row prints -4.53 ns, because `moorbus/post.py` counts it to the last rising edge before `nrech` rises, while the pair that closes on a falling edge arms on the falling edge 2 ns later. Counted to the edge that arms, the two pairs give -2.53 and -2.32 ns (the model gives -2.50 ns), and neither lone event after them came out flagged. With the rising-clash rule a negative arming margin is expected, so the row must either count the arming edge of either polarity and accept a negative value, or be replaced by a check that the lone event after each pair is unflagged, which the function row already makes.
+
+The model still reads the counts of COLLECT and RECHARGE from the RTL and takes its `today` configuration from them, so it now reads 3 and 1 cycles with a rising-edge synchroniser only, which is no column that exists. In the worktree run of `python3 -m pytest tests`, 18 tests of the model and the datasheet plots fail for that reason (282 pass). They stay failing until the model reads the falling-edge path from the RTL.
