@@ -67,9 +67,9 @@ set_false_path -hold -from [get_clocks {strobe clash}] -to [get_clocks clk]
 
 # Outputs
 # The co-simulated column counts 1 ns from the clock edge to every output.
-# nrech, event_o, addr and collision each join a rising and a falling flop,
-# so the outputs are checked against two virtual clocks, one on each edge of
-# clk, and every path only against the edge that launched it.
+# nrech joins a rising and a falling flop, so the outputs are checked against
+# two virtual clocks, one on each edge of clk, and every path only against
+# the edge that launched it.
 create_clock -name out_rising -period 4.0 -waveform {0.0 2.0}
 create_clock -name out_falling -period 4.0 -waveform {2.0 4.0}
 set_output_delay -clock out_rising -max 3.0 [all_outputs]

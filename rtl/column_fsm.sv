@@ -1,13 +1,13 @@
 `timescale 1ns / 1ps
 
 // The first strobe after the column is armed latches the dual-rail address,
-// and a collision flag is set by any pair clash that rises while armed, up to
-// the edge that closes the window. The strobe is synchronised on both clock
-// edges, so the window closes 10 half cycles after the first edge that caught
-// it, and that edge's polarity also starts and ends the one-cycle nrech pulse
-// that comes with each published event. A column that stays busy without a
-// strobe is cleared by further recharge pulses, waking starts with one, and
-// pd sends every state to SLEEP at once.
+// and any pair clash while armed sets the collision flag. The strobe is
+// synchronised on both clock edges, so the window closes 10 half cycles after
+// the first edge that caught it, and that edge's polarity also starts and ends
+// the one-cycle nrech pulse. After a flagged event arm waits until clear_sync
+// sees no pair with both rails active. A column that stays busy without a
+// strobe is cleared by further recharge pulses, and pd sends every state to
+// SLEEP at once.
 module column_fsm (
     input  logic       clk,
     input  logic       rst_n,
@@ -72,14 +72,12 @@ module column_fsm (
         else      strobe_flag <= 1'b1;
 
     // Collision flag
-    // The flop is held clear while disarmed and set only by a rising clash, so
-    // a pair whose lines are still active when arm rises flags nothing. The
-    // flag is sampled once as nrech falls, so a second avalanche counts right
-    // up to that edge.
+    // The flop is held clear while disarmed and sampled once as nrech falls,
+    // so a second avalanche counts right up to that edge.
     logic clash;
     logic collision_flag;
 
-    assign clash = |(a & ab);
+    assign clash = arm & |(a & ab);
 
     always_ff @(posedge clash or negedge arm)
         if (!arm) collision_flag <= 1'b0;
@@ -93,10 +91,12 @@ module column_fsm (
     logic [1:0] strobe_sync_falling;
     logic [1:0] out_sync;
     logic [1:0] idle_sync;
+    logic [1:0] clear_sync;
     logic       rising_seen;
     logic       strobe_seen;
     logic       out_seen;
     logic       idle_seen;
+    logic       clear_seen;
 
     assign lines_idle = ~(out | (|a) | (|ab));
 
@@ -119,6 +119,30 @@ module column_fsm (
     assign strobe_seen = rising_seen | strobe_sync_falling[1];
     assign out_seen    = out_sync[1];
     assign idle_seen   = idle_sync[1];
+    assign clear_seen  = clear_sync[1];
+
+    // Pair clear after a flagged event
+    // clear_sync is held at zero through RECHARGE and the edge that enters it.
+    // A clash just before the window closes would otherwise leave a stale
+    // "clear" in the chain and arm the column on a pair that is still active.
+    // While it waits, the machine stays in RELEASE and ignores strobes.
+    logic flagged;
+    logic wait_clear;
+    logic disarm_rising;
+    logic late_publish;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n)
+            clear_sync <= 2'b00;
+        else if (state == RECHARGE || next == RECHARGE)
+            clear_sync <= 2'b00;
+        else
+            clear_sync <= {clear_sync[0], ~|(a & ab)};
+
+    // At a rising edge pulse_falling always equals late_publish, so the
+    // rising logic reads that in place of arm and no half-cycle path from
+    // pulse_falling enters it.
+    assign wait_clear = flagged && !clear_seen && (disarm_rising || late_publish);
 
     // Next state
     // SETTLE arms nothing until the lines have been seen idle, because the
@@ -142,7 +166,8 @@ module column_fsm (
                 if (count == 4'd0)         next = RELEASE;
             RELEASE:
                 if (strobe_seen)           next = COLLECT;
-                else if (idle_seen)        next = IDLE;
+                else if (idle_seen && !wait_clear)
+                                           next = IDLE;
                 else if (count == 4'd3)    next = RECHARGE;
             default:
                 next = SLEEP;
@@ -151,8 +176,8 @@ module column_fsm (
 
     // Closing edge
     // A strobe seen by the falling chain alone was caught half a cycle before
-    // the rising chain would have it. Its window, event and pulse then run on
-    // the falling edge, half a cycle behind the state register, which is why
+    // the rising chain would have it. Its window and pulse then run on the
+    // falling edge, half a cycle behind the state register, which is why
     // COLLECT counts to 2 from either entry.
     logic falling_close_next;
 
@@ -164,42 +189,50 @@ module column_fsm (
         else
             falling_close_next = 1'b0;
 
-    // State, counter and rising-edge outputs
+    // State, counter and outputs
     // ready is high while the column waits armed in IDLE. SETTLE opens with a
     // recharge pulse of two cycles, so a pixel that fired while asleep is
     // re-armed by MR instead of by its slow quench device.
     logic       publish;
     logic       wake_pulse;
+    logic       armed_next;
     logic [3:0] result_addr;
     logic       result_flag;
     logic       pulse_rising;
-    logic       disarm_rising;
-    logic       event_rising;
-    logic [3:0] addr_rising;
-    logic       collision_rising;
+    logic       last_flag;
     logic       pulse_falling;
     logic [3:0] addr_falling;
     logic       collision_falling;
 
-    assign publish    = (state == COLLECT) && (next == RECHARGE);
-    assign wake_pulse = (next == SETTLE) && (state == SLEEP || count == 4'd0);
+    assign publish      = (state == COLLECT) && (next == RECHARGE);
+    assign late_publish = (state == RECHARGE) && falling_close;
+    assign wake_pulse   = (next == SETTLE) && (state == SLEEP || count == 4'd0);
+    assign armed_next   = (next == IDLE) || (next == COLLECT) || (next == RELEASE);
 
     // A pair with neither rail latched is flagged as well, since such an
     // address came from a strobe ahead of its lines.
     assign result_addr = latch_a;
     assign result_flag = collision_flag | (|(latch_a ~^ latch_ab));
 
+    // The flag of the last event, read by the arming rule. A window that
+    // closed on the falling edge has it in the falling flop until the rising
+    // edge after. last_flag is set on reset and wake-up because the
+    // power-down clamps drive every pair, so a SETTLE that times out arms
+    // only once the clamps have let go.
+    assign flagged = falling_close ? collision_falling : last_flag;
+
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
-            state            <= SLEEP;
-            count            <= 4'd0;
-            falling_close    <= 1'b0;
-            pulse_rising     <= 1'b0;
-            disarm_rising    <= 1'b1;
-            event_rising     <= 1'b0;
-            addr_rising      <= 4'b0000;
-            collision_rising <= 1'b0;
-            ready            <= 1'b0;
+            state         <= SLEEP;
+            count         <= 4'd0;
+            falling_close <= 1'b0;
+            pulse_rising  <= 1'b0;
+            disarm_rising <= 1'b1;
+            event_o       <= 1'b0;
+            addr          <= 4'b0000;
+            collision     <= 1'b0;
+            last_flag     <= 1'b1;
+            ready         <= 1'b0;
         end else begin
             state         <= next;
             falling_close <= falling_close_next;
@@ -210,46 +243,47 @@ module column_fsm (
                 count <= count + 4'd1;
 
             pulse_rising  <= ((next == RECHARGE) && !falling_close_next) || wake_pulse;
-            disarm_rising <= !((next == IDLE) || (next == COLLECT) || (next == RELEASE))
-                             && !falling_close_next;
-            event_rising  <= publish && !falling_close;
+            disarm_rising <= (!armed_next && !falling_close_next) || (armed_next && wait_clear);
 
+            event_o <= (publish && !falling_close) || late_publish;
             if (publish && !falling_close) begin
-                addr_rising      <= result_addr ^ addr_falling;
-                collision_rising <= result_flag ^ collision_falling;
+                addr      <= result_addr;
+                collision <= result_flag;
+                last_flag <= result_flag;
+            end else if (late_publish) begin
+                addr      <= addr_falling;
+                collision <= collision_falling;
+                last_flag <= collision_falling;
             end
 
             ready <= (next == IDLE);
         end
 
-    // Falling-edge outputs
-    // These follow the state register half a cycle late while falling_close
-    // is set, which only a publishing RECHARGE of one cycle can be, so one
-    // flop serves as pulse, disarm and event.
+    // Falling-edge close
+    // A window that closes on the falling edge captures its result there, as
+    // nrech falls, and the rising flops publish it half a cycle later. The
+    // pulse flop follows the state register half a cycle late while
+    // falling_close is set, which only a publishing RECHARGE of one cycle can
+    // be, so it serves as pulse and disarm.
     always_ff @(negedge clk or negedge run_n)
         if (!run_n) begin
             pulse_falling     <= 1'b0;
             addr_falling      <= 4'b0000;
             collision_falling <= 1'b0;
         end else begin
-            pulse_falling <= (state == RECHARGE) && falling_close;
+            pulse_falling <= late_publish;
 
-            if ((state == RECHARGE) && falling_close) begin
-                addr_falling      <= result_addr ^ addr_rising;
-                collision_falling <= result_flag ^ collision_rising;
+            if (late_publish) begin
+                addr_falling      <= result_addr;
+                collision_falling <= result_flag;
             end
         end
 
-    // Outputs from both edges
-    // Each output joins one rising and one falling flop in a single gate. The
-    // two flops never change on the same edge, so the gate sees one input move
-    // at a time and cannot glitch, which nrech and the clears on arm rely on.
-    // The held outputs use XOR, and the publishing flop loads the new value
-    // XOR the other flop.
-    assign nrech     = !(pulse_rising | pulse_falling);
-    assign arm       = !(disarm_rising | pulse_falling);
-    assign event_o   = event_rising | pulse_falling;
-    assign addr      = addr_rising ^ addr_falling;
-    assign collision = collision_rising ^ collision_falling;
+    // nrech and arm
+    // Each joins one rising and one falling flop in a NOR. The two flops never
+    // change on the same edge, so the gate sees one input move at a time and
+    // cannot glitch, which the pixels and the clears on arm rely on.
+    assign nrech = !(pulse_rising | pulse_falling);
+    assign arm   = !(disarm_rising | pulse_falling);
 
 endmodule

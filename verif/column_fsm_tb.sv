@@ -15,7 +15,8 @@ module column_fsm_tb;
     // Reference model timing in half cycles, counted on both clock edges
     // Even edges rise. The window closes WINDOW_HALVES after the first edge of
     // either polarity that catches the strobe, and the pulse that follows ends
-    // on the same polarity. Everything else happens on rising edges.
+    // on the same polarity. The event is published on the first rising edge
+    // at or after the close, and everything else happens on rising edges.
     localparam int SYNC_HALVES     = 4;   // two-flop synchronisers
     localparam int WINDOW_HALVES   = 10;
     localparam int RECHARGE_HALVES = 2;
@@ -128,15 +129,20 @@ module column_fsm_tb;
     logic       expect_event [0:LAST];
     logic       expect_flag  [0:LAST];
     logic [3:0] expect_addr  [0:LAST];
+    logic       expect_arm   [0:LAST];
 
     int edge_count = -1;
     int checked = -1;
     int checks = 0;
     int bench_faults = 0;
-    int mismatches [5];
+    int mismatches [6];
     int events_seen = 0;
     int events_expected = 0;
-    string signal_names [5] = '{"nrech", "event", "addr", "collision", "ready"};
+    string signal_names [6] = '{"nrech", "event", "addr", "collision", "ready", "arm"};
+
+    // Flag of the last published event, which decides how arm comes back.
+    // Reset and pd count as flagged, because the clamps drive every pair.
+    bit flagged = 1'b1;
 
     // Rising edge `cycles` after the last one seen
     function automatic real cycle_time(input int cycles);
@@ -160,6 +166,11 @@ module column_fsm_tb;
     function automatic void set_ready(input int from, input logic value);
         if (writable(from))
             for (int k = from; k <= LAST; k++) expect_ready[k] = value;
+    endfunction
+
+    function automatic void set_arm(input int from, input logic value);
+        if (writable(from))
+            for (int k = from; k <= LAST; k++) expect_arm[k] = value;
     endfunction
 
     function automatic void set_result(input int from, input logic [3:0] address, input logic flag);
@@ -186,6 +197,7 @@ module column_fsm_tb;
             expect_event[k] = 1'b0;
             expect_flag[k]  = 1'b0;
             expect_addr[k]  = 4'b0000;
+            expect_arm[k]   = 1'b0;
         end
 
     // Reference model
@@ -214,16 +226,20 @@ module column_fsm_tb;
         set_nrech(at + halves, 1'b1);
     endfunction
 
-    // Returns the edge that ends the pulse and arms again
+    // Returns the edge that ends the pulse
     function automatic int expect_publish(input real strobe_time, input logic [3:0] address,
                                           input logic flag);
+        int close;
         int publish;
-        publish = close_edge(strobe_time);
+        close = close_edge(strobe_time);
+        publish = close + (close & 1);
         set_ready(collect_edge(strobe_time), 1'b0);
+        set_arm(close, 1'b0);
         set_event(publish);
         set_result(publish, address, flag);
-        expect_recharge(publish, RECHARGE_HALVES);
-        return publish + RECHARGE_HALVES;
+        expect_recharge(close, RECHARGE_HALVES);
+        flagged = flag;
+        return close + RECHARGE_HALVES;
     endfunction
 
     // Lines of the pixels re-armed by the pulse that ended at this edge go idle
@@ -231,23 +247,36 @@ module column_fsm_tb;
         return edge_time(release_edge - RECHARGE_HALVES) + line_release;
     endfunction
 
-    // RELEASE goes to IDLE once the lines are seen idle, or retries on the
-    // rising edge RELEASE_HALVES after the last rising edge of the pulse. A
-    // pixel that fired inside the recharge pulse holds its lines until the
-    // retry pulls nrech low again. Returns the IDLE edge.
+    // arm comes back as the pulse ends, or after a flagged event once the
+    // pair-clear synchroniser has taken two rising edges of no active pair.
+    // It is held at zero up to the last rising edge of the pulse (start).
+    // RELEASE goes to IDLE once the lines are seen idle and arm is back, or
+    // retries on the rising edge RELEASE_HALVES after start. A pixel that
+    // fired inside the recharge pulse, or while the column waited disarmed,
+    // holds its lines until the retry pulls nrech low again. clear_time is
+    // when the last pair stops clashing. Returns the IDLE edge.
     function automatic int expect_release(input int release_edge, input real idle_time,
-                                          input bit held);
+                                          input bit held, input real clear_time);
         int idle;
+        int arming;
+        int enter;
         int retry;
         int start;
         forever begin
             start = release_edge - (release_edge & 1);
             idle = max2(start + 2, rising_after(idle_time) + SYNC_HALVES);
-            if (!held && idle <= start + RELEASE_HALVES) begin
-                set_ready(idle, 1'b1);
-                return idle;
-            end
+            arming = release_edge;
+            if (flagged)
+                arming = max2(start + 2 + SYNC_HALVES, rising_after(clear_time) + SYNC_HALVES);
+            enter = max2(idle, arming);
             retry = start + RELEASE_HALVES;
+            if (!held && enter <= retry) begin
+                set_arm(arming, 1'b1);
+                set_ready(enter, 1'b1);
+                return enter;
+            end
+            if (arming < retry) set_arm(arming, 1'b1);
+            set_arm(retry, 1'b0);
             expect_recharge(retry, RECHARGE_HALVES);
             if (held) idle_time = edge_time(retry) + line_release;
             held = 1'b0;
@@ -261,6 +290,7 @@ module column_fsm_tb;
         int retry;
         retry = max2(idle + 2, rising_after(out_time) + SYNC_HALVES) + OUT_HALVES - 2;
         set_ready(retry, 1'b0);
+        set_arm(retry, 1'b0);
         expect_recharge(retry, RECHARGE_HALVES);
         return retry + RECHARGE_HALVES;
     endfunction
@@ -276,10 +306,11 @@ module column_fsm_tb;
         idle = max2(settle + 4, rising_after(idle_time) + SYNC_HALVES);
         if (idle <= settle + SETTLE_HALVES) begin
             set_ready(idle, 1'b1);
+            set_arm(idle, 1'b1);
             return idle;
         end
         expect_recharge(settle + SETTLE_HALVES, RECHARGE_HALVES);
-        return expect_release(settle + SETTLE_HALVES + RECHARGE_HALVES, idle_time, 1'b0);
+        return expect_release(settle + SETTLE_HALVES + RECHARGE_HALVES, idle_time, 1'b0, idle_time);
     endfunction
 
     // pd quiets every output at once
@@ -288,7 +319,9 @@ module column_fsm_tb;
         from = edge_after(rise - CHECK_DELAY);
         set_nrech(from, 1'b1);
         set_ready(from, 1'b0);
+        set_arm(from, 1'b0);
         set_result(from, 4'b0000, 1'b0);
+        flagged = 1'b1;
         if (writable(from))
             for (int k = from; k <= LAST; k++)
                 if (expect_event[k]) begin
@@ -300,12 +333,18 @@ module column_fsm_tb;
     // Checker
     // Outputs are compared CHECK_DELAY after each edge of either polarity,
     // and right after every rise of pd.
+    function automatic int mismatch_total();
+        int total = 0;
+        foreach (mismatches[i]) total += mismatches[i];
+        return total;
+    endfunction
+
     function automatic void compare(input int index, input logic [3:0] got,
                                     input logic [3:0] want, input real at);
         checks++;
         if (got !== want) begin
             mismatches[index]++;
-            if (mismatches[0] + mismatches[1] + mismatches[2] + mismatches[3] + mismatches[4] <= 20)
+            if (mismatch_total() <= 20)
                 $display("mismatch at %0.2f ns: %s is %h, expected %h",
                          at, signal_names[index], got, want);
         end
@@ -322,6 +361,7 @@ module column_fsm_tb;
             compare(2, addr, expect_addr[edge_count], $realtime);
             compare(3, collision, expect_flag[edge_count], $realtime);
             compare(4, ready, expect_ready[edge_count], $realtime);
+            compare(5, dut.arm, expect_arm[edge_count], $realtime);
             if (event_o === 1'b1 && (edge_count & 1) == 0) events_seen++;
         end
     end
@@ -333,6 +373,7 @@ module column_fsm_tb;
         compare(2, addr, 4'b0000, $realtime);
         compare(3, collision, 1'b0, $realtime);
         compare(4, ready, 1'b0, $realtime);
+        compare(5, dut.arm, 1'b0, $realtime);
     endtask
 
     // Cases
@@ -355,7 +396,7 @@ module column_fsm_tb;
         int release_edge;
         strobe_time = cycle_time(3) + phase;
         release_edge = expect_publish(strobe_time, pixel, 1'b0);
-        idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0);
+        idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0, 0.0);
         fork
             fire(pixel, strobe_time - STROBE_DELAY);
         join_none
@@ -376,9 +417,10 @@ module column_fsm_tb;
         in_window = second_time < close;
         release_edge = expect_publish(strobe_time, first, in_window);
         if (in_window)
-            idle_edge = expect_release(release_edge, close + line_release, 1'b0);
+            idle_edge = expect_release(release_edge, close + line_release, 1'b0,
+                                       close + line_release);
         else
-            idle_edge = expect_release(release_edge, 0.0, 1'b1);
+            idle_edge = expect_release(release_edge, 0.0, 1'b1, 0.0);
         fire_pair(first, strobe_time - STROBE_DELAY, second, second_time);
     endtask
 
@@ -391,12 +433,46 @@ module column_fsm_tb;
         end
     endtask
 
-    // A pair whose lines are still both active when arm rises, then a lone
-    // event that must come out unflagged with its own address
+    // A pair whose lines are still both active when the pulse ends, so arm
+    // waits for them to clear, then a lone event that must come out unflagged
+    // with its own address
     task automatic pair_then_lone(input int first, input int second, input real phase,
                                   input int pixel, input real lone_phase);
         line_release = 6.5;
         pair(first, second, phase, 5.0, 1'b0);
+        line_release = LINE_RELEASE;
+        lone(pixel, lone_phase);
+    endtask
+
+    // The same pair with the second avalanche 0.3 ns before the window closes,
+    // after the pair-clear synchroniser last saw no clash
+    task automatic late_pair_then_lone(input int first, input int second, input real phase,
+                                       input int pixel, input real lone_phase);
+        line_release = 6.5;
+        pair(first, second, phase, -0.3, 1'b1);
+        line_release = LINE_RELEASE;
+        lone(pixel, lone_phase);
+    endtask
+
+    // A third pixel fires 0.5 ns after the pair's lines go idle, while arm
+    // still waits. Its strobe is ignored, and its lines are held until a
+    // retry from RELEASE, with no event. Then a lone event.
+    task automatic pair_then_waiting(input int first, input int second, input real phase,
+                                     input int waiting, input int pixel, input real lone_phase);
+        real strobe_time;
+        real clear_time;
+        int release_edge;
+        line_release = 6.5;
+        strobe_time = cycle_time(3) + phase;
+        clear_time = edge_time(close_edge(strobe_time)) + line_release;
+        release_edge = expect_publish(strobe_time, first, 1'b1);
+        idle_edge = expect_release(release_edge, 0.0, 1'b1, clear_time);
+        fork
+            fire(first, strobe_time - STROBE_DELAY);
+            fire(second, strobe_time - STROBE_DELAY + 5.0);
+            fire(waiting, clear_time + 0.5);
+        join_none
+        wait_edge(idle_edge + 4);
         line_release = LINE_RELEASE;
         lone(pixel, lone_phase);
     endtask
@@ -411,10 +487,10 @@ module column_fsm_tb;
         int idle;
         strobe_time = cycle_time(3) + phase;
         release_edge = expect_publish(strobe_time, first, 1'b0);
-        idle = expect_release(release_edge, lines_free(release_edge), 1'b0);
+        idle = expect_release(release_edge, lines_free(release_edge), 1'b0, 0.0);
         second_time = edge_time(release_edge) + offset;
         release_edge = expect_publish(second_time + STROBE_DELAY, second, 1'b0);
-        idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0);
+        idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0, 0.0);
         fire_pair(first, strobe_time - STROBE_DELAY, second, second_time);
     endtask
 
@@ -433,9 +509,9 @@ module column_fsm_tb;
         strobe_time = cycle_time(3) + phase;
         release_edge = expect_publish(strobe_time, first, 1'b0);
         second_time = edge_time(release_edge - RECHARGE_HALVES) + offset;
-        idle = expect_release(release_edge, lines_free(release_edge), 1'b0);
+        idle = expect_release(release_edge, lines_free(release_edge), 1'b0, 0.0);
         release_edge = expect_idle_retry(idle, second_time);
-        idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0);
+        idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0, 0.0);
         fire_pair(first, strobe_time - STROBE_DELAY, second, second_time);
         line_release = LINE_RELEASE;
     endtask
@@ -511,9 +587,15 @@ module column_fsm_tb;
         pair(4'b1010, 4'b0110, 1.2, 2.5, 1'b1);
         pair(4'b0100, 4'b1001, 2.2, 2.9, 1'b1);
 
-        // A pair still active when arm rises, then a lone event, on either edge
+        // A pair still active as the pulse ends, then a lone event, on either
+        // edge, with the clash early or just before the close, and with a
+        // strobe while arm waits
         pair_then_lone(4'b0011, 4'b1100, 0.5, 4'b0110, 2.5);
         pair_then_lone(4'b1001, 4'b0110, 2.5, 4'b1110, 0.5);
+        late_pair_then_lone(4'b0101, 4'b0100, 0.7, 4'b1011, 2.7);
+        late_pair_then_lone(4'b1110, 4'b0110, 2.7, 4'b0001, 0.7);
+        pair_then_waiting(4'b0010, 4'b1010, 0.5, 4'b0111, 4'b1100, 2.5);
+        pair_then_waiting(4'b1000, 4'b1001, 2.5, 4'b0100, 4'b0011, 0.5);
 
         // Photons in the recharge pulse are lost without an event, and a
         // strobe after the arming edge is published with its own address
@@ -559,6 +641,7 @@ module column_fsm_tb;
                 power_down(edge_time(collect_edge(strobe_time) + 2) + 1.0);
             end else begin
                 publish = expect_publish(strobe_time, 4'b0110 + state, 1'b0) - RECHARGE_HALVES;
+                if (state == 2) set_arm(publish + RECHARGE_HALVES, 1'b1);
                 power_down(edge_time(publish + (state == 1 ? 1 : RECHARGE_HALVES)) + 1.0);
             end
             wake_and_fire(4'b1100 + state);
@@ -572,10 +655,10 @@ module column_fsm_tb;
         wait_edge(edge_count + 8);
         $display("checks = %0d", checks);
         $display("events = %0d seen, %0d expected", events_seen, events_expected);
-        for (int i = 0; i < 5; i++)
+        for (int i = 0; i < 6; i++)
             $display("mismatches %s = %0d", signal_names[i], mismatches[i]);
         $display("bench faults = %0d", bench_faults);
-        $display("failures = %0d", mismatches[0] + mismatches[1] + mismatches[2] + mismatches[3] + mismatches[4] + bench_faults);
+        $display("failures = %0d", mismatch_total() + bench_faults);
         $finish;
     end
 

@@ -184,19 +184,24 @@ fast, and they agree event by event in time, address and flag.
 first by a rising edge closes its window on the third rising edge after COLLECT
 is entered, and one caught first by a falling edge on the falling edge after
 that, so every window ends 10 half cycles (20 ns) after the edge that caught
-the strobe. The event, the address, the flag and the one-cycle `nrech` pulse
-then leave on that edge's polarity. Each of these outputs joins one rising and
-one falling flop in a single gate, and the two never change on the same edge,
-so the gate cannot glitch. The collision flag is set only by a clash that rises
-while armed, so a pair whose lines are still active when `arm` rises leaves the
-next event unflagged.
+the strobe. The one-cycle `nrech` pulse and the disarming of `arm` start and end
+on that edge's polarity, each from one rising and one falling flop joined in a
+NOR that cannot glitch. `addr`, `collision` and `event_o` leave straight from
+rising-edge flops, so a window that closes on a falling edge publishes half a
+cycle later. After a flagged event, and after a wake-up, `arm` comes back only
+once the two-stage synchroniser `clear_sync` has seen no pair with both rails
+active. The chain is held at zero through RECHARGE, so a clash just before the
+window closes cannot leave a stale "clear" in it. Otherwise `arm` rises as the
+pulse ends.
 
 `verif/column_fsm_tb.sv` checks `column_fsm` against a reference model of its
 sequences, counted in half cycles: lone events at 18 clock phases and 1 ps
 either side of a rising and a falling edge, pairs inside and outside the
-collision window, 20 ns pairs at both ends of the window, a pair still active
-when `arm` rises followed by a lone event, photons in the recharge pulse and
-just after release, `pd` in every state, the wake-up and the SETTLE time-out.
+collision window, 20 ns pairs at both ends of the window, pairs still active
+as the pulse ends (with the clash early or 0.3 ns before the close, and with a
+strobe while `arm` waits) followed by a lone event, photons in the recharge
+pulse and just after release, `pd` in every state, the wake-up and the SETTLE
+time-out. It checks `arm` as well as the outputs on every clock edge.
 `verif/column_fsm_reset_tb.sv` applies reset with every input unknown and then
 random, and counts unknown outputs after release. `flow/flow.sh` takes
 `column_fsm` through the kit's stock OpenROAD flow with slow and fast Liberty,
@@ -206,12 +211,26 @@ checks each output against the clock edge that launched it, with the reasons
 written beside each exception. The flow's report gives the half-cycle paths
 between the two edges a slack of their own, and a report without it fails.
 
-On this logic the bench makes 11355 checks with 0 failures and 65 events, and
-the reset test finds 0 unknown outputs. The flow routes with 0 violations, and
-its half-cycle paths meet with 0.245 ns at slow, but the worst setup slack at
-slow is -0.0097 ns, on an address output through its XOR
-(see the note "Output gate against the 1 ns output budget"), so the flow row is missed. Hold is met
-with 0.123 ns at fast.
+On this logic the bench makes 15198 checks with 0 failures and 73 events, and
+the reset test finds 0 unknown outputs. Each of ten deliberate faults in a copy
+of the RTL was run through the bench, and nine make it fail (from 12 to 351
+failures), among them dropping the hold of `clear_sync` in RECHARGE (145). The
+tenth, the old clash gate without `arm`, passes, because the two gates differ
+only when `arm` rises over an active pair, and no case reaches that.
+The flow (`flow/flow.sh`, 108 s of CPU user time) routes with 0 violations and
+meets at both corners:
+
+| slack | slow | fast |
+|---|---|---|
+| setup, every path | 0.089 ns | 0.423 ns |
+| hold, every path | 0.286 ns | 0.120 ns |
+| setup, half-cycle paths | 0.089 ns | 1.223 ns |
+| hold, half-cycle paths | 2.494 ns | 2.200 ns |
+
+The worst setup path at slow is the half-cycle one from the falling strobe
+chain to the rising pulse flop. The rising-edge outputs meet the 1 ns output
+budget with 0.67 ns at slow (see the note "Output gate against the 1 ns
+output budget").
 
 ### Crossings
 

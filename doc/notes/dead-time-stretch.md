@@ -76,8 +76,8 @@ The faster shifter path (1.8 ns falling and 2.0 ns rising at slow) is the next s
 
 ## In the RTL
 
-`column_fsm` now has this logic. A strobe caught first on a rising edge enters COLLECT four half cycles later and publishes on the third rising edge after that (COLLECT counts to 2). One caught first on a falling edge enters COLLECT on the rising edge three half cycles later, and the bit `falling_close` moves the event, the address, the flag, `arm` and the one-cycle `nrech` pulse onto falling-edge flops, so they follow the state register half a cycle late. Each output joins its rising and falling flop in one gate (NOR for `nrech` and `arm`, OR for the event, XOR for the address and the flag), and the two flops never change on the same edge. For eight strobe phases on pixel 0, among them 1 ps either side of a rising and a falling edge, the model's `halves10_pulse1_rising` at slow closes the window on the same edge as the logic bench's reference, which the RTL passes.
+`column_fsm` now has this logic. A strobe caught first on a rising edge enters COLLECT four half cycles later and closes the window on the third rising edge after that (COLLECT counts to 2). One caught first on a falling edge enters COLLECT on the rising edge three half cycles later, and the bit `falling_close` moves `arm` and the one-cycle `nrech` pulse onto a falling-edge flop, so they follow the state register half a cycle late. `nrech` and `arm` each join a rising and a falling flop in a NOR, and the two flops never change on the same edge. The address, the flag and `event_o` come from rising-edge flops only. A falling-edge close captures the address and the flag at that edge and publishes them on the next rising edge, half a cycle after `nrech` falls (note "Output gate against the 1 ns output budget").
 
-The slow pattern on the new RTL (`signoff sim signoff/moorbus.toml pattern --corner slow`) gives 0 errors, 18 events from 20 avalanches and 30.77 ns of dead time against 40.3 ns before, and the model's 30.85 ns. The pair margin at the worst phase is 1.45 ns. The arming margin row prints -4.53 ns, because `moorbus/post.py` counts it to the last rising edge before `nrech` rises, while the pair that closes on a falling edge arms on the falling edge 2 ns later. Counted to the edge that arms, the two pairs give -2.53 and -2.32 ns (the model gives -2.50 ns), and neither lone event after them came out flagged. With the rising-clash rule a negative arming margin is expected, so the row must either count the arming edge of either polarity and accept a negative value, or be replaced by a check that the lone event after each pair is unflagged, which the function row already makes.
+The rising-clash rule is gone. Arming follows the DR18 option that the model calls `halves10_pulse1_clear`. The clash gate is `arm & |(a & ab)` again, with the flag flop cleared while disarmed. After an event published with its flag set, `arm` comes back only once `clear_sync`, two stages on the rising edge sampling that no pair has both rails active, shows it. The chain is held at zero while the state or the next state is RECHARGE, so a clash just before the window closes cannot leave a stale "clear" in it. While it waits, the machine stays in RELEASE disarmed, ignores strobes and retries as usual. After an unflagged event, and after the retries that follow one, `arm` rises as the pulse ends. A wake-up counts as flagged (note "SETTLE time-out flagged the next event").
 
-The model still reads the counts of COLLECT and RECHARGE from the RTL and takes its `today` configuration from them, so it now reads 3 and 1 cycles with a rising-edge synchroniser only, which is no column that exists. In the worktree run of `python3 -m pytest tests`, 18 tests of the model and the datasheet plots fail for that reason (282 pass). They stay failing until the model reads the falling-edge path from the RTL.
+The bench checks `arm` itself on every edge against the same arming rule as the model, including a pair whose second avalanche comes 0.3 ns before the window closes and a strobe while `arm` waits, on both edge polarities. It passes, and so does the flow at slow and fast (figures in the README). The column benches have not been run on this logic. The pattern figures measured on the previous logic (30.77 ns of dead time at slow, and an arming margin near -2.5 ns under the rising-clash rule) therefore no longer describe it. With `arm` waiting for the pair to clear, the arming margin row is expected to be positive again, but that needs the pattern run. The model must also read the falling-edge path and `clear_sync` from the RTL before its tests pass again.
