@@ -73,3 +73,11 @@ No configuration built on the plan's targets reaches 30 ns, so 30 ns is out of r
 In the RTL, IDLE and RELEASE go to COLLECT once either synchroniser's last stage is set, and the state machine keeps a bit that says whether only the falling chain had it. A strobe captured on a rising edge enters COLLECT 4 half cycles after capture and closes the window 6 half cycles later, on the third rising edge (COLLECT compares `count` with 2 instead of 3). A strobe captured on a falling edge enters one half cycle sooner and closes the window 7 half cycles later, on the falling edge after that third rising edge, so `arm`, `nrech` and `publish` need a falling-edge path selected by that bit. RECHARGE compares `count` with 0 instead of 1, and a pulse that began on a falling edge ends on one. The clash gate loses `arm` and the flag flop keeps its asynchronous clear on `arm` falling, so a pair already active when `arm` rises gives no edge. The model still reads today's counts from the RTL, so once the RTL changes, its falling-edge path must be read from the RTL as well.
 
 The faster shifter path (1.8 ns falling and 2.0 ns rising at slow) is the next step, and the flow must then be judged with both clock edges used.
+
+## In the RTL
+
+`column_fsm` now has this logic. A strobe caught first on a rising edge enters COLLECT four half cycles later and closes the window on the third rising edge after that (COLLECT counts to 2). One caught first on a falling edge enters COLLECT on the rising edge three half cycles later, and the bit `falling_close` moves `arm` and the one-cycle `nrech` pulse onto a falling-edge flop, so they follow the state register half a cycle late. `nrech` and `arm` each join a rising and a falling flop in a NOR, and the two flops never change on the same edge. The address, the flag and `event_o` come from rising-edge flops only. A falling-edge close captures the address and the flag at that edge and publishes them on the next rising edge, half a cycle after `nrech` falls (note "Output gate against the 1 ns output budget").
+
+The rising-clash rule is gone. Arming follows the DR18 option that the model calls `halves10_pulse1_clear`. The clash gate is `arm & |(a & ab)` again, with the flag flop cleared while disarmed. After an event published with its flag set, `arm` comes back only once `clear_sync`, two stages on the rising edge sampling that no pair has both rails active, shows it. The chain is held at zero while the state or the next state is RECHARGE, so a clash just before the window closes cannot leave a stale "clear" in it. While it waits, the machine stays in RELEASE disarmed, ignores strobes and retries as usual. After an unflagged event, and after the retries that follow one, `arm` rises as the pulse ends. A wake-up counts as flagged (note "SETTLE time-out flagged the next event").
+
+The bench checks `arm` itself on every edge against the same arming rule as the model, including a pair whose second avalanche comes 0.3 ns before the window closes and a strobe while `arm` waits, on both edge polarities. It passes, and so does the flow at slow and fast (figures in the README). The column benches have not been run on this logic. The pattern figures measured on the previous logic (30.77 ns of dead time at slow, and an arming margin near -2.5 ns under the rising-clash rule) therefore no longer describe it. With `arm` waiting for the pair to clear, the arming margin row is expected to be positive again, but that needs the pattern run. The model must also read the falling-edge path and `clear_sync` from the RTL before its tests pass again.
