@@ -60,16 +60,35 @@ def test_cycles_from_rtl():
 
 
 def test_cycles_follow_the_rtl_text(tmp_path):
-    text = model.RTL.read_text().replace("if (count == 4'd3)         next = RECHARGE;\n            RECHARGE",
+    text = model.RTL.read_text().replace("if (count == 4'd2)         next = RECHARGE;\n            RECHARGE",
                                          "if (count == 4'd5)         next = RECHARGE;\n            RECHARGE")
     assert "4'd5" in text
     rtl = tmp_path / "column_fsm.sv"
     rtl.write_text(text)
-    assert model.read_cycles(rtl).collect == 6
+    cycles = model.read_cycles(rtl)
+    assert (cycles.collect, cycles.window_halves) == (6, 2 * (cycles.sync_depth + 6))
+
+
+def test_cycles_of_both_designs():
+    """The RTL as built closes its window on either edge; the full-cycle design on rising edges only."""
+    built = model.read_cycles()
+    assert (built.falling_sync, built.window_halves, built.recharge, built.arming) == (True, 10, 1, "clear")
+    assert (C.falling_sync, C.window_halves, C.recharge, C.arming) == (False, None, 2, "entry")
+    assert (C.collect, C.sync_depth) == (4, 2)
+
+
+def test_rising_clash_gate_is_read(tmp_path):
+    text = FULL_CYCLE_RTL.read_text().replace("assign clash = arm & |(a & ab);", "assign clash = |(a & ab);")
+    rtl = tmp_path / "column_fsm.sv"
+    rtl.write_text(text)
+    assert model.read_cycles(rtl).arming == "rising"
 
 
 @pytest.mark.parametrize("old, new", [
-    ("if (count == 4'd1)         next = RELEASE;", "next = RELEASE;"),
+    ("if (count == 4'd0)         next = RELEASE;", "next = RELEASE;"),
+    ("always_ff @(negedge clk", "always_ff @(posedge clk"),
+    ("logic [1:0] clear_sync;", "logic [2:0] clear_sync;"),
+    ("assign clash", "assign other"),
     ("logic [1:0] strobe_sync;", "logic strobe_sync;"),
     ("logic [1:0] idle_sync;", "logic [2:0] idle_sync;"),
     ("case (state)", "unique case (state_q)"),
@@ -400,10 +419,11 @@ def test_run_prints_figures(capsys):
     assert model.main(["run", "--parameters", str(PARAMETER_FILE), "--arrivals", str(ARRIVAL_FILE)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
     assert set(figures) == {"detected", "dead_ns"}
-    result = model.simulate(model.load_arrivals(ARRIVAL_FILE), P, C)
+    built = model.read_cycles()
+    result = model.simulate(model.load_arrivals(ARRIVAL_FILE), P, built)
     assert int(figures["detected"]) == len(result.events)
     assert 0 < len(result.events) < 40
-    assert float(figures["dead_ns"]) == pytest.approx(model.dead_time(P, C), abs=1e-3)
+    assert float(figures["dead_ns"]) == pytest.approx(model.dead_time(P, built), abs=1e-3)
 
 
 def test_run_fails_on_missing_file(tmp_path, capsys):
