@@ -5,8 +5,8 @@ Moorbus modes: photons at awkward moments of the event cycle
 .include $ROOT/benches/lib/column_logic.spice
 
 .param settle_photon = 45n
-.param recharge_photon = 332n
-.param release_photon = 539n
+.param recharge_photon = 325.6n
+.param release_photon = 533n
 .param pd_collect = 718n
 
 * Supplies
@@ -32,8 +32,10 @@ xlogic strobe out a0 a1 a2 a3 ab0 ab1 ab2 ab3 pd rst_n nrech addr0 addr1 addr2 a
 * Avalanches
 * The windows of moorbus.post.MODES follow these times.
 * SETTLE: 1010 after the lines are up and before ready.
-* Recharge pulse: 0011, then 1001 while nrech_h is low.
-* Release: 0101, then 1100 once nrech_h is back and the lines are up.
+* Recharge pulse: 0011, then 1001 while nrech_h is low, 1.6 ns after the edge
+* that starts the one-cycle pulse. A photon in its last 2 ns strobes after
+* the pulse and is published, so this one comes early in it.
+* Release: 0101, then 1100 3 ns after nrech_h is back and the lines are up.
 * pd during COLLECT: 0110, pd rises in its collision window and falls at 1000 ns, then 1001 alone.
 * Train: 1010 every 5 ns from 1400 ns to 1700 ns, then 0001 and 1110 alone.
 vsettle settle 0 pwl(0 0 {settle_photon} 0 {settle_photon + 0.05n} 1 {settle_photon + 0.25n} 1 {settle_photon + 0.3n} 0)
