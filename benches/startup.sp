@@ -115,7 +115,12 @@ alter @vpd[pwl] = [ 0 $vdd_level 5n $vdd_level 5.1n 0 ]
 alter @vpd_bias[pwl] = [ 0 $vdd_level 5n $vdd_level 5.1n 0 ]
 alter @vnrech_gate[pwl] = [ 0 1 100n 1 100.1n 0 108n 0 108.1n 1 ]
 alter @vtrigger10[pwl] = [ 0 0 304n 0 304.05n 1 304.25n 1 304.3n 0 ]
+* About 20 ns after VDD is gone MLP has lifted xb far enough that both
+* shifters flip, and at slow gear lost its time step in that flip. A tighter
+* truncation-error bound on this run alone carries it through.
+option trtol=1
 tran 1n 700n
+option trtol=7
 let nrech_h_far = v(xcol.nrech_h)
 wrdata startup_drop.txt v(vdd) v(vddh) v(trigger10) v(spad10) nrech_h_far
 

@@ -19,14 +19,16 @@ METAL1_LABEL, METAL2_LABEL = layout.layer(8, 25), layout.layer(10, 25)
 # between them holds the gate contacts and one metal2 track for each signal.
 PMOS_Y = 4200
 IN_Y, INB_Y, XA_Y, XB_Y, XC_Y = 1000, 1600, 2200, 2800, 3400
+XD_Y = XB_Y
 NMOS_GATE_Y, PMOS_GATE_Y = 260, PMOS_Y - 260
 VSS_Y, RAIL_Y = -11900, 25600
 
-# Columns in nm: LV inverter, MK, the pair about CENTRE, then the driver with MLP
-# standing upright between its two stages.
+# Columns in nm: LV inverter, MK, the pair about CENTRE, MLP upright, then the
+# three driver stages. xd shares the xb height, to the right of MLP.
 LV_X, MK_X, PAIR_X, CENTRE = 0, 3000, 6000, 7430
-DRIVER1_X, MLP_X, DRIVER2_X = 9600, 11700, 12500
-RIGHT = 14300
+MLP_X = 10400
+DRIVER1_X, DRIVER2_X, DRIVER3_X = 11200, 13300, 15400
+RIGHT = 17200
 
 
 def box(layer, x1, y1, x2, y2):
@@ -99,15 +101,13 @@ wire(MK_X + 1340, NMOS_GATE_Y, XB_Y)
 box(METAL1, MK_X + 2450, -100, PAIR_X + 230, 200)
 wire(MK_X + 150, VSS_Y + 500, -300)
 
-# Cross-coupled pair, mirrored about CENTRE, drains outside and sources inside.
-# MP2 is wider than MP1 on purpose, since it sets the power-up state, so the
-# pmos pair mirrors in place and wiring but not in width.
-for side, pmos_w in ((1, "0.8u"), (-1, "1u")):
+# Cross-coupled pair, mirrored about CENTRE, drains outside and sources inside
+for side in (1, -1):
     def at(x):
         return x if side > 0 else mirrored(x)
 
     place("nmosHV", {"w": "10u", "l": "0.45u", "ng": "1"}, at(PAIR_X), -10000, mirror=side < 0)
-    place("pmosHV", {"w": pmos_w, "l": "0.6u", "ng": "1"}, at(PAIR_X), PMOS_Y, mirror=side < 0)
+    place("pmosHV", {"w": "0.8u", "l": "0.6u", "ng": "1"}, at(PAIR_X), PMOS_Y, mirror=side < 0)
     box(POLY, at(PAIR_X + 340), 100, at(PAIR_X + 790), 420)
     contact(at(PAIR_X + 565), NMOS_GATE_Y)
     box(POLY, at(PAIR_X + 340), PMOS_Y - 420, at(PAIR_X + 940), PMOS_Y - 100)
@@ -123,7 +123,7 @@ wire(PAIR_X + 640, XB_Y, PMOS_GATE_Y)
 wire(mirrored(PAIR_X + 640), XA_Y, PMOS_GATE_Y)
 
 # Driver, each stage with its gates joined through the channel
-for x, nmos_w, pmos_w in ((DRIVER1_X, "2u", "6u"), (DRIVER2_X, "10u", "20u")):
+for x, nmos_w, pmos_w in ((DRIVER1_X, "1u", "3u"), (DRIVER2_X, "4u", "3u"), (DRIVER3_X, "10u", "20u")):
     nmos_height = int(float(nmos_w[:-1]) * 1000)
     pmos_height = int(float(pmos_w[:-1]) * 1000)
     place("nmosHV", {"w": nmos_w, "l": "0.45u", "ng": "1"}, x, -nmos_height)
@@ -132,9 +132,10 @@ for x, nmos_w, pmos_w in ((DRIVER1_X, "2u", "6u"), (DRIVER2_X, "10u", "20u")):
     wire(x + 980, -nmos_height, PMOS_Y + pmos_height)
     wire(x + 150, VSS_Y + 500, -nmos_height)
     wire(x + 150, PMOS_Y + pmos_height, RAIL_Y + 100)
-gate_via(DRIVER1_X + 565, XB_Y)
-gate_via(DRIVER2_X + 565, XC_Y)
-top.shapes(METAL1_LABEL).insert(pya.Text("out_h", DRIVER2_X + 980, 2000))
+gate_via(DRIVER1_X + 565, XA_Y)
+gate_via(DRIVER2_X + 565, XD_Y)
+gate_via(DRIVER3_X + 565, XC_Y)
+top.shapes(METAL1_LABEL).insert(pya.Text("out_h", DRIVER3_X + 980, 2000))
 
 # MLP upright: drain at its foot on xb, source at its head on vddh, gate
 # contact on a pad to its right, tied down to vss.
@@ -149,8 +150,10 @@ wire(MLP_X - 150, PMOS_Y + 20450, RAIL_Y + 100)
 track(IN_Y, LV_X + 265, PAIR_X + 565)
 track(INB_Y, LV_X + 660, mirrored(PAIR_X + 565))
 track(XA_Y, PAIR_X + 150, mirrored(PAIR_X + 640))
-track(XB_Y, MK_X + 1340, PAIR_X + 640, mirrored(PAIR_X + 150), DRIVER1_X + 565, MLP_X - 150)
-track(XC_Y, DRIVER1_X + 980, DRIVER2_X + 565)
+box(METAL2, mirrored(PAIR_X + 640), XA_Y - 140, DRIVER1_X + 565, XA_Y + 140)
+track(XB_Y, MK_X + 1340, PAIR_X + 640, mirrored(PAIR_X + 150), MLP_X - 150)
+track(XD_Y, DRIVER1_X + 980, DRIVER2_X + 565)
+track(XC_Y, DRIVER2_X + 980, DRIVER3_X + 565)
 top.shapes(METAL2_LABEL).insert(pya.Text("in", LV_X + 265, IN_Y))
 
 # Rails and ties: vddh over the HV wells, vdd beside the LV pmos, vss along the bottom
