@@ -102,7 +102,11 @@ wrdata startup_fast.txt v(vdd) v(vddh) i(vvdd) i(vvddh) ipu idl v(trigger10) v(s
 alter @vvdd[pwl] = [ 0 0 4u 0 5u $vdd_level ]
 alter @vvddh[pwl] = [ 0 0 1u $vddh_level ]
 alter @vtrigger10[pwl] = [ 0 0 2u 0 2.00005u 1 2.00025u 1 2.0003u 0 ]
+* The shifters flip as VDD comes up, and at fast gear lost its time step
+* there, as in the run below where VDD falls.
+option trtol=1
 tran 5n 6u
+option trtol=7
 let nrech_h_far = v(xcol.nrech_h)
 wrdata startup_vddh.txt v(vdd) v(vddh) i(vvdd) i(vvddh) v(trigger10) v(spad10) nrech_h_far
 
@@ -117,7 +121,7 @@ alter @vnrech_gate[pwl] = [ 0 1 100n 1 100.1n 0 108n 0 108.1n 1 ]
 alter @vtrigger10[pwl] = [ 0 0 304n 0 304.05n 1 304.25n 1 304.3n 0 ]
 * About 20 ns after VDD is gone MLP has lifted xb far enough that both
 * shifters flip, and at slow gear lost its time step in that flip. A tighter
-* truncation-error bound on this run alone carries it through.
+* truncation-error bound on these two runs carries them through.
 option trtol=1
 tran 1n 700n
 option trtol=7
