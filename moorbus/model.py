@@ -255,7 +255,8 @@ def read_cycles(rtl_path=RTL):
     gate = re.search(r"assign\s+clash\s*=\s*([^;]*);", text)
     if not gate:
         raise ModelError("no clash gate in the RTL")
-    arming = "clear" if clear else ("entry" if re.search(r"\barm\b", gate.group(1)) else "rising")
+    armed_gate = re.search(r"\barm\b", gate.group(1)) is not None
+    arming = ("clear" if armed_gate else "clear_rising") if clear else ("entry" if armed_gate else "rising")
 
     collect = count_to(state_branch(case, COLLECT), COLLECT, RECHARGE)
     depth = depths["strobe_sync"]
@@ -275,7 +276,9 @@ def read_cycles(rtl_path=RTL):
 
 # Configurations
 
-ARMING_RULES = ("entry", "rising", "clear")
+ARMING_RULES = ("entry", "rising", "clear", "clear_rising")
+RISING_CLASH = ("rising", "clear_rising")
+WAIT_FOR_CLEAR = ("clear", "clear_rising")
 DELAYS = ("nrech_fall_ns", "nrech_rise_ns", "rearm_ns", "idle_ns", "lines_ns", "hold_ns")
 
 
@@ -287,8 +290,9 @@ class Configuration:
     collision window closes window_halves half cycles after the first edge of either
     polarity that captures the strobe flag. arming "entry" arms the clash gate on entry
     to RELEASE, as today, "rising" sets the flag only on a clash that rises while armed,
-    and "clear" arms again after a flagged event only once a synchroniser, held while the
-    recharge pulse lasts, has seen no pair with both rails active.
+    "clear" arms again after a flagged event only once a synchroniser, held while the
+    recharge pulse lasts, has seen no pair with both rails active, and "clear_rising" does
+    both.
     """
     name: str = "rtl"
     falling_sync: bool = None
@@ -473,7 +477,7 @@ class Column:
             self.holders[line].add(id(firing))
         if self.pairs_active() and not before:
             self.clashes.append(now)
-        if self.clash() and (self.c.arming != "rising" or not before):
+        if self.clash() and (self.c.arming not in RISING_CLASH or not before):
             self.collision_flag = True
 
     def strobe_rises(self, now, firing):
@@ -610,7 +614,7 @@ class Column:
         arm = next_ in ARMED_STATES
         if clear_seen is None:
             clear_seen = self.clear_sync[-1]
-        if self.c.arming == "clear" and arm and not self.arm and self.flagged and not clear_seen:
+        if self.c.arming in WAIT_FOR_CLEAR and arm and not self.arm and self.flagged and not clear_seen:
             arm = False
         if self.arm and not arm:
             self.strobe_flag = False
@@ -618,7 +622,7 @@ class Column:
         if arm and not self.arm:
             self.arm_rises.append(edge)
         self.arm = arm
-        if self.c.arming != "rising" and self.clash():
+        if self.c.arming not in RISING_CLASH and self.clash():
             self.collision_flag = True
 
     def quiet(self):
@@ -831,7 +835,7 @@ def taken(configuration, figures, cycles):
     if "slow" not in figures:
         raise ModelError("the choice needs the slow corner")
     rule = configuration.arming or cycles.arming
-    arming = rule == "rising" or all(f.arm_margin_ns >= ARM_MARGIN_NS for f in figures.values())
+    arming = rule in RISING_CLASH or all(f.arm_margin_ns >= ARM_MARGIN_NS for f in figures.values())
     return (figures["slow"].dead_ns <= STRETCH_NS and arming
             and all(f.pair_margin_ns >= PAIR_MARGIN_NS and f.lone_flagged == 0 for f in figures.values()))
 

@@ -1,13 +1,13 @@
 `timescale 1ns / 1ps
 
 // The first strobe after the column is armed latches the dual-rail address,
-// and any pair clash while armed sets the collision flag. The strobe is
-// synchronised on both clock edges, so the window closes 10 half cycles after
-// the first edge that caught it, and that edge's polarity also starts and ends
-// the one-cycle nrech pulse. After a flagged event arm waits until clear_sync
-// sees no pair with both rails active. A column that stays busy without a
-// strobe is cleared by further recharge pulses, and pd sends every state to
-// SLEEP at once.
+// and any pair clash that rises while armed sets the collision flag. The
+// strobe is synchronised on both clock edges, so the window closes 10 half
+// cycles after the first edge that caught it, and that edge's polarity also
+// starts and ends the one-cycle nrech pulse. After a flagged event arm waits
+// until clear_sync sees no pair with both rails active. A column that stays
+// busy without a strobe is cleared by further recharge pulses, and pd sends
+// every state to SLEEP at once.
 module column_fsm (
     input  logic       clk,
     input  logic       rst_n,
@@ -73,11 +73,14 @@ module column_fsm (
 
     // Collision flag
     // The flop is held clear while disarmed and sampled once as nrech falls,
-    // so a second avalanche counts right up to that edge.
+    // so a second avalanche counts right up to that edge. The clash is not
+    // gated by arm: a pair already active when arm rises gives no edge, which
+    // covers a photon that lands after the window of an unflagged event and
+    // still holds its rails as the pulse ends.
     logic clash;
     logic collision_flag;
 
-    assign clash = arm & |(a & ab);
+    assign clash = |(a & ab);
 
     always_ff @(posedge clash or negedge arm)
         if (!arm) collision_flag <= 1'b0;

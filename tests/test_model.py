@@ -72,7 +72,7 @@ def test_cycles_follow_the_rtl_text(tmp_path):
 def test_cycles_of_both_designs():
     """The RTL as built closes its window on either edge; the full-cycle design on rising edges only."""
     built = model.read_cycles()
-    assert (built.falling_sync, built.window_halves, built.recharge, built.arming) == (True, 10, 1, "clear")
+    assert (built.falling_sync, built.window_halves, built.recharge, built.arming) == (True, 10, 1, "clear_rising")
     assert (C.falling_sync, C.window_halves, C.recharge, C.arming) == (False, None, 2, "entry")
     assert (C.collect, C.sync_depth) == (4, 2)
 
@@ -532,6 +532,21 @@ def test_clear_arming_margin_positive(offset):
     for first, second in ((0, 15), (15, 0)):
         pair, arming, wrong = model.pair_then_lone(quiet, C, CLEAR, strobe, first, second)
         assert arming >= P.clock_period_ns and not wrong
+
+
+@pytest.mark.parametrize("arming, flagged", [("clear", True), ("clear_rising", False)])
+def test_clash_up_before_arm_after_an_unflagged_event(arming, flagged):
+    """A photon 0.5 ns after the window closes is re-armed by the same pulse, but its rails
+    still clash with the first pixel's as arm rises. Only a rising clash keeps the next
+    lone event clean."""
+    t, _ = lone_start()
+    configuration = replace(CLEAR, arming=arming)
+    first = model.simulate([photon(t, 3)], P, C, configuration=configuration)
+    close = first.pulses[0].start_ns
+    assert first.pulses[0].end_ns < close + P.nrech_fall_ns + P.idle_ns
+    result = model.simulate([photon(t, 3), photon(close + 0.5, 12), photon(t + 80.0, 5)], P, C,
+                            configuration=configuration)
+    assert [(e.address, e.collision) for e in result.events] == [(3, False), (5, flagged)]
 
 
 def test_today_arming_margin():

@@ -454,6 +454,35 @@ module column_fsm_tb;
         lone(pixel, lone_phase);
     endtask
 
+    // A photon 0.5 ns after the window of an unflagged event closes, re-armed
+    // by the same pulse as in the column, where nrech_h falls about 2 ns after
+    // the edge. Its rails clash with the first pixel's until both lines free,
+    // after arm has come back. A clash that was up before arm sets no flag,
+    // so the next lone event comes out unflagged with its own address.
+    task automatic after_close_then_lone(input int first, input int second, input real phase,
+                                         input int pixel, input real lone_phase);
+        real strobe_time;
+        real close;
+        int release_edge;
+        line_release = 6.5;
+        strobe_time = cycle_time(3) + phase;
+        close = edge_time(close_edge(strobe_time));
+        release_edge = expect_publish(strobe_time, first, 1'b0);
+        idle_edge = expect_release(release_edge, close + line_release, 1'b0, 0.0);
+        fork
+            fire(first, strobe_time - STROBE_DELAY);
+            begin
+                wait_until(close + 0.5);
+                fired[second] = 1'b1;
+                wait_until(close + line_release);
+                fired[second] = 1'b0;
+            end
+        join_none
+        wait_edge(idle_edge + 4);
+        line_release = LINE_RELEASE;
+        lone(pixel, lone_phase);
+    endtask
+
     // A third pixel fires 0.5 ns after the pair's lines go idle, while arm
     // still waits. Its strobe is ignored, and its lines are held until a
     // retry from RELEASE, with no event. Then a lone event.
@@ -594,6 +623,8 @@ module column_fsm_tb;
         pair_then_lone(4'b1001, 4'b0110, 2.5, 4'b1110, 0.5);
         late_pair_then_lone(4'b0101, 4'b0100, 0.7, 4'b1011, 2.7);
         late_pair_then_lone(4'b1110, 4'b0110, 2.7, 4'b0001, 0.7);
+        after_close_then_lone(4'b0011, 4'b1001, 0.5, 4'b0101, 2.5);
+        after_close_then_lone(4'b1100, 4'b0110, 2.5, 4'b1010, 0.5);
         pair_then_waiting(4'b0010, 4'b1010, 0.5, 4'b0111, 4'b1100, 2.5);
         pair_then_waiting(4'b1000, 4'b1001, 2.5, 4'b0100, 4'b0011, 0.5);
 

@@ -1,4 +1,4 @@
-# Three-stage driver from xa stops the startup run
+# Three-stage driver from xa stopped the start-up runs
 
 To speed up the rising edge of `nrech_h` we drove the output from `xa` instead of `xb`, through three HV inverters (`xa` to `xd`, `xd` to `xc`, `xc` to `out_h`). On the rising edge `out_h` then waits only for MN1 to pull `xa` down, and no longer for MP2 to lift `xb`. `xb` keeps only MP1, MK and MLP as its load, and `out_h` still goes high without VDD because MK takes `xa` down once MLP has lifted `xb`.
 
@@ -33,6 +33,8 @@ Single `signoff sim signoff/moorbus.toml` runs on the merged extractions, one ng
 | `power` | typ | active power | about 0.27 mW | 0.250 mW | 28 |
 | `startup` | slow | every row | met (`nrech_h` without VDD at 0.9996 of VDDH) | not measured | 60 |
 
-The startup run stopped in its fourth transient, where VDD falls during a recharge pulse. Ngspice reported "Timestep too small" at 121 ns, on node `pd`, the input of the shifter that makes `pd_h`. With the earlier shifter the same deck in the same tree passed every row (`nrech_h` without VDD at 0.9996 of VDDH, re-arming without VDD 113 ns, bias start-up 202 ns). The cause is not known yet. It can be the known numerical fragility of this deck at that point, or a real problem of the new chain while VDD falls, because `xa` is now released by the LV side before MK holds it.
+The start-up bench then stopped with "Timestep too small" on node `pd` in two of its runs: at slow in the run where VDD falls during a recharge pulse (121 ns, about 17 ns after VDD was gone), and later at fast in the run with VDDH up first (4.58 us, as VDD came up). Both are the moment when the shifters flip with one supply missing. Without VDD, MLP lifts `xb` over about 20 ns until MK pulls `xa` down and the three inverters take `out_h` high. With VDD coming up, MN1 and MN2 take the pair over.
 
-The change was not taken, because it loses a met row. The next step is to save `xa`, `xb`, `xd` and `xc` of both shifters through the VDD fall and find which node collapses the time step.
+The flip itself is clean. The slow run where VDD falls, repeated alone with trapezoidal integration at reltol=1e-4, with gear at reltol=1e-3, and with gear at 1e-4 and trtol=1, went through in every case. The trapezoidal run shows `xa` falling and `pd_h` and `nrech_h` reaching VDDH 2 to 4 ns after the point where gear stopped. The earlier shifter flipped more slowly and never hit this.
+
+The deck keeps gear at reltol=1e-4, because the looser settings lost the time step elsewhere or moved the bias start-up figure (see the note on the CI CPU budget). It sets trtol=1 for those two runs alone and puts it back to 7 after them, so the other runs keep their steps. At typ, slow and fast the whole deck then took 76, 79 and 82 s of CPU and met every row, and the three-stage shifter was taken.
