@@ -281,11 +281,11 @@ With the specification built, the plan gained its sections on drawing the
 pixel array, the bias and the level shifters, and on the timing of the
 collision window for the 30 ns stretch row. One more review worked cases
 through them by hand, with the measured figures of the column to hand, and
-added DR17 to DR21. DR18, DR20 and DR21 bear on the drawing and are covered
-now. DR17 and DR19 bear on the dead-time work, which has not been started, so
-their last column is what stands today. Every figure here comes from the
-clean-clone ``.ci/run`` of commit 6161813 with the whole column extracted (capacitance
-only), unless it names another run.
+added DR17 to DR21. DR18, DR20 and DR21 were first covered with the drawing,
+and DR17 and DR19 with the dead-time work, which also changed the arming and
+the pull-up current. Every figure here comes from the clean-clone ``.ci/run``
+of commit 62b21c1 with the whole column extracted (capacitance only), unless
+it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -304,9 +304,14 @@ only), unless it names another run.
      - Breaks the pair row at fast, or misses 30 ns
      - The model chooses the half-cycle count for a pair margin of 1 ns at
        every corner and phase, and 30 ns is stated as the best case.
-     - Not built yet. The full-cycle window of today holds the row
-       ``collision_margin`` at 5.3, 5.4 and 5.3 ns at the worst phase (typ, slow,
-       fast), and the stretch row stays in ``signoff/pending``.
+     - ``python3 -m moorbus.model sweep`` tried 9 to 12 half cycles: 9 leaves
+       the pair unflagged at every corner, 10 keeps 1.29 ns at fast, the worst
+       corner. ``column_fsm`` closes the window 10 half cycles after the first
+       edge of either polarity that catches the strobe. ``pattern``:
+       ``collision_margin`` 3.30, 1.45 and 3.28 ns (typ, slow, fast) at the
+       worst phase, and the dead time 29.6, 29.8 and 29.5 ns, so the 30 ns
+       stretch row is met. The model's sweep on the run's parameters gives a
+       pair margin of 1.30, 1.46 and 1.29 ns over 40 phases.
    * - DR18
      - A pair, then a lone event. ``arm`` rises on entry to RELEASE, and a
        pair whose rails both still read active then sets the collision flag
@@ -318,13 +323,14 @@ only), unless it names another run.
        last receiver output of the pair falling to the edge that arms the
        logic, held to 0.5 ns or more by the project row ``arm_margin``. The
        logic is mended only if the drawn lines shorten that margin.
-     - ``pattern`` at every corner: ``arm_margin`` 2.55, 1.47 and 3.06 ns (typ, slow,
-       fast), and both lone events after the pairs were published unflagged.
-       With the estimated line loads, before the array was drawn, a
-       ``signoff sim`` of the pattern at slow gave 0.42 ns, short of the
-       row. The drawn lines carry about 37 fF of wiring against the 90 fF
-       estimate, the pair's lines come back sooner, and the margin grew, so
-       the logic was left as it is and no logic bench case was added.
+     - With the one-cycle pulse the margin went negative, as foreseen. After
+       a flagged event ``arm`` now waits until a two-flop synchroniser, held
+       through the pulse, sees no pair with both rails active, and only a
+       clash that rises while armed sets the flag. ``pattern`` at every
+       corner: ``arm_margin`` 9.30, 8.64 and 9.68 ns (typ, slow, fast), both
+       lone events after the pairs unflagged. The logic bench has pairs
+       followed by a lone event on both clock edges, a clash 0.3 ns before
+       the close, and a photon just after the window of an unflagged event.
    * - DR19
      - Closing edge to ``nrech_h``. The 1.8 ns target leaves 0.8 ns for the
        kit cells, the shifter and the line, which take 1.6 ns, and the rise
@@ -333,11 +339,15 @@ only), unless it names another run.
      - The shifter's block row is taken per edge, to 10% and 90% of VDDH,
        and the model prints ``nrech_rise_ns``.
      - ``signoff/level_shifter.toml``, extracted, loaded with sixteen pixel
-       gates and the extracted array's ``nrech_h`` wiring: worse edge
-       0.96, 1.50 and 0.88 ns (typ, slow, fast) against 2.0 ns. At slow the falling edge
-       alone is 1.5 ns, so the 0.8 ns falling path of the dead-time work
-       needs a stronger pair or first driver stage. ``model_timing`` prints
-       ``nrech_rise_ns`` at every corner.
+       gates and the extracted array's ``nrech_h`` wiring: falling 1.03, 1.31
+       and 0.92 ns against 1.5 ns, rising 0.43, 0.63 and 0.36 ns against
+       0.75 ns (typ, slow, fast). The shifter drives ``out_h`` from ``xa``
+       through three inverters, which trades the falling edge for the rising
+       one, because the rise sets the dead time at slow once the pulse is one
+       cycle. ``model_timing`` at slow: ``nrech_fall_ns`` 2.41 ns and
+       ``nrech_rise_ns`` 1.80 ns from the clock edge, 1 ns of each the
+       co-simulation's output delay, so the falling budget of 0.8 ns stays
+       missed and the rise is 0.8 ns past that delay.
    * - DR20
      - A short ``model_timing`` bench that held only the falling edges would
        not see the planted bias fault, whose weak pull-ups show only in the
@@ -347,11 +357,13 @@ only), unless it names another run.
        re-arming and line release) and then the model, and the fault aims
        at it. The ``model`` bench keeps the 40-arrival comparison with its
        own edge run.
-     - The ``[[fault]]`` ``bias_ipu_mirror_inverted``, now drawn into the
-       bias's layout as well as its sheet, failed ``model_dead_time`` at
-       every corner: 71.0, 73.9 and 68.4 ns (typ, slow, fast) against 40.0, 40.4 and 39.9 ns without
-       it. Its rerun took about 7 CPU minutes, against 39 when it
-       reran the 40-arrival column.
+     - The ``[[fault]]`` ``bias_ipu_mirror_inverted``, drawn into the bias's
+       layout as well as its sheet, moves the model's dead time to 49.6,
+       51.0 and 49.4 ns (typ, slow, fast) against 29.6, 30.0 and 29.4 ns
+       without it, and fails ``model_dead_time`` at slow only. In the clean-clone
+       run of 2357136, before the pull-up current was doubled, it failed at
+       every corner (71.0, 73.9 and 68.4 ns). Its rerun takes about 1.5 CPU
+       minutes.
    * - DR21
      - Doubling ``ipu`` for faster lines gives 54 to 74 uA and fails the
        new bias row.
@@ -359,5 +371,7 @@ only), unless it names another run.
      - The pull-up current is to be doubled through its own mirror ratio,
        and ``wake`` rerun at slow.
      - ``signoff/bias.toml``: ``ipu`` 31.8, 27.3 and 36.9 uA (typ, slow, fast) against 20
-       to 50 uA. The doubling belongs to the dead-time work and has not been
-       made.
+       to 50 uA. Each pull-up source has six fingers against MD's one (three
+       before), and ``signoff/pullup.toml`` gives the released line at 90% of
+       VDDH in 2.40, 2.52 and 2.27 ns. ``wake`` at slow: 71.1 ns against
+       100 ns.

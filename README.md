@@ -41,7 +41,7 @@ four terminals are one net (`tools/merge_fingers.py`), which signoff checks
 against the schematic as the project's own extraction. The SPAD stays a bench model, and each line
 keeps a 10 fF estimate for the route from the array into the column bottom.
 
-The figures below come from the `.ci/run` on a clean clone of commit 2357136
+The figures below come from the `.ci/run` on a clean clone of commit 62b21c1
 with an empty HOME, which ended SIGNOFF PASS for the column and for each of
 the seven drawn blocks with exit 0, at the typical (tt, 1.2 V, 3.3 V, 27 C),
 slow (ss, 1.08 V, 3.0 V, -40 C, worst-case passives) and fast (ff, 1.32 V,
@@ -51,49 +51,52 @@ own configurations, on their extracted layouts.
 | row | bench | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|---|
 | function, pattern errors | `pattern` | 0 | 0 | 0 | 0 | met |
-| dead time | `pattern` | 50 ns | 40.1 ns | 40.3 ns | 40.0 ns | met, stretch 30 ns missed |
-| avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.69 ns | 0.72 ns | 0.66 ns | met |
-| edge spread over 16 positions, extracted column | `pattern` | 200 ps | 16.4 ps | 16.5 ps | 17.0 ps | met |
-| address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1218 ps | 1378 ps | 1205 ps | met |
-| wake-up to the first correct `event` | `wake` | 100 ns | | 75.1 ns | | met |
-| power-down current, both supplies | `idle` | 1 uA | | | 0.091 uA | met |
-| active power at 1 Mevent/s | `power` | 0.4 mW | 0.216 mW | | | met |
-| bias start-up after both supplies reach 90% | `startup` | 1000 ns | 26 ns | 204 ns | 25 ns | met |
-| added jitter (stretch, estimate) | `noise` | 5 ps | 0.020 ps | 0.021 ps | 0.018 ps | met |
+| dead time | `pattern` | 50 ns, stretch 30 ns | 29.6 ns | 29.8 ns | 29.5 ns | met, stretch met |
+| avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.73 ns | 0.77 ns | 0.71 ns | met |
+| edge spread over 16 positions, extracted column | `pattern` | 200 ps | 18.6 ps | 18.7 ps | 18.2 ps | met |
+| address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1220 ps | 1371 ps | 1207 ps | met |
+| wake-up to the first correct `event` | `wake` | 100 ns | | 71.1 ns | | met |
+| power-down current, both supplies | `idle` | 1 uA | | | 0.109 uA | met |
+| active power at 1 Mevent/s | `power` | 0.4 mW | 0.250 mW | | | met |
+| bias start-up after both supplies reach 90% | `startup` | 1000 ns | 27 ns | 198 ns | 25 ns | met |
+| added jitter (stretch, estimate) | `noise` | 5 ps | 0.023 ps | 0.024 ps | 0.022 ps | met |
 | mode sequences (project row) | `modes` | 0 | 0 | | | met |
-| `nrech_h` without VDD, share of VDDH (project row) | `startup` | 0.9 min | 0.9997 | 0.9996 | 0.9997 | met |
-| re-arming without VDD (project row) | `startup` | 500 ns | 120 ns | 113 ns | 118 ns | met |
-| overshoot of `ipu` and `idl` after `pd` falls (project row) | `startup` | 10% | 1.5% | 0.0% | 4.1% | met |
-| collision margin at the worst clock phase (project row) | `pattern` | 1 ns min | 5.3 ns | 5.4 ns | 5.3 ns | met |
-| pair's last receiver output to the edge that arms again (project row) | `pattern` | 0.5 ns min | 2.55 ns | 1.47 ns | 3.06 ns | met |
+| `nrech_h` without VDD, share of VDDH (project row) | `startup` | 0.9 min | 0.9997 | 0.9996 | 0.9998 | met |
+| re-arming without VDD (project row) | `startup` | 500 ns | 120 ns | 114 ns | 119 ns | met |
+| overshoot of `ipu` and `idl` after `pd` falls (project row) | `startup` | 10% | 1.3% | 0.0% | 3.7% | met |
+| collision margin at the worst clock phase (project row) | `pattern` | 1 ns min | 3.30 ns | 1.45 ns | 3.28 ns | met |
+| pair's last receiver output to the edge that arms again (project row) | `pattern` | 0.5 ns min | 9.30 ns | 8.64 ns | 9.68 ns | met |
 | `nrech_h` falling to the cathode at 90% of excess bias (block row) | `recharge`, `signoff/pixel.toml` | 2 ns | 1.11 ns | 1.38 ns | 0.92 ns | met |
-| lowest quiet line while both neighbours fall (block row) | `crosstalk`, `signoff/pixel_array.toml` | 0.8 VDDH min | 0.856 | 0.854 | 0.860 | met |
-| released line to 90% of VDDH (block row) | `rise`, `signoff/pullup.toml` | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | met |
+| lowest quiet line while both neighbours fall (block row) | `crosstalk`, `signoff/pixel_array.toml` | 0.8 VDDH min | 0.893 | 0.894 | 0.895 | met |
+| released line to 90% of VDDH (block row) | `rise`, `signoff/pullup.toml` | 8 ns | 2.40 ns | 2.52 ns | 2.27 ns | met |
 | receiver hysteresis (block row) | `hysteresis`, `signoff/receiver.toml` | 0.15 VDDH min | 0.184 | 0.204 | 0.170 | met |
 | delay at code 10 (block row) | `delay`, `signoff/delay_line.toml` | 0.8 to 2.0 ns | 1.30 ns | 1.45 ns | 1.29 ns | met |
-| `in` to `out_h` falling to 10% of VDDH (block row) | `delay`, `signoff/level_shifter.toml` | 1.0 ns | 0.51 ns | 0.88 ns | 0.40 ns | met |
-| `in` to `out_h` rising to 90% of VDDH (block row) | `delay`, `signoff/level_shifter.toml` | 1.25 ns | 0.89 ns | 1.07 ns | 0.81 ns | met |
+| `in` to `out_h` falling to 10% of VDDH (block row) | `delay`, `signoff/level_shifter.toml` | 1.5 ns | 1.03 ns | 1.31 ns | 0.92 ns | met |
+| `in` to `out_h` rising to 90% of VDDH (block row) | `delay`, `signoff/level_shifter.toml` | 0.75 ns | 0.43 ns | 0.63 ns | 0.36 ns | met |
 | `ipu` to the pull-ups (block row) | `ipu`, `signoff/bias.toml` | 20 to 50 uA | 31.8 uA | 27.3 uA | 36.9 uA | met |
-| model against the column, 40 arrivals (model and column 23, 24, 23) | `model` | 1 event | 0 | 0 | 0 | met |
-| dead time that the model takes from its block runs | `model_timing` | 50 ns | 40.1 ns | 40.5 ns | 39.9 ns | met |
+| model against the column, 40 arrivals (model and column 23, 23, 23) | `model` | 1 event | 0 | 0 | 0 | met |
+| dead time that the model takes from its block runs | `model_timing` | 50 ns | 29.6 ns | 30.0 ns | 29.4 ns | met |
 | logic bench failures, RTL | `logic` | 0 | 0 | | | met |
 | unknown outputs after reset, RTL | `logic` | 0 | 0 | | | met |
-| setup slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.146 ns | | | met |
-| hold slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.111 ns | | | met |
+| setup slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.054 ns | | | met |
+| hold slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.118 ns | | | met |
 | routing violations | `flow` | 0 | 0 | | | met |
 
-The two level-shifter rows come from a later `signoff run
-signoff/level_shifter.toml` on the resized shifter, which replaced one row
-for the worse edge at 2.0 ns. The column rows above still come from the
-clean-clone run with the earlier shifter (see `doc/notes/level-shifter-layout.md`
-for the column figures with the new one).
+The dead time now meets the 30 ns stretch row at every corner. The collision
+window closes 10 half cycles after the first clock edge of either polarity
+that sees the strobe, the recharge pulse lasts one cycle, the pull-up sources
+carry twice the current through their mirror ratio, and the level shifter
+drives `nrech_h` from the pair's fast side through three inverters (see the
+note "Dead time against the 30 ns stretch row"). At slow the dead time is set
+by the rising edge of `nrech_h` after the pulse. The two level-shifter rows
+replaced one row for the worse edge at 2.0 ns.
 
 Extraction is capacitance only, so each 400 um line becomes one node and its
 resistance, about 150 Ohm, drops out of the extracted figures. With the
 estimated line RC (9 Ohm and 5 fF a pitch) and the pixels as schematics, the
 edge spread was 9.0, 8.7 and 9.1 ps at typ, slow and fast in the clean-clone
 `.ci/run` of commit 8b62192, before the array was drawn. The extracted column
-gives 16 to 17 ps, because each position's sense inverter and open drains now
+gives 18 to 19 ps, because each position's sense inverter and open drains now
 couple to the lines differently. Both are far inside 200 ps.
 
 The column decks integrate with the trapezoidal rule at reltol=1e-3, which
@@ -116,38 +119,39 @@ Five faults are planted, each a patch applied to a copy:
 | `receiver_feedback_on_line` | the Schmitt feedback PMOS's gate on the line instead of the trip node | the receiver's hysteresis row, every corner |
 | `delay_line_missing_finger` | one of MF1's four fingers left out of the layout | LVS |
 | `pixel_array_via_wrong_rail` | pixel 5's bit 1 via on `na1` instead of `nab1` | LVS |
-| `bias_ipu_mirror_inverted` | the bias's `ipu` mirror sized and drawn 4:1 instead of 1:4, so `ipu` falls to about a fourteenth | `model_dead_time`, every corner |
+| `bias_ipu_mirror_inverted` | the bias's `ipu` mirror sized and drawn 4:1 instead of 1:4, so `ipu` falls to about a fourteenth | `model_dead_time`, at slow |
 | `collision_cleared_early` | the collision window closed on the last COLLECT count instead of when `arm` falls | `logic_bench` |
 
 The column configuration's two faults are caught: the model fault with a
-model dead time of 71.0, 73.9 and 68.4 ns at typ, slow and fast, and the logic fault
-with 60 failures of the logic bench.
+model dead time of 49.6, 51.0 and 49.4 ns at typ, slow and fast, and the logic
+fault with 226 failures of the logic bench. The model fault now fails the row
+at slow only. With the pull-up sources at twice the current the same slip
+leaves the lines about 24 ns to come back, and the dead time lands just under
+the 50 ns limit at typ and fast.
 
-`signoff/pending` keeps one item open: the 30 ns stretch row on dead time.
-The model has tried the route of the plan's section "Dead time toward 30 ns"
-(`python3 -m moorbus.model sweep`) with the extracted column's delays from the
-clean-clone run of 2357136. With a window of 10 half cycles that can
-close on either clock edge, a one-cycle recharge pulse and a collision flag
-set only by a rising clash, it gives 30.85 ns at slow with today's blocks and
-30.14 ns with the plan's faster level-shifter path, with a pair margin of
-1.29 ns or more, so the row stays open (note "Dead time against the 30 ns
-stretch row"). The CPU budget of `.ci/run` is met (see CPU time below).
+`signoff/pending` is empty: every row of the specification is built and met
+at every corner, the 30 ns dead-time stretch row included, and the CPU budget
+of `.ci/run` is met (see CPU time below).
 
 The pattern places a lone event right after each pair and prints the time from
 the last receiver output of the pair falling to the clock edge that arms the
-latch and the collision flag again (the arming row above). With the estimated
-line loads it was 0.42 ns at slow, and the drawn lines come back sooner. It also
-prints the `nrech_h` low time (7.6 to 8.2 ns, two 4 ns cycles) and the
-strobe-to-`nrech_h` delay (25.7 to 30.4 ns), which show that every clock edge
-reaches the state machine once. These include the 1 ns output delay of the
-co-simulation.
+latch and the collision flag again (the arming row above). After a flagged
+event the logic arms only once a two-stage synchroniser has seen no pair with
+both rails active, so the margin is about two cycles by design. The benches see
+the logic's internal `arm` through the co-simulation wrapper, and the arming
+edge is the last clock edge of either polarity before it rises. The pattern
+also prints the `nrech_h` low time (3.3 to 3.4 ns for the one-cycle pulse,
+7.3 to 7.4 ns for the two-cycle wake-up pulse) and the strobe-to-`nrech_h`
+delay (23.0 to 24.2 ns), which show that every clock edge reaches the state
+machine once. These include the 1 ns output delay of the co-simulation.
 
 ### Wake-up
 
 At slow, the time from `pd` falling goes as follows. These figures come from
 one run of the slow wake deck of the clean-clone run of 6161813 (gear at
 reltol=1e-4), with the lines, the level-shifter outputs and the strobe saved
-as well. The wake-up figure of the current settings is the same 75.1 ns.
+as well. The steps were not traced again since. In the clean-clone run of
+62b21c1 `ready` rises at 43.1 ns and the wake-up figure is 71.1 ns.
 
 | step | ends at |
 |---|---|
@@ -180,8 +184,12 @@ benches share `moorbus/model_bench.py`. `model_timing` runs the edge run alone
 and gives the model's dead time, which the locked row judges. `model` runs its
 own edge run and the noise deck, then the transistor column with its state
 machine on the 40 Poisson arrivals of `tests/cases/arrivals.csv`, and the
-model on the same arrivals. Both publish 23, 24 and 23 events at typ, slow and
-fast, and they agree event by event in time, address and flag.
+model on the same arrivals. Both publish 23 events at every corner and agree
+event by event in address and flag. The column's `event` follows the model's
+closing edge by its 1.2 ns output delay, by 2 ns more where the window closes
+on a falling edge (the RTL publishes on the next rising edge), and by 2 ns
+more again where a strobe lands close enough to an edge for the column to
+catch it half a cycle later than the model (one event at slow).
 `python3 -m moorbus.model rate` and `ppm` give the predictions of
 `doc/datasheet.md`.
 
@@ -218,26 +226,26 @@ checks each output against the clock edge that launched it, with the reasons
 written beside each exception. The flow's report gives the half-cycle paths
 between the two edges a slack of their own, and a report without it fails.
 
-On this logic the bench makes 15198 checks with 0 failures and 73 events, and
-the reset test finds 0 unknown outputs. Each of ten deliberate faults in a copy
-of the RTL was run through the bench, and nine make it fail (from 12 to 351
-failures), among them dropping the hold of `clear_sync` in RECHARGE (145). The
-tenth, the old clash gate without `arm`, passes, because the two gates differ
-only when `arm` rises over an active pair, and no case reaches that.
-The flow (`flow/flow.sh`, 108 s of CPU user time) routes with 0 violations and
-meets at both corners:
+In the clean-clone run of 62b21c1 the bench made 15894 checks with 0 failures
+and 77 events, and the reset test found 0 unknown outputs. Each of ten
+deliberate faults in a copy of the RTL was run through the bench before the
+clash gate lost `arm`, and nine made it fail (from 12 to 351 failures), among
+them dropping the hold of `clear_sync` in RECHARGE (145). The tenth was the
+clash gate without `arm`, which is now the design: the case of a photon just
+after the window of an unflagged event (note "A photon just after the window
+flagged the next event") fails the gate with `arm` 69 times. The flow routes
+with 0 violations and meets at both corners:
 
 | slack | slow | fast |
 |---|---|---|
-| setup, every path | 0.089 ns | 0.423 ns |
-| hold, every path | 0.286 ns | 0.120 ns |
-| setup, half-cycle paths | 0.089 ns | 1.223 ns |
-| hold, half-cycle paths | 2.494 ns | 2.200 ns |
+| setup, every path | 0.054 ns | 0.427 ns |
+| hold, every path | 0.280 ns | 0.118 ns |
+| setup, half-cycle paths | 0.054 ns | 1.218 ns |
+| hold, half-cycle paths | 2.493 ns | 2.200 ns |
 
-The worst setup path at slow is the half-cycle one from the falling strobe
-chain to the rising pulse flop. The rising-edge outputs meet the 1 ns output
-budget with 0.67 ns at slow (see the note "Output gate against the 1 ns
-output budget").
+The worst setup path at slow is a half-cycle one between the two clock edges.
+The rising-edge outputs meet the 1 ns output budget (see the note "Output gate
+against the 1 ns output budget").
 
 ### Crossings
 
@@ -267,36 +275,38 @@ trapezoidal rule at reltol=1e-3.
 
 Each simulation uses one core. `signoff run` runs at most five of the column's
 at once, and the drawn blocks' configurations run one after another beside it.
-These are the wall times of single runs in the clean-clone run of 2357136, with
+These are the wall times of single runs in the clean-clone run of 62b21c1, with
 up to six side by side on eight cores, so a run's wall time is close to its CPU
 time. The model benches print their own CPU time for each deck.
 
 | bench | corner | seconds |
 |---|---|---|
-| `pattern` | typ, slow, fast | 138, 149, 141 |
-| `modes` | typ | 163 |
-| `setup` | 60 samples, 11.9 s each | 716 |
-| `wake` | slow | 34 |
-| `startup` | typ, slow, fast | 70, 71, 73 |
-| `power` | typ | 31 |
-| `idle` | fast | 27 |
-| `noise` | typ, slow, fast | 14, 12, 13 |
-| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 254, 242, 267 |
-| `model_timing` (edge run, CPU) | typ, slow, fast | 32, 31, 31 |
-| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 43, 38, 47 |
-| `logic` (bench and reset test) | | 2 |
-| `flow` (stock OpenROAD flow, two threads) | | 82 |
-| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` | DRC, LVS, extraction, row and fault at every corner | 44, 63, 55, 40 |
-| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` | DRC, LVS, extraction, row and fault at every corner | 140, 46, 42 |
+| `pattern` | typ, slow, fast | 100, 96, 106 |
+| `modes` | typ | 114 |
+| `setup` | 60 samples, 9.3 s each | 555 |
+| `wake` | slow | 30 |
+| `startup` | typ, slow, fast | 76, 80, 88 |
+| `power` | typ | 24 |
+| `idle` | fast | 20 |
+| `noise` | typ, slow, fast | 10, 16, 10 |
+| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 180, 189, 191 |
+| `model_timing` (edge run, CPU) | typ, slow, fast | 25, 24, 23 |
+| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 29, 31, 32 |
+| `logic` (bench and reset test) | | 6 |
+| `flow` (stock OpenROAD flow, two threads) | | 74 |
+| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` | DRC, LVS, extraction, row and fault at every corner | 38, 61, 40, 31 |
+| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` | DRC, LVS, extraction, row and fault at every corner | 92, 41, 32 |
 
-The whole `.ci/run` of 2357136 took 50.9 CPU minutes and 11.3 minutes on
+The whole `.ci/run` of 62b21c1 took 40.1 CPU minutes and 8.8 minutes on
 8 cores, which `.ci/run` prints at its end, against the 120 CPU minutes and
 30 minutes that CI on 2 cores can afford. It ended SIGNOFF PASS on every
-configuration. An earlier run of 48df84a took 50.3 CPU minutes and 10.1
-minutes with the same column figures, and failed only because its planted
-bias fault did not rebuild the merged netlist (fixed in 2357136).
+configuration. Runs of the same day with the faster column's decks took 40.6
+CPU minutes (0492dd1) and, with the earlier logic and blocks, 50.9 (2357136)
+and 48.9 (7c2c28a). The shorter dead time also shortened the co-simulated
+runs, because each event now takes fewer clock cycles.
 
-Most of the gain comes from the netlists that the column simulates. Magic
+Most of the gain over the 120.5 CPU minutes of 5f55481 comes from the
+netlists that the column simulates. Magic
 extracts every finger of a transistor as a device of its own, so a column run
 held 674 transistors. The column now simulates each drawn block's extraction
 with its equal parallel fingers written as one device with `m` and its
@@ -322,9 +332,9 @@ group takes one mismatch draw as an instance of the schematic does
 The machine's speed moves from day to day. The pattern with Magic's netlists
 took 290 s beside other runs on the slow day of the 5f55481 runs, when the
 whole `.ci/run` took 117.9 to 129.8 CPU minutes, and 168 s on the day of the
-run above, so that day ran about 1.7 times slower, and the same `.ci/run` has
-taken from 110 to 225 CPU minutes here. At twice the time of the run above
-it would take about 102 CPU minutes. The earlier savings (trapezoidal
+runs above, so that day ran about 1.7 times slower, and the same `.ci/run` has
+taken from 110 to 225 CPU minutes here. At twice the time of the run of
+62b21c1 it would take about 80 CPU minutes. The earlier savings (trapezoidal
 integration at reltol=1e-3, a 0.5 ns step cap in the co-simulated decks, the
 clock copy only where its phase is measured, and a two-stage threshold sweep
 in the noise deck) are compared deck by deck in `doc/notes/ci-cpu-budget.md`.

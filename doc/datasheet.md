@@ -62,7 +62,7 @@ best-case passives). Each drives the logic from VDD.
 
 ## Results
 
-Every figure comes from the `.ci/run` on a clean clone of commit 2357136. The
+Every figure comes from the `.ci/run` on a clean clone of commit 62b21c1. The
 block rows come from the drawn blocks' own configurations in that run. The
 plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from
 that run's `build/signoff/moorbus` folder. The column rows simulate every
@@ -79,59 +79,58 @@ at the same corner.
 | parameter | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
 | pattern errors (20 avalanches, two pairs) | 0 | 0 | 0 | 0 | `pattern`, extracted |
-| dead time, worst of 16 lone events | 50 ns | 40.1 ns | 40.3 ns | 40.0 ns | `pattern`, extracted |
-| avalanche to `out`, worst position | 2 ns | 0.69 ns | 0.72 ns | 0.66 ns | `pattern`, extracted |
-| spread of that delay over 16 positions | 200 ps | 16.4 ps | 16.5 ps | 17.0 ps | `pattern`, extracted |
+| dead time, worst of 16 lone events | 50 ns, stretch 30 ns | 29.6 ns | 29.8 ns | 29.5 ns | `pattern`, extracted |
+| avalanche to `out`, worst position | 2 ns | 0.73 ns | 0.77 ns | 0.71 ns | `pattern`, extracted |
+| spread of that delay over 16 positions | 200 ps | 18.6 ps | 18.7 ps | 18.2 ps | `pattern`, extracted |
 | the same spread with the estimated line RC | 200 ps | 9.0 ps | 8.7 ps | 9.1 ps | `pattern` of commit 8b62192, schematic pixels and lines |
-| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1218 ps | 1378 ps | 1205 ps | `setup`, extracted |
-| collision margin at the worst clock phase | 1 ns min | 5.3 ns | 5.4 ns | 5.3 ns | `pattern`, extracted |
-| last receiver output of a pair to the edge that arms again | 0.5 ns min | 2.55 ns | 1.47 ns | 3.06 ns | `pattern`, extracted |
-| wake-up to the first correct event | 100 ns | | 75.1 ns | | `wake`, extracted |
-| power-down current, both supplies, 85 C | 1 uA | | | 0.091 uA | `idle`, extracted |
-| active power at 1 Mevent/s | 0.4 mW | 0.216 mW | | | `power`, extracted |
-| bias start-up after both supplies reach 90% | 1000 ns | 26 ns | 204 ns | 25 ns | `startup`, extracted |
-| overshoot of `ipu` and `idl` after `pd` falls | 10% | 1.5% | 0.0% | 4.1% | `startup`, extracted |
-| `nrech_h` with VDD absent, share of VDDH | 0.9 min | 0.9997 | 0.9996 | 0.9997 | `startup`, extracted |
-| added jitter of the timing edge (an estimate from `.noise`) | 5 ps | 0.020 ps | 0.021 ps | 0.018 ps | `noise`, extracted |
-| detected events on 40 arrivals in 2 us, model and column | | 23, 23 | 24, 24 | 23, 23 | `model` |
-| dead time of the model, worst phase and position | 50 ns | 40.1 ns | 40.5 ns | 39.9 ns | `model_timing`, from block runs |
+| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1220 ps | 1371 ps | 1207 ps | `setup`, extracted |
+| collision margin at the worst clock phase | 1 ns min | 3.30 ns | 1.45 ns | 3.28 ns | `pattern`, extracted |
+| last receiver output of a pair to the edge that arms again | 0.5 ns min | 9.30 ns | 8.64 ns | 9.68 ns | `pattern`, extracted |
+| wake-up to the first correct event | 100 ns | | 71.1 ns | | `wake`, extracted |
+| power-down current, both supplies, 85 C | 1 uA | | | 0.109 uA | `idle`, extracted |
+| active power at 1 Mevent/s | 0.4 mW | 0.250 mW | | | `power`, extracted |
+| bias start-up after both supplies reach 90% | 1000 ns | 27 ns | 198 ns | 25 ns | `startup`, extracted |
+| overshoot of `ipu` and `idl` after `pd` falls | 10% | 1.3% | 0.0% | 3.7% | `startup`, extracted |
+| `nrech_h` with VDD absent, share of VDDH | 0.9 min | 0.9997 | 0.9996 | 0.9998 | `startup`, extracted |
+| added jitter of the timing edge (an estimate from `.noise`) | 5 ps | 0.023 ps | 0.024 ps | 0.022 ps | `noise`, extracted |
+| detected events on 40 arrivals in 2 us, model and column | | 23, 23 | 23, 23 | 23, 23 | `model` |
+| dead time of the model, worst phase and position | 50 ns | 29.6 ns | 30.0 ns | 29.4 ns | `model_timing`, from block runs |
 | `nrech_h` falling to the cathode at 90% of excess bias | 2 ns | 1.11 ns | 1.38 ns | 0.92 ns | `signoff/pixel.toml`, extracted |
-| lowest quiet line while both neighbours fall | 0.8 VDDH min | 0.856 | 0.854 | 0.860 | `signoff/pixel_array.toml`, extracted |
-| released line to 90% of VDDH | 8 ns | 4.47 ns | 4.74 ns | 4.20 ns | `signoff/pullup.toml`, extracted |
+| lowest quiet line while both neighbours fall | 0.8 VDDH min | 0.893 | 0.894 | 0.895 | `signoff/pixel_array.toml`, extracted |
+| released line to 90% of VDDH | 8 ns | 2.40 ns | 2.52 ns | 2.27 ns | `signoff/pullup.toml`, extracted |
 | receiver hysteresis | 0.15 VDDH min | 0.184 | 0.204 | 0.170 | `signoff/receiver.toml`, extracted |
 | delay line at code 10 | 0.8 to 2.0 ns | 1.30 ns | 1.45 ns | 1.29 ns | `signoff/delay_line.toml`, extracted |
-| level shifter, `in` to `out_h` falling to 10% of VDDH | 1.0 ns | 0.51 ns | 0.88 ns | 0.40 ns | `signoff/level_shifter.toml`, extracted |
-| level shifter, `in` to `out_h` rising to 90% of VDDH | 1.25 ns | 0.89 ns | 1.07 ns | 0.81 ns | `signoff/level_shifter.toml`, extracted |
+| level shifter, `in` to `out_h` falling to 10% of VDDH | 1.5 ns | 1.03 ns | 1.31 ns | 0.92 ns | `signoff/level_shifter.toml`, extracted |
+| level shifter, `in` to `out_h` rising to 90% of VDDH | 0.75 ns | 0.43 ns | 0.63 ns | 0.36 ns | `signoff/level_shifter.toml`, extracted |
 | `ipu` to the pull-ups | 20 to 50 uA | 31.8 uA | 27.3 uA | 36.9 uA | `signoff/bias.toml`, extracted |
 
 Extraction turns each line into one node, so the line resistance (about
 150 Ohm over 400 um) is not in the extracted figures, and the edge spread is
-also given from the last run with the estimated line RC. Dead time falls short
-of the 30 ns stretch goal. The model, with the block delays of the extracted column from the clean-clone
-run of 2357136, puts the best route at 30.14 ns at slow:
-a window that can close on either clock edge, a one-cycle recharge pulse and a
-faster level shifter. The state machine's RTL passes its self-checking
-bench and the reset test, and after the kit's stock OpenROAD flow it has
-0.146 ns of setup slack (slow Liberty) and 0.111 ns of hold slack (fast
-Liberty) with a 5% derate and no routing violation.
+also given from the last run with the estimated line RC. Dead time meets the
+30 ns stretch goal at every corner. The state machine's RTL passes its
+self-checking bench and the reset test, and after the kit's stock OpenROAD
+flow it has 0.054 ns of setup slack (slow Liberty) and 0.118 ns of hold slack
+(fast Liberty) with a 5% derate and no routing violation.
 
 ## Timing of one event
 
 The table follows a lone avalanche on pixel 0 at typ in the pattern bench
-(figure below), with times from the avalanche. This avalanche's strobe lands
-late in a clock cycle, so its dead time is 38.1 ns, two nanoseconds short of
-the worst phase.
+(figure below), with times from the avalanche. Its strobe comes 10 ps before
+a falling clock edge, too late for that edge, so the next rising edge catches
+it. This is the worst phase, and the dead time is 29.55 ns.
 
 | step | time |
 |---|---|
-| timing edge on `out` | 0.69 ns |
-| `strobe` latches the address | 1.96 ns |
-| strobe seen through the two-flop synchroniser, state COLLECT | 10 to 14 ns, by clock phase |
-| end of the 4-cycle collision window: `event_o` with `addr` and `collision`, `nrech` low | 29.1 ns (27 to 31 ns by phase) |
-| `nrech_h` falls through VDDH/2 | 29.9 ns |
-| `nrech` high after 2 cycles | 37.1 ns |
-| `nrech_h` rises through VDDH/2 | 38.0 ns |
-| every line and the cathode back, `nrech_h` above 90% of VDDH, end of dead time | 38.1 ns |
+| timing edge on `out` | 0.73 ns |
+| `strobe` latches the address | 2.01 ns |
+| strobe caught by the first clock edge of either polarity, here rising | 4.02 ns (2.0 to 4.0 ns after the strobe, by phase) |
+| through the two-flop synchroniser, state COLLECT | 12.02 ns |
+| end of the collision window, 10 half cycles after the catching edge | 24.02 ns |
+| `nrech` low, `event_o` with `addr` and `collision` | 25.1 ns |
+| `nrech_h` falls through VDDH/2 | 26.1 ns |
+| `nrech` high after one cycle, latch and flag armed again | 29.1 ns |
+| `nrech_h` rises through VDDH/2 | 29.5 ns |
+| every line and the cathode back, `nrech_h` above 90% of VDDH, end of dead time | 29.55 ns |
 
 The timing edge on `out` is the one a time-to-digital converter should use.
 Over the sixteen positions its delay from the avalanche moves by 16 to 17 ps
@@ -141,8 +140,10 @@ estimated line RC. The address and the flag change with `event_o` at the edge
 that closes the window, plus the logic's clock-to-output time, and stay valid
 until the next event. The dead time runs from the avalanche until the cathode
 is back within 0.25 V of VDDH, `nrech_h` is above 90% of VDDH and every line
-is above 90% of VDDH. It moves by one clock period with the phase of the
-strobe against the clock.
+is above 90% of VDDH. It moves by half a clock period with the phase of the
+strobe against the clock. When the window closes on a falling edge, `nrech`
+falls on that edge and the address, the flag and `event_o` follow on the next
+rising edge, 2 ns later.
 
 ![One event at typ](datasheet_event.png)
 
@@ -151,17 +152,24 @@ strobe against the clock.
 **Collisions.** A second pixel that fires while the first still holds its lines
 and before the edge that closes the collision window sets the collision flag,
 and the event carries the first pixel's address with `collision` high. The
-window closes with the edge that drops `nrech`, about 24 to 28 ns after the
-strobe. The collision flag is set asynchronously and read at that edge, so a
-clash within a flop's setup time of the edge can leave `collision` to resolve
-during the next cycle. The next stage reads it one cycle later.
+window closes with the edge that drops `nrech`, 20 to 22 ns after the strobe.
+The collision flag is set asynchronously by a clash that rises while the latch
+is armed, and read at that edge, so a clash within a flop's setup time of the
+edge can leave `collision` to resolve during the next cycle. The next stage
+reads it one cycle later. After a flagged event the latch and the flag are
+armed again only once a two-flop synchroniser has seen no pair with both rails
+active, about two cycles after the pair's lines come back, and a photon in
+that wait is lost. A pair whose rails are still both active as the latch is
+armed again gives no rising clash and flags nothing.
 
 **Lost arrivals and retries.** An arrival on a pixel that has fired and is not
 yet re-armed is lost, as in any dead time. A photon that lands while `nrech_h`
 is low is held in avalanche by its recharge device and keeps its lines low
 after release. Its strobe, if it gives one, comes while the latch is
 disarmed, so the state machine waits four cycles in RELEASE and sends a second
-recharge pulse (a retry), which adds 16 to 24 ns to that event's dead time. A retry never publishes an event. A photon that fires
+recharge pulse (a retry), which adds about five cycles (four in RELEASE and
+the one-cycle pulse) to that event's dead time. A retry never publishes an
+event. A photon that fires
 up to about 2 ns before the edge that ends the recharge pulse strobes after
 that edge and is published like any other.
 
@@ -194,32 +202,35 @@ same CI run on the extracted column (`model_timing` gives the same figures):
 
 | delay | typ | slow | fast |
 |---|---|---|---|
-| avalanche to `out`, pixel 0 and 15 | 0.685, 0.669 ns | 0.724, 0.707 ns | 0.662, 0.647 ns |
-| avalanche to `strobe`, pixel 0 and 15 | 1.984, 1.962 ns | 2.137, 2.134 ns | 1.948, 1.912 ns |
-| clock edge to `nrech_h` through VDDH/2, falling | 1.93 ns | 2.58 ns | 1.70 ns |
-| clock edge to `nrech_h` above 90% of VDDH | 2.08 ns | 2.32 ns | 1.99 ns |
-| `nrech_h` low to the receivers idle, to the lines at 90% | 3.49, 3.80 ns | 3.93, 4.14 ns | 3.20, 3.52 ns |
-| MR holds an avalanche that starts this close before `nrech_h` falls | 0.42 ns | 0.42 ns | 0.44 ns |
+| avalanche to `out`, pixel 0 and 15 | 0.731, 0.714 ns | 0.771, 0.752 ns | 0.709, 0.693 ns |
+| avalanche to `strobe`, pixel 0 and 15 | 2.018, 1.988 ns | 2.194, 2.184 ns | 1.978, 1.962 ns |
+| clock edge to `nrech_h` through VDDH/2, falling | 2.10 ns | 2.41 ns | 1.97 ns |
+| clock edge to `nrech_h` above 90% of VDDH | 1.56 ns | 1.80 ns | 1.47 ns |
+| `nrech_h` low to the receivers idle, to the lines at 90% | 2.56, 2.52 ns | 2.93, 2.77 ns | 2.31, 2.32 ns |
+| MR holds an avalanche that starts this close before `nrech_h` falls | 0.44 ns | 0.41 ns | 0.45 ns |
 
-The edge run integrates with the trapezoidal rule at reltol=1e-3, which puts
-its strobe 11 to 34 ps later than gear at 1e-4 did. The setup bench keeps
-1e-4.
+The clock edges count on either polarity, because a pulse starts and ends on
+the edge that closed its window. The edge run integrates with the trapezoidal
+rule at reltol=1e-3, which puts its strobe 11 to 34 ps later than gear at
+1e-4 did. The setup bench keeps 1e-4.
 
 At low rates the detected rate follows the non-paralysable form r/(1 + r tau)
-with tau the model's dead time. From about 5 Mcount/s it runs a few percent
-above it, because tau is the worst over the clock phase, and an arrival whose
-strobe comes after the edge that ends the recharge pulse is counted before
-`nrech_h` and the lines are back. Near 100 Mcount/s it falls below the form as
-retries add dead time. With the typ parameters
-(`python3 -m moorbus.model rate`, 1000 us of arrivals a rate, seed 1):
+with tau the model's dead time. Above about 20 Mcount/s it falls well below
+the form and then drops. Photons that land in the one-cycle recharge pulse, or
+in the wait for a clear pair after a flagged event, hold their lines and cost
+a retry, and collisions become common. With the 40 ns dead time of the earlier
+column the model gave 16.6 and 17.6 Mcount/s at 50 and 100 Mcount/s, so the
+shorter dead time pays up to about 30 Mcount/s. With the typ parameters of
+the run above (`python3 -m moorbus.model rate`, 1000 us of arrivals a rate,
+seed 1):
 
-| incident | detected | r/(1 + r tau), tau = 40.06 ns |
+| incident | detected | r/(1 + r tau), tau = 29.57 ns |
 |---|---|---|
-| 1 Mcount/s | 0.97 Mcount/s | 0.96 Mcount/s |
-| 10 Mcount/s | 7.38 Mcount/s | 7.14 Mcount/s |
-| 20 Mcount/s | 11.70 Mcount/s | 11.10 Mcount/s |
-| 50 Mcount/s | 16.64 Mcount/s | 16.65 Mcount/s |
-| 100 Mcount/s | 17.63 Mcount/s | 19.98 Mcount/s |
+| 1 Mcount/s | 0.98 Mcount/s | 0.97 Mcount/s |
+| 10 Mcount/s | 7.68 Mcount/s | 7.72 Mcount/s |
+| 20 Mcount/s | 12.17 Mcount/s | 12.57 Mcount/s |
+| 50 Mcount/s | 14.82 Mcount/s | 20.17 Mcount/s |
+| 100 Mcount/s | 10.49 Mcount/s | 25.27 Mcount/s |
 
 For PPM the receiver decides on the slot of the first published event of a
 symbol, by its timing edge. The dead time sets an error floor whenever a
@@ -230,9 +241,9 @@ seed 1):
 
 | slot width | symbol | background 0 | background 1 Mcount/s | background 10 Mcount/s |
 |---|---|---|---|---|
-| 4 ns | 64 ns | 0.140 | 0.166 | 0.342 |
+| 4 ns | 64 ns | 0.140 | 0.168 | 0.352 |
 | 8 ns | 128 ns | 0.040 | 0.095 | |
-| 16 ns | 256 ns | 0.012 | 0.118 | |
+| 16 ns | 256 ns | 0.013 | 0.117 | |
 
 A guard interval longer than the dead time after each symbol would remove
 this floor at the cost of rate. The model has no guard interval, so this is
@@ -269,4 +280,4 @@ only, so the line resistance shows only in the schematic run with estimated
 wires. The SPAD is a bench model with 100 fF of junction, 2.5 V of excess bias
 and no dark counts of its own. Jitter is an estimate from the receiver's
 `.noise` over the line slope, because ngspice has no periodic noise analysis.
-`signoff/pending` lists what stays open: the 30 ns dead-time stretch goal.
+`signoff/pending` is empty. Above about 30 Mcount/s the detected rate falls below that of the earlier 40 ns design (see Model predictions).

@@ -150,3 +150,5 @@ samples drawn anew. The pattern with Magic's netlists took 168 s that day
 against 290 s on the slow day of the earlier runs, so at that day's speed the
 run would take about 88 CPU minutes, and at twice its time, the widest swing
 seen here, about 102.
+
+With the 30 ns dead time each event of the co-simulated decks takes fewer clock cycles, and the clean-clone run of 62b21c1 took 40.1 CPU minutes and 8.8 minutes, with SIGNOFF PASS on all eight configurations.

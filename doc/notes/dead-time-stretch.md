@@ -1,12 +1,12 @@
 # Dead time against the 30 ns stretch row
 
-The pattern gives 40.0 to 40.3 ns of dead time against the stretch row's 30 ns. Most of it is the logic. The strobe waits up to one period for the synchroniser's first rising edge, then two edges through it and four cycles of collision window pass before `nrech` falls, and the recharge pulse lasts two cycles. We tried the route of the plan's section "Dead time toward 30 ns" through the model before touching the RTL or the blocks.
+The pattern gave 40.0 to 40.3 ns of dead time against the stretch row's 30 ns. Most of it was the logic. The strobe waited up to one period for the synchroniser's first rising edge, then two edges through it and four cycles of collision window passed before `nrech` fell, and the recharge pulse lasted two cycles. We tried the route of the plan's section "Dead time toward 30 ns" through the model first, then on the transistors. In the clean-clone run of 62b21c1 the extracted column gives 29.6, 29.8 and 29.5 ns at typ, slow and fast, so the stretch row is met.
 
 ## The route in the model
 
-The model takes four what-if settings on top of the cycle counts that it reads from the RTL and the delays that the model bench measures at each corner. The defaults are today's column, and with them every figure of the model stays as it was.
+The model takes four what-if settings on top of the cycle counts that it reads from the RTL and the delays that the model bench measures at each corner. A setting left open is the RTL's, so the configuration `rtl` is the column as built. The middle column below is the earlier full-cycle design, which the tests keep as a copy of its RTL (`tests/cases/column_fsm_full_cycle.sv`).
 
-| setting | today | what-if |
+| setting | earlier design | what-if |
 |---|---|---|
 | strobe synchronisers | rising edge only | a second one on the falling edge |
 | collision window | four cycles of COLLECT after two synchroniser stages, 12 half cycles from the first rising edge after the strobe | a number of half cycles from the first edge of either polarity after the strobe, so the window can close on a falling edge |
@@ -20,15 +20,15 @@ The model takes four what-if settings on top of the cycle counts that it reads f
 - pair margin, the clock edge that closes the window less the moment the second avalanche of a 20 ns pair drives both rails of a pair, in both orders of the two pixels. This is the pattern's pair margin at the worst phase;
 - arming margin, the edge that arms the latch and the flag again less the last receiver output of the pair falling, as in the pattern, followed by the count of lone events (placed 60 ns after the pair) that came out flagged or with the wrong address.
 
-A configuration is taken if it gives 30 ns or less at slow, a pair margin of 1 ns or more at every corner, and no lone event flagged. With today's arming rule it must also keep the 0.5 ns arming margin at every corner.
+A configuration is taken if it gives 30 ns or less at slow, a pair margin of 1 ns or more at every corner, and no lone event flagged. Unless the flag is set only by a rising clash, it must also keep the 0.5 ns arming margin at every corner.
 
 ## What was tried
 
-Every figure below comes from the model, with the corner parameters that the model bench of the clean-clone run of 2357136 measured on the extracted column (`tests/cases/model_parameters_2357136_{typ,slow,fast}.json`). The command was `python3 -m moorbus.model sweep --parameters tests/cases/model_parameters_2357136_typ.json tests/cases/model_parameters_2357136_slow.json tests/cases/model_parameters_2357136_fast.json`.
+Every figure below comes from the model with the earlier design's RTL, and the corner parameters that the model bench of the clean-clone run of 2357136 measured on the extracted column (`tests/cases/model_parameters_2357136_{typ,slow,fast}.json`). The command was `python3 -m moorbus.model sweep --parameters tests/cases/model_parameters_2357136_typ.json tests/cases/model_parameters_2357136_slow.json tests/cases/model_parameters_2357136_fast.json`.
 
 | configuration | synchronisers | window | pulse | arming | block delays |
 |---|---|---|---|---|---|
-| `today` | rising | 12 half cycles, rising edges only | 2 cycles | on entry | measured |
+| earlier design | rising | 12 half cycles, rising edges only | 2 cycles | on entry | measured |
 | `halves9` to `halves12` | both edges | 9 to 12 half cycles | 2 cycles | on entry | measured |
 | `halves10_pulse1` | both edges | 10 half cycles | 1 cycle | on entry | measured |
 | `halves10_pulse1_rising` | both edges | 10 half cycles | 1 cycle | rising clash | measured |
@@ -38,7 +38,7 @@ Every figure below comes from the model, with the corner parameters that the mod
 
 | configuration | dead time typ / slow / fast (ns) | pair margin typ / slow / fast (ns) | arming margin typ / slow / fast (ns) | lone events flagged, of 160 a corner |
 |---|---|---|---|---|
-| `today` | 40.06 / 40.45 / 39.93 | 5.32 / 5.46 / 5.29 | 2.59 / 1.50 / 3.11 | 0 |
+| earlier design | 40.06 / 40.45 / 39.93 | 5.32 / 5.46 / 5.29 | 2.59 / 1.50 / 3.11 | 0 |
 | `halves9` | 32.06 / 32.45 / 31.93 | -0.68 / -0.54 / -0.71 | 2.59 / 1.50 / 3.11 | 0 |
 | `halves10` | 34.06 / 34.45 / 33.93 | 1.32 / 1.46 / 1.29 | 2.59 / 1.50 / 3.11 | 0 |
 | `halves11` | 36.06 / 36.45 / 35.93 | 3.32 / 3.46 / 3.29 | 2.59 / 1.50 / 3.11 | 0 |
@@ -55,29 +55,32 @@ The delay overrides replace the measured value at every corner, so at typ and fa
 
 The window is the only knob that sets the pair margin, and it moves it in steps of 2 ns. Nine half cycles leave the pair unflagged at every corner (-0.54 ns at slow), and ten give 1.29 ns at fast, the worst corner, because the strobe is earliest there. Ten half cycles is therefore the shortest window that keeps the 1 ns row, and it takes 6 ns off the dead time by itself (34.45 ns at slow).
 
-A one-cycle pulse takes off another 3.6 ns at slow, but it brings `arm` back 2.5 ns before the pair's last receiver output falls. With today's arming every lone event after a pair is then published flagged. Setting the flag only on a rising clash removes that failure at every corner and phase, and the negative arming margin then does no harm.
+A one-cycle pulse takes off another 3.6 ns at slow, but it brings `arm` back 2.5 ns before the pair's last receiver output falls. With the earlier arming every lone event after a pair is then published flagged. Setting the flag only on a rising clash removes that failure at every corner and phase, and the negative arming margin then does no harm.
 
-With today's blocks the one-cycle route ends at 30.85 ns at slow, set by `nrech_h` falling 2.58 ns after the closing edge and the lines coming back 4.13 ns after that. The window's worst phase closes 22 ns after a strobe that comes 2.14 ns after the avalanche at slow, so only 5.86 ns are left for the recharge. With the plan's faster shifter path, the fall and the lines take 5.93 ns and the pulse and the rise of `nrech_h` take 6.0 ns, so the best configuration stops at 30.14 ns. Note that the extracted lines already come back in 4.13 ns at slow, sooner than the plan's 4.4 ns target, so doubling the pull-up current is not what limits the dead time. Taking the plan's 4.4 ns literally makes it worse (30.34 ns).
+With the blocks of that run the one-cycle route ends at 30.85 ns at slow, set by `nrech_h` falling 2.58 ns after the closing edge and the lines coming back 4.13 ns after that. The window's worst phase closes 22 ns after a strobe that comes 2.14 ns after the avalanche at slow, so only 5.86 ns are left for the recharge. With the plan's faster shifter path, the fall and the lines take 5.93 ns and the pulse and the rise of `nrech_h` take 6.0 ns, so the best configuration stops at 30.14 ns. Note that the extracted lines already come back in 4.13 ns at slow, sooner than the plan's 4.4 ns target, so doubling the pull-up current is not what limits the dead time. Taking the plan's 4.4 ns literally makes it worse (30.34 ns).
 
 The last row shows what would reach 30 ns: `nrech_h` low 1.7 ns after the closing edge and back at 90% 1.8 ns after a one-cycle pulse, at slow. Those are delays that no block has been designed for, so that row is a budget, not a result.
 
-## Going to the transistors
+## On the transistors
 
-No configuration built on the plan's targets reaches 30 ns, so 30 ns is out of reach along this route by about 0.14 ns at slow, and the row stays open. The best one is `halves10_pulse1_rising_shifter` (30.14 ns at slow, pair margin 1.29 ns at fast). We send its logic to the transistors first, because it needs no new block and gives 30.85 ns at slow with today's shifter:
+The model showed no configuration at 30 ns with the plan's block targets, the best at 30.14 ns. Three steps went to the transistors, each judged by the pattern at slow on the extracted column.
 
-- a second strobe synchroniser of two stages on the falling edge, beside the rising one;
-- a collision window of 10 half cycles from the first edge of either polarity that captures the strobe flag;
-- a recharge pulse of one cycle, ending on the same edge polarity as it began;
-- a collision flag set only by a clash that rises while armed.
+| step | what changed | dead time at slow | arming margin at slow |
+|---|---|---|---|
+| 1 | logic only: the 10 half-cycle window on either edge, the one-cycle pulse, the flag set only by a rising clash | 30.77 ns | negative by design |
+| 2 | pull-up sources at twice the current, a wider shifter pair, and the arming rule below | 30.24 ns | 9.1 ns |
+| 3 | the shifter drives `out_h` from `xa` through three inverters | 29.79 ns | 8.64 ns |
 
-In the RTL, IDLE and RELEASE go to COLLECT once either synchroniser's last stage is set, and the state machine keeps a bit that says whether only the falling chain had it. A strobe captured on a rising edge enters COLLECT 4 half cycles after capture and closes the window 6 half cycles later, on the third rising edge (COLLECT compares `count` with 2 instead of 3). A strobe captured on a falling edge enters one half cycle sooner and closes the window 7 half cycles later, on the falling edge after that third rising edge, so `arm`, `nrech` and `publish` need a falling-edge path selected by that bit. RECHARGE compares `count` with 0 instead of 1, and a pulse that began on a falling edge ends on one. The clash gate loses `arm` and the flag flop keeps its asynchronous clear on `arm` falling, so a pair already active when `arm` rises gives no edge. The model still reads today's counts from the RTL, so once the RTL changes, its falling-edge path must be read from the RTL as well.
+Step 1 was not kept. It left the arming row far below its 0.5 ns, and the flow missed setup at slow by 0.01 ns on a gate after the output flops. Step 2 keeps the row. After a flagged event `arm` comes back only once `clear_sync`, two stages on the rising edge sampling that no pair has both rails active, shows it, and the chain is held at zero while the state or the next state is RECHARGE, so a clash just before the window closes cannot leave a stale "clear" in it. A later modes run showed that the flag must still be set only by a rising clash (note "A photon just after the window flagged the next event"), so the design has both rules, which the model calls `clear_rising`. Step 2 came to 30.24 ns because the rise of `nrech_h` after the pulse set the dead time at slow, while the lines came back well within it. Step 3 traded the shifter's falling edge for its rising edge (note "Three-stage driver from xa stopped the start-up runs").
 
-The faster shifter path (1.8 ns falling and 2.0 ns rising at slow) is the next step, and the flow must then be judged with both clock edges used.
+In the RTL a strobe caught first on a rising edge enters COLLECT four half cycles later and closes the window on the third rising edge after that (COLLECT counts to 2). One caught first on a falling edge enters COLLECT on the rising edge three half cycles later, and the bit `falling_close` moves `arm` and the one-cycle `nrech` pulse onto a falling-edge flop, so they follow the state register half a cycle late. `nrech` and `arm` each join a rising and a falling flop in a NOR, and the two flops never change on the same edge. The address, the flag and `event_o` come from rising-edge flops only, so a falling-edge close publishes on the next rising edge (note "Output gate against the 1 ns output budget"). A wake-up counts as flagged (note "SETTLE time-out flagged the next event").
 
-## In the RTL
+The model reads all of this from the RTL. With the parameters of the clean-clone run of 62b21c1, `python3 -m moorbus.model sweep --configuration rtl` gives these, over 40 phases and both end pixels:
 
-`column_fsm` now has this logic. A strobe caught first on a rising edge enters COLLECT four half cycles later and closes the window on the third rising edge after that (COLLECT counts to 2). One caught first on a falling edge enters COLLECT on the rising edge three half cycles later, and the bit `falling_close` moves `arm` and the one-cycle `nrech` pulse onto a falling-edge flop, so they follow the state register half a cycle late. `nrech` and `arm` each join a rising and a falling flop in a NOR, and the two flops never change on the same edge. The address, the flag and `event_o` come from rising-edge flops only. A falling-edge close captures the address and the flag at that edge and publishes them on the next rising edge, half a cycle after `nrech` falls (note "Output gate against the 1 ns output budget").
+| corner | dead time | pair margin | arming margin | lone events flagged |
+|---|---|---|---|---|
+| typ | 29.57 ns | 1.30 ns | 9.34 ns | 0 |
+| slow | 29.99 ns | 1.46 ns | 8.66 ns | 0 |
+| fast | 29.44 ns | 1.29 ns | 9.72 ns | 0 |
 
-The rising-clash rule is gone. Arming follows the DR18 option that the model calls `halves10_pulse1_clear`. The clash gate is `arm & |(a & ab)` again, with the flag flop cleared while disarmed. After an event published with its flag set, `arm` comes back only once `clear_sync`, two stages on the rising edge sampling that no pair has both rails active, shows it. The chain is held at zero while the state or the next state is RECHARGE, so a clash just before the window closes cannot leave a stale "clear" in it. While it waits, the machine stays in RELEASE disarmed, ignores strobes and retries as usual. After an unflagged event, and after the retries that follow one, `arm` rises as the pulse ends. A wake-up counts as flagged (note "SETTLE time-out flagged the next event").
-
-The bench checks `arm` itself on every edge against the same arming rule as the model, including a pair whose second avalanche comes 0.3 ns before the window closes and a strobe while `arm` waits, on both edge polarities. It passes, and so does the flow at slow and fast (figures in the README). The column benches have not been run on this logic. The pattern figures measured on the previous logic (30.77 ns of dead time at slow, and an arming margin near -2.5 ns under the rising-clash rule) therefore no longer describe it. With `arm` waiting for the pair to clear, the arming margin row is expected to be positive again, but that needs the pattern run. The model must also read the falling-edge path and `clear_sync` from the RTL before its tests pass again.
+The dead time at slow is 0.01 ns inside the row in the model and 0.21 ns in the pattern, whose strobes do not land on the very worst phase. At slow it is the closing edge 22 ns after the strobe at the worst phase, the strobe 2.19 ns after the avalanche, the one-cycle pulse and 1.80 ns for `nrech_h` to rise.

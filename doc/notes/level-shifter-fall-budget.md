@@ -14,3 +14,5 @@ The cause is the pair. MN2 pulls `xb` down from a 1.08 V gate, where an HV nmos 
 | chosen sizes (MN 10 um, MI1 3 um, MP1 0.8 um, MP2 1 um, MB1 6 um) | 0.99 | 1.22 |
 
 Every faster fall costs rise, because MP2 alone lifts `xb` on the rising edge and every gain in MP2 is a loss for MN2. The capacitor makes both edges slower, because `in` swings only 1.08 V and the capacitor adds to the 3 V swing of `xb`. Pairs wider than 10 um also need folded fingers and a new layout. Reaching 0.8 ns will take a change of circuit (for example, an output pull-down that does not wait for the pair to flip), not sizes.
+
+The dead time at slow turned out to be set by the rising edge once the recharge pulse was one cycle long, because the lines come back within the pulse and its rise. The falling edge was therefore traded for the rising one: the three-stage driver from `xa` (note "Three-stage driver from xa stopped the start-up runs") makes the rise much faster and the fall slower, and the falling budget of 0.8 ns stays missed on purpose.
