@@ -173,8 +173,9 @@ was not traced.
 ### Model
 
 `moorbus/model.py` replays a list of arrivals through the column as its
-circuits and its state machine see them. It steps on the bench clock's edges
-with the cycle counts read from `rtl/column_fsm.sv`, and places every analog
+circuits and its state machine see them. It steps on both edges of the bench
+clock with the cycle counts, the falling-edge synchroniser, the window in half
+cycles and the arming rules read from `rtl/column_fsm.sv`, and places every analog
 edge with a delay measured at the same corner: the avalanche-to-`out`, address
 and strobe delays at pixels 0 and 15 (interpolated in between), the clock edge
 to `nrech_h`, the re-arming of a pixel, the receivers and the lines after
@@ -207,7 +208,8 @@ cycle later. After a flagged event, and after a wake-up, `arm` comes back only
 once the two-stage synchroniser `clear_sync` has seen no pair with both rails
 active. The chain is held at zero through RECHARGE, so a clash just before the
 window closes cannot leave a stale "clear" in it. Otherwise `arm` rises as the
-pulse ends.
+pulse ends. The clash gate is not gated by `arm`, and its flag flop is held
+clear while `arm` is low, so only a clash that rises while armed sets the flag.
 
 `verif/column_fsm_tb.sv` checks `column_fsm` against a reference model of its
 sequences, counted in half cycles: lone events at 18 clock phases and 1 ps
@@ -301,8 +303,8 @@ The whole `.ci/run` of 62b21c1 took 40.1 CPU minutes and 8.8 minutes on
 8 cores, which `.ci/run` prints at its end, against the 120 CPU minutes and
 30 minutes that CI on 2 cores can afford. It ended SIGNOFF PASS on every
 configuration. Runs of the same day with the faster column's decks took 40.6
-CPU minutes (0492dd1) and, with the earlier logic and blocks, 50.9 (2357136)
-and 48.9 (7c2c28a). The shorter dead time also shortened the co-simulated
+CPU minutes (0492dd1) and 42.0 (fac3245, the same figures), and with the
+earlier logic and blocks 50.9 (2357136) and 48.9 (7c2c28a). The shorter dead time also shortened the co-simulated
 runs, because each event now takes fewer clock cycles.
 
 Most of the gain over the 120.5 CPU minutes of 5f55481 comes from the
