@@ -950,7 +950,7 @@ def command_ppm(args):
 
 
 def command_sweep(args):
-    cycles = read_cycles(args.rtl)
+    cycles = read_cycles()
     corners = {}
     for path in args.parameters:
         parameters = load_parameters(path)
@@ -1029,7 +1029,6 @@ def main(argv=None):
     sweep_.add_argument("--parameters", nargs="+", required=True, help="one file a corner")
     sweep_.add_argument("--configuration", nargs="+", help="names from the model's list, all by default")
     sweep_.add_argument("--phases", type=int, default=SWEEP_PHASES)
-    sweep_.add_argument("--rtl", type=Path, default=RTL, help="the state machine whose counts are read")
     sweep_.set_defaults(handler=command_sweep)
 
     args = parser.parse_args(argv)

@@ -17,8 +17,8 @@ PARAMETER_FILE = CASES / "model_parameters.json"
 ARRIVAL_FILE = CASES / "arrivals.csv"
 
 P = model.load_parameters(PARAMETER_FILE)
-FULL_CYCLE_RTL = CASES / "column_fsm_full_cycle.sv"
-C = model.read_cycles(FULL_CYCLE_RTL)
+# Counts of the earlier full-cycle design, which the known answers below use
+C = model.Cycles(collect=4, recharge=2, release_wait=4, idle_wait=4, settle_timeout=16, sync_depth=2)
 
 FIRST, SECOND = 5, 10
 
@@ -69,19 +69,26 @@ def test_cycles_follow_the_rtl_text(tmp_path):
     assert (cycles.collect, cycles.window_halves) == (6, 2 * (cycles.sync_depth + 6))
 
 
-def test_cycles_of_both_designs():
-    """The RTL as built closes its window on either edge; the full-cycle design on rising edges only."""
+def test_cycles_of_the_rtl():
+    """The RTL as built closes its window on either edge, 10 half cycles after the catch."""
     built = model.read_cycles()
     assert (built.falling_sync, built.window_halves, built.recharge, built.arming) == (True, 10, 1, "clear_rising")
-    assert (C.falling_sync, C.window_halves, C.recharge, C.arming) == (False, None, 2, "entry")
-    assert (C.collect, C.sync_depth) == (4, 2)
+    assert (built.collect, built.sync_depth) == (3, 2)
+    assert (C.falling_sync, C.window_halves, C.arming) == (False, None, "entry")
 
 
-def test_rising_clash_gate_is_read(tmp_path):
-    text = FULL_CYCLE_RTL.read_text().replace("assign clash = arm & |(a & ab);", "assign clash = |(a & ab);")
+@pytest.mark.parametrize("armed_gate, clear_sync, arming", [
+    (False, True, "clear_rising"), (True, True, "clear"), (False, False, "rising"), (True, False, "entry")])
+def test_arming_rule_is_read(tmp_path, armed_gate, clear_sync, arming):
+    text = model.RTL.read_text()
+    assert "assign clash = |(a & ab);" in text and "logic [1:0] clear_sync;" in text
+    if armed_gate:
+        text = text.replace("assign clash = |(a & ab);", "assign clash = arm & |(a & ab);")
+    if not clear_sync:
+        text = text.replace("logic [1:0] clear_sync;", "logic [1:0] pairs_clear;")
     rtl = tmp_path / "column_fsm.sv"
     rtl.write_text(text)
-    assert model.read_cycles(rtl).arming == "rising"
+    assert model.read_cycles(rtl).arming == arming
 
 
 @pytest.mark.parametrize("old, new", [
@@ -612,8 +619,8 @@ def test_window_shorter_than_synchroniser():
 
 
 def test_sweep_command(capsys):
-    assert model.main(["sweep", "--rtl", str(FULL_CYCLE_RTL), "--parameters", *map(str, CORNER_FILES),
-                       "--configuration", "rtl", "halves10_pulse1_rising"]) == 0
+    assert model.main(["sweep", "--parameters", *map(str, CORNER_FILES),
+                       "--configuration", "rtl", "halves12"]) == 0
     rows = {}
     for line in capsys.readouterr().out.splitlines():
         if not line.startswith("#") and " = " not in line:
@@ -621,8 +628,9 @@ def test_sweep_command(capsys):
             rows[name, corner] = (float(dead), float(pair), float(arming), int(flagged))
     assert len(rows) == 6
     slow = model.load_parameters(CORNER_FILES[1])
-    assert rows["rtl", "slow"][0] == pytest.approx(model.dead_time(slow, C), abs=1e-3)
-    assert rows["halves10_pulse1_rising", "slow"][0] < rows["rtl", "slow"][0] - 8.0
+    assert rows["rtl", "slow"][0] == pytest.approx(model.dead_time(slow, model.read_cycles()), abs=1e-3)
+    # Two half cycles more of window and a second cycle of pulse
+    assert rows["halves12", "slow"][0] > rows["rtl", "slow"][0] + 6.0
     assert all(row[3] == 0 for row in rows.values())
 
 

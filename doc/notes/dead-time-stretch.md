@@ -4,7 +4,7 @@ The pattern gave 40.0 to 40.3 ns of dead time against the stretch row's 30 ns. M
 
 ## The route in the model
 
-The model takes four what-if settings on top of the cycle counts that it reads from the RTL and the delays that the model bench measures at each corner. A setting left open is the RTL's, so the configuration `rtl` is the column as built. The middle column below is the earlier full-cycle design, which the tests keep as a copy of its RTL (`tests/cases/column_fsm_full_cycle.sv`).
+The model takes four what-if settings on top of the cycle counts that it reads from the RTL and the delays that the model bench measures at each corner. A setting left open is the RTL's, so the configuration `rtl` is the column as built. The middle column below is the earlier full-cycle design, whose cycle counts the tests keep for their known answers.
 
 | setting | earlier design | what-if |
 |---|---|---|
