@@ -303,8 +303,11 @@ The whole `.ci/run` of 62b21c1 took 40.1 CPU minutes and 8.8 minutes on
 8 cores, which `.ci/run` prints at its end, against the 120 CPU minutes and
 30 minutes that CI on 2 cores can afford. It ended SIGNOFF PASS on every
 configuration. Runs of the same day with the faster column's decks took 40.6
-CPU minutes (0492dd1) and 42.0 (fac3245, the same figures), and with the
-earlier logic and blocks 50.9 (2357136) and 48.9 (7c2c28a). The shorter dead time also shortened the co-simulated
+CPU minutes (0492dd1), 42.0 (fac3245) and 39.5 CPU minutes and 8.5 minutes
+(bfce91d, the last, which only changes the model's tests), all with the same
+figures, and with the earlier logic and blocks 50.9 (2357136) and 48.9
+(7c2c28a). At twice its time, the widest swing seen here, the last run would
+take 79 CPU minutes. The shorter dead time also shortened the co-simulated
 runs, because each event now takes fewer clock cycles.
 
 Most of the gain over the 120.5 CPU minutes of 5f55481 comes from the
@@ -335,8 +338,7 @@ The machine's speed moves from day to day. The pattern with Magic's netlists
 took 290 s beside other runs on the slow day of the 5f55481 runs, when the
 whole `.ci/run` took 117.9 to 129.8 CPU minutes, and 168 s on the day of the
 runs above, so that day ran about 1.7 times slower, and the same `.ci/run` has
-taken from 110 to 225 CPU minutes here. At twice the time of the run of
-62b21c1 it would take about 80 CPU minutes. The earlier savings (trapezoidal
+taken from 110 to 225 CPU minutes here. The earlier savings (trapezoidal
 integration at reltol=1e-3, a 0.5 ns step cap in the co-simulated decks, the
 clock copy only where its phase is measured, and a two-stage threshold sweep
 in the noise deck) are compared deck by deck in `doc/notes/ci-cpu-budget.md`.
