@@ -4,17 +4,17 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := pixel pullup receiver delay_line bias level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := pullup receiver delay_line pixel pixel_array level_shifter bias
+LAYOUTS := pullup receiver delay_line pixel pixel_array level_shifter bias column
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
 CONFIG := signoff/moorbus.toml
 # Drawn blocks of the column, each extracted by signoff from its own configuration
-DRAWN := pixel_array pullup receiver delay_line bias level_shifter
+DRAWN := pixel_array pullup receiver delay_line bias level_shifter column
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all deps netlists logic layout merged plots datasheet-plots pattern test ci crossings clean
+.PHONY: all deps netlists logic layout merged lef plots datasheet-plots pattern test ci crossings clean
 
-all: netlists logic layout merged
+all: netlists logic layout merged lef
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,17 @@ build/gds/%.gds: layout/%.py
 # The array draws its tiles with the pixel script's own code
 build/gds/pixel_array.gds: layout/pixel.py
 
+# The macro reads every leaf's GDS, so a change in any leaf rebuilds it
+build/gds/column.gds: $(filter-out build/gds/column.gds build/gds/pixel.gds,$(GDS))
+
+# The macro's abstract, written by Magic from its GDS
+lef: build/lef/column.lef
+
+build/lef/column.lef: build/gds/column.gds
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tools/write_lef.tcl
+	@test -s $@
+
 # The column simulates each drawn block as signoff extracts it from its own
 # configuration, with the parallel fingers merged into one device each
 merged: $(MERGED)
@@ -43,6 +54,7 @@ build/extracted/%.spice: build/gds/%.gds signoff/%.toml $(NETLISTS)
 	signoff extract signoff/$*.toml $* --to build/extracted
 
 build/extracted/pixel_array.spice: column/pixel_array.spice
+build/extracted/column.spice: column/column.spice column/pixel_array.spice
 .PRECIOUS: build/extracted/%.spice
 
 build/merged/%.spice: build/extracted/%.spice tools/merge_fingers.py

@@ -7,20 +7,6 @@
 xarray spad0 spad1 spad2 spad3 spad4 spad5 spad6 spad7 spad8 spad9 spad10 spad11 spad12 spad13 spad14 spad15
 + nrech_h vq_h nout na0 na1 na2 na3 nab0 nab1 nab2 nab3 vddh vss pixel_array
 
-* Route into the column bottom
-* 10 fF on each track, an estimate that stays until the array and the column bottom are assembled.
-croute_nout nout vss 10f
-croute_na0 na0 vss 10f
-croute_na1 na1 vss 10f
-croute_na2 na2 vss 10f
-croute_na3 na3 vss 10f
-croute_nab0 nab0 vss 10f
-croute_nab1 nab1 vss 10f
-croute_nab2 nab2 vss 10f
-croute_nab3 nab3 vss 10f
-croute_nrech_h nrech_h vss 10f
-croute_vq_h vq_h vss 10f
-
 * Column bottom
 xpullup nout na0 na1 na2 na3 nab0 nab1 nab2 nab3 ipu pd_h vddh vss pullup
 xreceiver_out nout out vddh vdd vss receiver

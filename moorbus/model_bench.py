@@ -107,11 +107,13 @@ def fill(template, values):
 
 
 def noise_deck(text, header, netlist, root):
-    """benches/noise.sp with the corner's header and netlist after its title line."""
+    """benches/noise.sp with the corner's header and netlist after its title line, in place of its column schematic."""
     lines = text.splitlines()
     if len(lines) < 2 or lines[0].startswith((".", "*")):
         raise BenchError("the noise deck has no title line")
-    body = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    # The netlist holds the column macro, so the deck's own copy of its schematic goes
+    body = "\n".join(line for line in lines[1:] if line.split() != [".include", "$ROOT/column/column.spice"])
+    body = body.replace("$ROOT", str(root))
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 

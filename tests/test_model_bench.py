@@ -282,7 +282,8 @@ def test_noise_deck_keeps_its_title_first():
     lines = text.splitlines()
     assert lines[0].startswith("Moorbus noise")
     assert lines[1:3] == [".include /d/h.spice", ".include /d/c.spice"]
-    assert ".include /r/column/column.spice" in lines
+    assert not any("column/column.spice" in line for line in lines)
+    assert ".include /r/benches/lib/spad.spice" in lines
     assert "$ROOT" not in text
     with pytest.raises(BenchError):
         mb.noise_deck("* comment\n.end\n", "h", "n", "/r")

@@ -17,7 +17,6 @@ def plot(gds, png):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
     view.load_layout(str(gds))
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
@@ -29,6 +28,8 @@ def plot(gds, png):
     width, height = WIDTH, max(200, int(WIDTH * aspect))
     if height > MAX_HEIGHT:
         width, height = max(100, int(MAX_HEIGHT / aspect)), MAX_HEIGHT
+    # Labels only where a pixel is finer than 0.2 um, since the macro's would bury its wires
+    view.set_config("text-visible", "true" if box.width() / width < 0.2 else "false")
     view.save_image(str(png), width, height)
 
 

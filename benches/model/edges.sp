@@ -2,7 +2,6 @@ Moorbus model edges: pixel 0 and then pixel 15 fire alone on the column with its
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/column/column.spice
 .include $ROOT/benches/lib/spad.spice
 .include $ROOT/benches/lib/logic_inputs.spice
 * Copy of the logic wrapper whose d_cosim image is the run folder's own link
