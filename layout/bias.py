@@ -255,6 +255,10 @@ for net, (x, names) in RISERS.items():
         box(VIA2, x - 95, tracks[key] - 95, x + 95, tracks[key] + 95)
         reach[key].append(x)
 
+# The column macro taps ipu at the right end of its track, so the track reaches
+# there whichever mirror fingers feed it
+reach[("nmos", "ipu")].append(38910)
+
 for key, xs in reach.items():
     if xs:
         left, right = min(xs) - 200, max(xs) + 200
