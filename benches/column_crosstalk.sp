@@ -7,7 +7,7 @@ Moorbus column macro: lowest level of a quiet line at its receiver while both li
 * only one of these two aids, and passed at every corner with both: a 1 TOhm
 * shunt from every node to ground, which lets source stepping through, and
 * nodesets near the settled levels (lines and cathodes at VDDH, pd_h low, the
-* bias outputs at their typical share). Neither moves a figure by 0.01%.
+* bias outputs at their typical share). Neither moves a figure by more than 0.01%.
 .option rshunt=1e12
 .nodeset v(xcolumn.nout)={vddh} v(xcolumn.na0)={vddh} v(xcolumn.na1)={vddh} v(xcolumn.na2)={vddh} v(xcolumn.na3)={vddh}
 .nodeset v(xcolumn.nab0)={vddh} v(xcolumn.nab1)={vddh} v(xcolumn.nab2)={vddh} v(xcolumn.nab3)={vddh}
@@ -48,7 +48,7 @@ cab3 ab3 0 5f
 
 * Bench SPADs
 vanode anode 0 {vddh - 12.5}
-xspad0 spad0 anode 0 spad
+xspad0 spad0 anode trigger0 spad
 xspad1 spad1 anode 0 spad
 xspad2 spad2 anode 0 spad
 xspad3 spad3 anode 0 spad
@@ -65,15 +65,21 @@ xspad13 spad13 anode 0 spad
 xspad14 spad14 anode 0 spad
 xspad15 spad15 anode trigger15 spad
 
-* Worst case for the route
+* Worst cases for the route
 * Pixel 15 is the far tile, and its code 1111 pulls nout and na0 to na3. In the
 * array's track order (nout na0 nab0 na1 nab1 na2 nab2 na3 nab3) that leaves
 * nab0, nab1 and nab2 quiet between two falling lines, and in the pull-up's
 * order (na1 nab1 na0 nab0 nout nab2 na2 nab3 na3) every complement rail is.
+* Pixel 0 (0000) pulls nout and the complement rails, which leaves all four
+* true rails quiet between two falling lines in the array and na0 and na2 in
+* the pull-up. A capacitance-only extraction makes each line one node, so the
+* tile's distance does not count there, and both codes are run.
 * A first recharge pulse with no pixel fired checks nout against nrech_h.
-vtrigger15 trigger15 0 pwl(0 0 12n 0 12.05n 1 13n 1 13.05n 0)
-vnrech nrech_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 6n 0 6.1n {vdd}
-+ 20n {vdd} 20.1n 0 28n 0 28.1n {vdd})
+* Each recharge pulse is one 4 ns clock cycle, as from the state machine.
+vtrigger15 trigger15 0 pwl(0 0 8n 0 8.05n 1 9n 1 9.05n 0)
+vtrigger0 trigger0 0 pwl(0 0 24n 0 24.05n 1 25n 1 25.05n 0)
+vnrech nrech_source 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 5.5n 0 5.6n {vdd}
++ 14n {vdd} 14.1n 0 18n 0 18.1n {vdd} 30n {vdd} 30.1n 0 34n 0 34.1n {vdd})
 rnrech nrech_source nrech 1k
 
 .control
@@ -85,78 +91,121 @@ tran 20p 40n
 * A failed measure keeps its old value, so each starts far out of its range and is checked.
 * Falling lines start high and quiet ones low, because either can pass zero.
 let vddh_level = -1e3
-let nout_low = 1e3
-let na0_low = 1e3
-let na1_low = 1e3
-let na2_low = 1e3
-let na3_low = 1e3
 let nout_quiet = -1e3
+let nout_between = -1e3
 let nout_released = -1e3
-let nab0_quiet = -1e3
-let nab1_quiet = -1e3
-let nab2_quiet = -1e3
-let nab3_quiet = -1e3
-meas tran vddh_level find v(vddh) at=1n
-meas tran nout_low min v(xcolumn.nout) from=12n to=20n
-meas tran na0_low min v(xcolumn.na0) from=12n to=20n
-meas tran na1_low min v(xcolumn.na1) from=12n to=20n
-meas tran na2_low min v(xcolumn.na2) from=12n to=20n
-meas tran na3_low min v(xcolumn.na3) from=12n to=20n
-meas tran nout_quiet min v(xcolumn.nout) from=1n to=11n
-meas tran nout_released find v(xcolumn.nout) at=40n
-meas tran nab0_quiet min v(xcolumn.nab0) from=1n to=40n
-meas tran nab1_quiet min v(xcolumn.nab1) from=1n to=40n
-meas tran nab2_quiet min v(xcolumn.nab2) from=1n to=40n
-meas tran nab3_quiet min v(xcolumn.nab3) from=1n to=40n
-if vddh_level < -100 or nout_low > 100 or na0_low > 100 or na1_low > 100 or na2_low > 100 or na3_low > 100
-  echo "column crosstalk: a measure failed"
-  quit 1
+let nout_far_low = 1e3
+let nout_near_low = 1e3
+foreach line na0 na1 na2 na3 nab0 nab1 nab2 nab3
+  let {$line}_low = 1e3
+  let {$line}_quiet = -1e3
 end
-if nout_quiet < -100 or nout_released < -100 or nab0_quiet < -100 or nab1_quiet < -100 or nab2_quiet < -100 or nab3_quiet < -100
+meas tran vddh_level find v(vddh) at=1n
+meas tran nout_quiet min v(xcolumn.nout) from=1n to=7.5n
+meas tran nout_between find v(xcolumn.nout) at=23.5n
+meas tran nout_released find v(xcolumn.nout) at=40n
+
+* Pixel 15: its lines fall, the complement rails stay quiet
+meas tran nout_far_low min v(xcolumn.nout) from=8n to=14n
+foreach line na0 na1 na2 na3
+  meas tran {$line}_low min v(xcolumn.{$line}) from=8n to=14n
+end
+foreach line nab0 nab1 nab2 nab3
+  meas tran {$line}_quiet min v(xcolumn.{$line}) from=7.5n to=23.5n
+end
+
+* Pixel 0: the complement rails fall, the true rails stay quiet
+meas tran nout_near_low min v(xcolumn.nout) from=24n to=30n
+foreach line nab0 nab1 nab2 nab3
+  meas tran {$line}_low min v(xcolumn.{$line}) from=24n to=30n
+end
+foreach line na0 na1 na2 na3
+  meas tran {$line}_quiet min v(xcolumn.{$line}) from=23.5n to=40n
+end
+
+* Every measure must have run
+let failed = 0
+if vddh_level < -100 or nout_quiet < -100 or nout_between < -100 or nout_released < -100
+  let failed = 1
+end
+foreach level nout_far_low nout_near_low na0_low na1_low na2_low na3_low nab0_low nab1_low nab2_low nab3_low
+  if $level > 100
+    let failed = 1
+  end
+end
+foreach level na0_quiet na1_quiet na2_quiet na3_quiet nab0_quiet nab1_quiet nab2_quiet nab3_quiet
+  if $level < -100
+    let failed = 1
+  end
+end
+if failed > 0
   echo "column crosstalk: a measure failed"
   quit 1
 end
 
 * Falling lines must really fall
-let aggressor_low = nout_low
-foreach level na0_low na1_low na2_low na3_low
+let aggressor_low = nout_far_low
+foreach level nout_near_low na0_low na1_low na2_low na3_low nab0_low nab1_low nab2_low nab3_low
   if $level > aggressor_low
     let aggressor_low = $level
   end
 end
 if aggressor_low > 0.4 * vddh_level
-  echo "column crosstalk: pixel 15 did not pull its lines low"
+  echo "column crosstalk: a firing pixel did not pull its lines low"
   quit 1
 end
 
 * A bias that did not settle in the operating point leaves the pull-ups off,
-* and then the lines stay low after the recharge.
-if nout_released < 0.9 * vddh_level
-  echo "column crosstalk: nout was not pulled up again after the recharge"
+* and then the lines stay low after each recharge.
+if nout_between < 0.9 * vddh_level or nout_released < 0.9 * vddh_level
+  echo "column crosstalk: nout was not pulled up again after a recharge"
   quit 1
 end
 
+* Figures
+let far_low = nab0_quiet
+foreach level nab1_quiet nab2_quiet nab3_quiet
+  if $level < far_low
+    let far_low = $level
+  end
+end
+let near_low = na0_quiet
+foreach level na1_quiet na2_quiet na3_quiet
+  if $level < near_low
+    let near_low = $level
+  end
+end
 let lowest = nout_quiet
-foreach level nab0_quiet nab1_quiet nab2_quiet nab3_quiet
+foreach level far_low near_low
   if $level < lowest
     let lowest = $level
   end
 end
 let quiet_low_vddh = lowest / vddh_level
+let far_tile_vddh = far_low / vddh_level
+let near_tile_vddh = near_low / vddh_level
 let nout_settle_vddh = nout_quiet / vddh_level
+let aggressor_low_vddh = aggressor_low / vddh_level
+echo "aggressor_low_vddh = $&aggressor_low_vddh"
+echo "nout_settle_vddh = $&nout_settle_vddh"
+let na0_vddh = na0_quiet / vddh_level
+let na1_vddh = na1_quiet / vddh_level
+let na2_vddh = na2_quiet / vddh_level
+let na3_vddh = na3_quiet / vddh_level
 let nab0_vddh = nab0_quiet / vddh_level
 let nab1_vddh = nab1_quiet / vddh_level
 let nab2_vddh = nab2_quiet / vddh_level
 let nab3_vddh = nab3_quiet / vddh_level
-let aggressor_low_vddh = aggressor_low / vddh_level
-echo "aggressor_low_vddh = $&aggressor_low_vddh"
-let nout_released_vddh = nout_released / vddh_level
-echo "nout_released_vddh = $&nout_released_vddh"
-echo "nout_settle_vddh = $&nout_settle_vddh"
+echo "na0_vddh = $&na0_vddh"
+echo "na1_vddh = $&na1_vddh"
+echo "na2_vddh = $&na2_vddh"
+echo "na3_vddh = $&na3_vddh"
 echo "nab0_vddh = $&nab0_vddh"
 echo "nab1_vddh = $&nab1_vddh"
 echo "nab2_vddh = $&nab2_vddh"
 echo "nab3_vddh = $&nab3_vddh"
+echo "far_tile_vddh = $&far_tile_vddh"
+echo "near_tile_vddh = $&near_tile_vddh"
 echo "quiet_low_vddh = $&quiet_low_vddh"
 .endc
 .end

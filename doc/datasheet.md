@@ -272,6 +272,122 @@ thirteen tracks on Metal2 and the two rails of each address pair side by side.
 |---|---|---|
 | ![pixel array](layout_pixel_array.png) | ![level shifter](layout_level_shifter.png) | ![bias](layout_bias.png) |
 
+## Integration
+
+The column is delivered as one hard macro, `column`, which holds the pixel
+array, the pull-ups, the nine receivers, the delay line, the bias and both
+level shifters with every route between them. `make macro` writes its GDS
+(`build/gds/column.gds`, from `layout/column.py`) and its LEF abstract
+(`build/lef/column.lef`, from Magic's `lef write`). The state machine is not
+in the macro. It ships as RTL with its flow script, and the chip's digital
+flow places it beside the macro.
+
+### Outline
+
+The macro is TBD_WIDTH um wide and TBD_HEIGHT um high, with its origin at the
+lower left corner. The array sits at the top, the column bottom under it and
+the bias along the bottom edge. Every pin but the sixteen `spad` pins is on the
+bottom edge. In the LEF every layer is obstructed over the whole macro but
+around the pin shapes, so the chip's router reaches the macro only at its
+bottom-edge pins. The `spad` pins are meant for a drawn connection to each
+SPAD, not for the router.
+
+### Pins
+
+Positions are in um from the macro's origin. The `spad` pins sit on the
+`spad` bar of each pixel tile, 25 um apart, with `spad0` at the bottom of the
+array.
+
+| pin | direction | domain | metal | position |
+|---|---|---|---|---|
+| `spad0` to `spad15` | inout | VDDH | Metal1 | x = TBD_SPAD_X, y = TBD_SPAD0_Y + 25 k for `spadk` |
+| `nrech` | input | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_NRECH |
+| `pd` | input | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_PD |
+| `dly0`, `dly1` | input | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_DLY0, TBD_X_DLY1 |
+| `out` | output | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_OUT |
+| `a0` to `a3` | output | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_A0 to TBD_X_A3 |
+| `ab0` to `ab3` | output | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_AB0 to TBD_X_AB3 |
+| `strobe` | output | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_STROBE |
+| `vdd` | supply | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_VDD |
+| `vddh` | supply | VDDH | TBD_PIN_METAL | bottom edge, x = TBD_X_VDDH |
+| `vss` | supply | ground | TBD_PIN_METAL | bottom edge, x = TBD_X_VSS |
+
+### Supplies and power-up
+
+VDDH (3.3 V) feeds the pixels, the lines and their pull-ups, the receivers'
+inputs, the bias and the high side of the level shifters. VDD (1.2 V) feeds
+the receivers' outputs, the delay line, the low side of the level shifters and
+the state machine. Both share `vss`. The SPAD anodes are common and sit on a
+supply of the chip's own, below ground, at VDDH less the breakdown voltage
+less the excess bias (VDDH - 12.5 V for the bench SPAD).
+
+Bring VDDH up first or together with VDD. The `startup` bench of the
+clean-clone run of 62b21c1 (extracted leaves) shows both supplies rising
+together in 10 us and in 100 ns, VDDH alone for 4 us before VDD, and VDD
+falling during a recharge pulse. While VDD is absent `nrech_h` stays above
+0.9996 VDDH and `pd_h` stays high, so the recharge devices and the pull-ups
+stay off, and the bias starts 27, 198 and 25 ns (typ, slow, fast) after both
+supplies reach 90%. VDD rising before VDDH was not simulated, and neither was
+VDDH falling before VDD.
+
+### What the chip draws
+
+- **SPADs.** Each SPAD's cathode is joined to its `spad` pin on the tile's
+  Metal1 bar and its anode to the common anode supply. Every run used the
+  bench SPAD with 100 fF of junction and nothing between it and the bar, so a
+  SPAD or a connection with more capacitance needs the pixel's recharge row
+  (`signoff/pixel.toml`) rerun with it.
+- **State machine.** `rtl/column_fsm.sv` goes through the kit's digital flow
+  with `flow/config.mk` and `flow/constraint.sdc` (`flow/flow.sh` runs the
+  stock OpenROAD flow) on a 250 MHz clock, using both edges. It is placed at
+  the macro's bottom edge with `strobe`, `a[3:0]`, `ab[3:0]`, `out` and
+  `nrech` facing their pins, and the two limits below hold for its route.
+- **Static inputs and supplies.** `dly1` and `dly0` are tied to the chosen
+  delay code (10 by default), `pd` comes from the chip's power control, and
+  `vdd`, `vddh` and `vss` go to the chip's rails.
+
+### Route limits
+
+Two of the state machine's inputs from the macro clock flops without a
+synchroniser. `strobe` clocks the address latch, and the clash gate (both
+rails of some pair active) clocks the collision flag. The chip's route
+therefore enters two budgets.
+
+| limit | rule | present value |
+|---|---|---|
+| round trip: `nrech` from the state machine to the macro, plus the slowest `a` or `ab` back | at most the arming margin at slow less 0.5 ns | 8.64 - 0.5 = 8.14 ns |
+| skew between `a[3:0]`, `ab[3:0]` and `strobe` at the latch, at every corner | at most the lesser of the round-trip limit and the least setup margin less 200 ps | 1207 - 200 = 1007 ps |
+
+The present values come from the clean-clone run of 62b21c1, on the extracted
+leaves with a 10 fF estimate for each route from the array into the column
+bottom. The arming margin was 9.30, 8.64 and 9.68 ns and the least setup
+margin of 20 mismatch samples 1220, 1371 and 1207 ps (typ, slow, fast). Both
+are refreshed once the column rows run on the macro's own extraction.
+
+The skew limit is the one that binds. With the present state machine the
+round trip takes nothing from the arming margin, for either kind of event.
+
+- After a flagged event the latch and the flag are armed only once
+  `clear_sync`, two flops on the clock, has seen no pair with both rails
+  active. A longer route delays that view of the lines and the arming edge
+  alike.
+- After an unflagged event `arm` rises on the clock edge that ends the
+  one-cycle `nrech` pulse, a fixed time after `nrech` falls, whatever the
+  lines are doing. In the pattern bench of the same run at typ that edge
+  comes 29.1 ns after the avalanche and the lines are back at 29.55 ns (see
+  Timing of one event), so the event's own rails are still returning when
+  the flag is armed. A lone event holds only one rail of each pair, so its
+  returning rails cannot give a rising clash, and the route cannot turn that
+  event into a false flag.
+
+The round trip still adds to the dead time by its `nrech` part, because
+`nrech_h` falls and rises that much later, and it delays the state machine's
+return to IDLE by the whole round trip. A strobe in RELEASE is taken as
+usual, so the next event is not held back by the return path. The round-trip
+limit stays in the table because the `arm_margin` row is still run, and it
+would bind again for a state machine that arms every event on a fixed edge
+with a flag that is set by the clash level rather than its rising edge.
+
 ## Limitations
 
 The column bottom is not assembled with the array into one layout, so each
