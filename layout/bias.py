@@ -52,9 +52,12 @@ R3_LENGTH, R1_LENGTH = 146180, 39000
 RIGHT = 148500
 
 # Riser x for each net, and the channels it joins where not all of them
-RISERS = {"ca": (720, None), "pd": (1400, None), "cb": (13000, None), "cc": (15000, None),
+# pdd, pdn and vp rise next to their devices and apart from each other,
+# because wiring on them slows the kick that starts the bias.
+RISERS = {"ca": (720, None), "pd": (1400, None), "pdd": (3000, None), "pdn": (5500, None),
+          "vp": (11000, None), "cb": (13000, None), "cc": (15000, None),
           "y": (25000, None), "vn": (32400, None), "vpx": (33000, None), "nr": (33600, None),
-          "pdn": (35000, None), "pdd": (35600, None), "vp": (36200, None), "vq_h": (45000, None),
+          "vq_h": (45000, None),
           "pd_h": (46000, None), "vss": (RIGHT - 500, ("top_rail", "bottom_rail"))}
 
 
@@ -224,13 +227,14 @@ for name, y in (("top_rail", RAIL_Y), ("bottom_rail", BOTTOM_Y)):
     via(RIGHT - 500, name, "vss")
 
 
-def capacitor(x, y, size, top_net, bottom_net, top_y, bottom_y):
-    """MIM with its top plate reached at top_y and its bottom plate at bottom_y,
-    both from metal2 tracks of a channel named after the top net."""
+def capacitor(x, y, size, top_net, bottom_net):
+    """MIM at (x, y) with its plates reached from the nets' tracks in the nmos
+    channel, the top plate through a stack left of the cap and the bottom plate
+    through one under its Metal5 edge."""
     place("cmim", {"w": f"{size / 1000}u", "l": f"{size / 1000}u"}, x, y)
-    name = f"cap_{top_net}"
-    tracks[(name, top_net)], tracks[(name, bottom_net)] = top_y, bottom_y
-    reach[(name, top_net)], reach[(name, bottom_net)] = [x - 1300], [x - 350]
+    top_y, bottom_y = tracks[("nmos", top_net)], tracks[("nmos", bottom_net)]
+    reach[("nmos", top_net)].append(x - 1300)
+    reach[("nmos", bottom_net)].append(x - 350)
     place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1}, x - 1300, top_y)
     box(TOPMETAL1, x - 1300, top_y - 820, x + 1000, top_y + 820)
     place("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 1}, x - 350, bottom_y)
@@ -240,10 +244,12 @@ def capacitor(x, y, size, top_net, bottom_net, top_y, bottom_y):
         box(METAL4, stack_x - 200, stack_y - 200, stack_x + 200, stack_y + 200)
 
 
-# Kick capacitors in the free corner right of the array, their tracks between
-# the array's channels
-capacitor(42000, 14500, 6000, "pdn", "vn", 17500, 15500)
-capacitor(50000, 21500, 4000, "pdd", "vp", 23200, 21200)
+# Kick capacitors over the LV nmos row, next to the inverters that drive them.
+# Out in the corner right of the array, their long wires cost the wake-up a
+# clock at slow (see "Wake-up slip with the drawn bias"). The top plate's strap
+# must lie within the cap's TopMetal1, or the union leaves a sliver under TM1.a.
+capacitor(2700, 2600, 4000, "pdd", "vp")
+capacitor(10400, 800, 6000, "pdn", "vn")
 
 # Metal3 risers join each net's tracks across the channels
 for net, (x, names) in RISERS.items():
