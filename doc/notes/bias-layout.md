@@ -1,10 +1,10 @@
 # Bias layout
 
-The bias is drawn by `layout/bias.py`. The beta multiplier's array sits in the top left corner, with the two kick capacitors to its right. Under it lie the two main rows with their routing channels, and the two rppd bars run along the bottom.
+The bias is drawn by `layout/bias.py`. The beta multiplier's array sits in the top left corner. Under it lie the two main rows with their routing channels, with the two kick capacitors over the left end of the nmos row, and the two rppd bars run along the bottom.
 
 The array is a 5 by 5 grid of 10u/0.5u units with five 2 um fingers each. M1 is the centre unit, the eight M2 units surround it, and a ring of sixteen dummies surrounds all nine, so every active unit sees the same neighbours. The six dummies above and below the array are full units. The ten at its sides and corners are single fingers placed at the pitch of the array's outer fingers, because each dummy finger is one more device in every column run, and eighty of them had made the bias the largest block in the extracted column after the pixel array. Each row of units has a channel of Metal2 tracks above it. The strips of the row below rise to the lower tracks (`vpx`, `nr`, `vss` and M1's drains), while the gates of the row above drop to the top track (`vn`), so a strip and a gate never meet on Metal1. A substrate tie stands on each side of the array and reaches every channel's `vss` track.
 
-The nmos row hangs from y = 0 with its strips rising to one channel, and the pmos row hangs from its own line with its strips dropping to a second channel. The gates of both rows join on poly bars and reach a gate channel between the rows. The nmos gates take the upper half of that channel and the pmos gates the lower half, so their Metal1 wires never cross. Each net that appears in more than one channel has one Metal3 riser, which lands a via on each of its tracks. The `vss` and `vdd`/`vddh` strips go straight to the rails on Metal1.
+The nmos row hangs from y = 0 with its strips rising to one channel, and the pmos row hangs from its own line with its strips dropping to a second channel. The gates of both rows join on poly bars and reach a gate channel between the rows. The nmos gates take the upper half of that channel and the pmos gates the lower half, so their Metal1 wires never cross. Each net that appears in more than one channel has one Metal3 riser, which lands a via on each of its tracks. The risers of `pdd`, `pdn` and `vp` stand next to their devices and apart from each other, because wiring on these nets slows the start-up kick (see "Wake-up slip with the drawn bias"). The `vss` and `vdd`/`vddh` strips go straight to the rails on Metal1.
 
 | row | devices, left to right |
 |---|---|
@@ -22,7 +22,7 @@ The unit orders are plain strings at the top of the script:
 
 The `ipu` mirror is common-centroid about M14. In the `cc` row the three M5 units are centred on the middle unit, with M21 and M23 one unit either side, because three units in a row cannot share their centroid with a single one. M13 and M23 feed the same node from different gates, so they are not matched to each other. Every dummy has its gate tied to its own source strip on the supply (`vss` or `vdd`), and netgen drops it.
 
-R3 is one straight bar of 146.18 um and R1 one of 39 um, both turned to lie along x (see "R3 drawn as one straight bar"). Their `ca` and `nr` ends rise on Metal3 risers and their `vss` ends drop to a ground rail along the bottom edge, which a Metal3 riser at the right edge joins to the rail above the nmos row. C1 (6 um) and C2 (4 um) take their plates from Metal2 tracks through via stacks, as in the delay line.
+R3 is one straight bar of 146.18 um and R1 one of 39 um, both turned to lie along x (see "R3 drawn as one straight bar"). Their `ca` and `nr` ends rise on Metal3 risers and their `vss` ends drop to a ground rail along the bottom edge, which a Metal3 riser at the right edge joins to the rail above the nmos row. C1 (6 um) and C2 (4 um) sit over the LV nmos row next to the inverters that drive them. Both take their plates through via stacks from their nets' tracks in the nmos channel, with the top plate's stack left of the capacitor.
 
 The block is 148.6 um by 69.7 um (10,349 um2). R3 sets the width, and the corner right of the array is empty.
 
@@ -49,4 +49,4 @@ The extracted figures come from `signoff run signoff/bias.toml` and the schemati
 | slow | 27.255 | 27.255 | 12.745 | 12.745 |
 | fast | 36.891 | 36.891 | 9.376 | 9.376 |
 
-These are settled DC currents, and extraction adds only capacitance, so the two agree to the last digit printed. Extraction finds 288 fF of wiring capacitance.
+These are settled DC currents, and extraction adds only capacitance, so the two agree to the last digit printed. Extraction finds 237 fF of wiring capacitance, and the same figures for `ipu` (`signoff run signoff/bias.toml` on the layout of commit 76c0936). It found 288 fF before the kick capacitors were moved.
