@@ -297,11 +297,17 @@ PIN_X = {"pd": BIAS_TAP["pd"][0], "a0": 26.0, "a1": 27.5, "a2": 29.0, "a3": 30.5
          "dly0": DELAY_COLUMN["dly0"], "strobe": STROBE_X}
 
 # pd: pin, bias, the pd level shifter and the delay line
-x, y = BIAS_TAP["pd"]
-stack(x, y, 2, 4)
-vertical(4, x, 0, BAND_K["pd"])
-horizontal(5, BAND_K["pd"], x, DELAY_COLUMN["pd"])
-for column in (x, shift_pd["in"][0], DELAY_COLUMN["pd"]):
+# The pin column lands on the bias's own pd riser below its kick capacitors,
+# whose plates and stacks fill the bias's left corner further up, and pd
+# climbs past them on a column of its own.
+PD_RISER, PD_JOG, PD_COLUMN = (BIAS_TAP["pd"][0], in_bias(0, -10.0)[1], 20.5)
+vertical(4, PD_RISER, 0, PD_JOG)
+stack(PD_RISER, PD_JOG, 3, 5)
+horizontal(5, PD_JOG, PD_RISER, PD_COLUMN)
+stack(PD_COLUMN, PD_JOG, 4, 5)
+vertical(4, PD_COLUMN, PD_JOG, BAND_K["pd"])
+horizontal(5, BAND_K["pd"], shift_pd["in"][0], DELAY_COLUMN["pd"])
+for column in (PD_COLUMN, shift_pd["in"][0], DELAY_COLUMN["pd"]):
     stack(column, BAND_K["pd"], 4, 5)
 vertical(4, shift_pd["in"][0], BAND_K["pd"], shift_pd["in"][1])
 vertical(4, DELAY_COLUMN["pd"], BAND_K["pd"], stub["pd"])
@@ -419,5 +425,9 @@ for name, x in (("vss", 100.0), ("vdd", 104.0), ("vddh", 108.0)):
 for k in range(16):
     x, y = ARRAY[0] + 3.0, ARRAY[1] + 25.0 * k + 9.55
     pin(1, f"spad{k}", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+# The macro's origin at the lower left corner of its outline
+corner = top.bbox().p1
+top.transform(pya.Trans(-corner.x, -corner.y))
 
 layout.write(out)

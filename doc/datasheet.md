@@ -276,7 +276,7 @@ thirteen tracks on Metal2 and the two rails of each address pair side by side.
 
 The column is delivered as one hard macro, `column`, which holds the pixel
 array, the pull-ups, the nine receivers, the delay line, the bias and both
-level shifters with every route between them. `make macro` writes its GDS
+level shifters with every route between them. `make layout lef` writes its GDS
 (`build/gds/column.gds`, from `layout/column.py`) and its LEF abstract
 (`build/lef/column.lef`, from Magic's `lef write`). The state machine is not
 in the macro. It ships as RTL with its flow script, and the chip's digital
@@ -284,33 +284,37 @@ flow places it beside the macro.
 
 ### Outline
 
-The macro is TBD_WIDTH um wide and TBD_HEIGHT um high, with its origin at the
-lower left corner. The array sits at the top, the column bottom under it and
+The macro is 149.43 um wide and 596.5 um high in its LEF, with its origin at
+the lower left corner. The array sits at the top, the column bottom under it and
 the bias along the bottom edge. Every pin but the sixteen `spad` pins is on the
 bottom edge. In the LEF every layer is obstructed over the whole macro but
 around the pin shapes, so the chip's router reaches the macro only at its
 bottom-edge pins. The `spad` pins are meant for a drawn connection to each
 SPAD, not for the router.
 
+![column macro](layout_column.png)
+
 ### Pins
 
-Positions are in um from the macro's origin. The `spad` pins sit on the
+Positions are the centres of the pin shapes in the LEF, in um from the
+macro's origin. The bottom-edge pins are 0.3 um wide (the supplies 2 um) and
+0.6 um deep. The `spad` pins sit on the
 `spad` bar of each pixel tile, 25 um apart, with `spad0` at the bottom of the
 array.
 
 | pin | direction | domain | metal | position |
 |---|---|---|---|---|
-| `spad0` to `spad15` | inout | VDDH | Metal1 | x = TBD_SPAD_X, y = TBD_SPAD0_Y + 25 k for `spadk` |
-| `nrech` | input | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_NRECH |
-| `pd` | input | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_PD |
-| `dly0`, `dly1` | input | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_DLY0, TBD_X_DLY1 |
-| `out` | output | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_OUT |
-| `a0` to `a3` | output | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_A0 to TBD_X_A3 |
-| `ab0` to `ab3` | output | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_AB0 to TBD_X_AB3 |
-| `strobe` | output | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_STROBE |
-| `vdd` | supply | VDD | TBD_PIN_METAL | bottom edge, x = TBD_X_VDD |
-| `vddh` | supply | VDDH | TBD_PIN_METAL | bottom edge, x = TBD_X_VDDH |
-| `vss` | supply | ground | TBD_PIN_METAL | bottom edge, x = TBD_X_VSS |
+| `spad0` to `spad15` | inout | VDDH | Metal1 | x = 68.55, y = 206.05 + 25 k for `spadk` |
+| `nrech` | input | VDD | Metal4 | bottom edge, x = 58.40 |
+| `pd` | input | VDD | Metal4 | bottom edge, x = 1.83 |
+| `dly0`, `dly1` | input | VDD | Metal4 | bottom edge, x = 80.40, 79.40 |
+| `out` | output | VDD | Metal4 | bottom edge, x = 56.90 |
+| `a0` to `a3` | output | VDD | Metal4 | bottom edge, x = 25.40, 26.90, 28.40, 29.90 |
+| `ab0` to `ab3` | output | VDD | Metal4 | bottom edge, x = 31.90, 33.40, 34.90, 36.40 |
+| `strobe` | output | VDD | Metal4 | bottom edge, x = 126.00 |
+| `vdd` | supply | VDD | Metal4 | bottom edge, x = 103.40 (2 um wide) |
+| `vddh` | supply | VDDH | Metal4 | bottom edge, x = 107.40 (2 um wide) |
+| `vss` | supply | ground | Metal4 | bottom edge, x = 99.40 (2 um wide) |
 
 ### Supplies and power-up
 
