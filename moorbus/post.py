@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import events as ev
+from . import model
 from .waves import WaveError, crossings, load
 
 PATTERN_AVALANCHES = 20
@@ -40,6 +41,10 @@ MODES = [
     (1900e-9, 2000e-9, [(0b0001, False)], "lone event after the train"),
     (2000e-9, 2100e-9, [(0b1110, False)], "second lone event after the train"),
 ]
+
+# Half cycles from the edge that catches the strobe to the edge that closes the
+# collision window, read from the RTL when first needed
+WINDOW_HALVES = None
 
 LINES = ["nout_far"] + [f"na{j}_far" for j in range(4)] + [f"nab{j}_far" for j in range(4)]
 OUTPUTS = ["out"] + [f"a{j}" for j in range(4)] + [f"ab{j}" for j in range(4)]
@@ -131,13 +136,27 @@ def arm_margin(waves, vdd, group, stop):
     return edges[-1] - last
 
 
+def window_halves():
+    global WINDOW_HALVES
+    if WINDOW_HALVES is None:
+        try:
+            halves = model.read_cycles().window_halves
+        except model.ModelError as error:
+            raise WaveError(f"no collision window in the RTL: {error}") from error
+        if halves is None:
+            raise WaveError("the RTL closes the collision window on whole cycles, which pair_margin does not read")
+        WINDOW_HALVES = halves
+    return WINDOW_HALVES
+
+
 def pair_margin(waves, vdd, group):
     """Time by which a pair's clash beats the clock edge that ends the collision window.
 
-    The window closes at the edge that drops nrech, and it ends a fixed number of half
-    cycles after the first edge of either polarity that sees the strobe. A strobe just
-    ahead of an edge therefore gives the shortest window, so the worst clock phase takes
-    the strobe's wait for that edge off the measured margin.
+    The window closes at the edge that drops nrech, a fixed number of half cycles after
+    the edge that caught the strobe. A strobe just ahead of an edge therefore gives the
+    shortest window, so the worst clock phase takes the strobe's wait for its catching
+    edge off the measured margin. The catching edge is counted back from the closing
+    one, because a strobe inside a flop's setup time before an edge waits for the next.
     """
     first, second = group[0], group[1]
     edges = clock_edges(waves, vdd)
@@ -148,15 +167,21 @@ def pair_margin(waves, vdd, group):
     if fall is None:
         raise WaveError(f"nrech never falls after the pair at {first.time * 1e9:.1f} ns")
     closing = [e for e in edges if e < fall]
-    seeing = [e for e in edges if e >= strobe]
-    if not closing or not seeing:
+    if len(edges) < 2 or not closing:
         raise WaveError("the clock does not cover the pair")
+    half = float(np.median(np.diff(edges)))
+    target = closing[-1] - window_halves() * half
+    catching = min(edges, key=lambda edge: abs(edge - target))
+    if abs(catching - target) > 0.25 * half or catching < strobe:
+        raise WaveError(f"the window of the pair at {first.time * 1e9:.1f} ns closes "
+                        f"{(closing[-1] - strobe) * 1e9:.2f} ns after its strobe, not "
+                        f"{window_halves()} half cycles after an edge that follows it")
     both = np.max([np.minimum(waves[f"a{bit}"], waves[f"ab{bit}"]) for bit in range(4)], axis=0)
     clash = crossings(waves.time, both, vdd / 2, 1, second.time)
     if not clash:
         raise WaveError(f"the pair at {first.time * 1e9:.1f} ns never drives both rails of a pair")
     margin = closing[-1] - clash[0]
-    return margin, margin - (seeing[0] - strobe)
+    return margin, margin - (catching - strobe)
 
 
 def nrech_cycle(waves, vdd, vddh):

@@ -140,6 +140,34 @@ def test_worst_dead_time_and_edge_in_both_orders(order):
     assert figures["edge_spread_ps"] == pytest.approx(300.0, abs=5.0)
 
 
+@pytest.fixture(autouse=True)
+def synthetic_window(monkeypatch):
+    # The synthetic logic closes each window at t + 26 ns, 11 half cycles after the
+    # edge that follows its strobe at t + 2.7 ns.
+    monkeypatch.setattr(post, "WINDOW_HALVES", 11)
+
+
+def test_window_halves_from_the_rtl(monkeypatch):
+    monkeypatch.setattr(post, "WINDOW_HALVES", None)
+    assert post.window_halves() == 10
+
+
+def test_pair_margin_strobe_that_misses_its_edge(monkeypatch):
+    # With a 10 half-cycle window the same closing edge means the strobe at
+    # 2002.7 ns was caught only at 2006 ns, so it waited 3.3 ns, not 1.3 ns.
+    monkeypatch.setattr(post, "WINDOW_HALVES", 10)
+    figures, _ = post.pattern(pattern_waves())
+    assert figures["pair_margin_ns"] == pytest.approx(4.5, abs=0.01)
+    assert figures["pair_margin_worst_phase_ns"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_pair_margin_window_longer_than_the_rtl_allows(monkeypatch):
+    # 12 half cycles back from the closing edge lands before the strobe
+    monkeypatch.setattr(post, "WINDOW_HALVES", 12)
+    with pytest.raises(WaveError, match="half cycles"):
+        post.pattern(pattern_waves())
+
+
 def test_pair_margin_known_answer():
     # pair B: clash at 2021.5 ns, window closes at the edge of 2026 ns, strobe at
     # 2002.7 ns waits 1.3 ns for the falling edge at 2004 ns
