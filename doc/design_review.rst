@@ -375,3 +375,79 @@ it names another run.
        before), and ``signoff/pullup.toml`` gives the released line at 90% of
        VDDH in 2.40, 2.52 and 2.27 ns. ``wake`` at slow: 71.1 ns against
        100 ns.
+
+Column macro
+------------
+
+The plan gained its section on assembling the column into one hard macro,
+and a fourth review worked cases through it by hand, with the drawn blocks'
+figures to hand, and added DR22 to DR25. They were covered with the macro.
+Every figure here comes from the clean-clone ``.ci/run`` of commit 2b30698,
+in which every column deck simulates the macro's extraction (capacitance
+only), unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - DR22
+     - The bias mirror fault rebuilds only ``bias.gds``. Once the column
+       rows run on the macro's extraction, the macro keeps the clean mirror,
+       and the fault is reported as catching nothing.
+     - A fault that catches nothing
+     - ``build/gds/column.gds`` depends on every leaf GDS, and the fault's
+       build rebuilds the macro and its merged extraction from the faulty
+       bias. The bias's ``ipu`` track now always reaches the macro's tap,
+       because the fault's finger order had shortened it and split ``ipu``
+       in the rebuilt macro.
+     - The ``[[fault]]`` ``bias_ipu_mirror_inverted`` on the macro: model dead
+       time 49.6, 50.1 and 49.5 ns (typ, slow, fast) against 29.6, 30.1 and
+       29.5 ns clean, so the faulty mirror reaches the macro at every corner.
+       It fails ``model_dead_time`` at slow only, by 0.08 ns, as it did on
+       the leaves (49.6, 51.0 and 49.4 ns in the run of 62b21c1). Failing at
+       every corner, as this row asked, is not met.
+   * - DR23
+     - Every layout script labelled its ports on the text purpose, which
+       Magic reads as plain text, so ``lef write`` would give a macro with
+       no pin.
+     - Breaks the LEF check
+     - ``layout/column.py`` draws each of the 33 pins as a shape on its
+       metal's pin purpose with its label, in the top cell: Metal4 on the
+       bottom edge and Metal1 on each tile's ``spad`` bar.
+     - ``signoff/column.toml``: LEF check passed with 33 pins, 149.43 by
+       596.5 um, no metal outside a PIN or OBS. DRC and LVS of the macro
+       pass (384 devices after merging), and the planted
+       ``column_pair_rails_swapped`` is reported by LVS.
+   * - DR24
+     - The collision flag is clocked by the clash gate, so the chip's route
+       on ``nrech`` out and ``a`` or ``ab`` back could eat the arming margin
+       and flag the lone event after a pair.
+     - Breaks "nothing else flagged" in the chip
+     - The datasheet's integration section bounds the round trip by the
+       arming margin at slow less 0.5 ns and the skew by the lesser of that
+       and the least setup margin less 200 ps, and says why the round trip
+       no longer takes from the arming margin: after a flagged event the
+       logic arms only once ``clear_sync`` sees no pair active, and after an
+       unflagged one its lone rails cannot give a rising clash.
+     - ``arm_margin`` on the macro: 9.31, 8.61 and 9.70 ns (typ, slow, fast),
+       so the round-trip limit is 8.11 ns. Least setup margin 1233 ps at fast,
+       so the skew limit is 1033 ps.
+   * - DR25
+     - The macro adds DRC, LVS and extraction of the whole column, a row at
+       three corners, its fault and a macro rebuild in the bias fault, about
+       10 CPU minutes.
+     - Breaks the CPU budget
+     - The macro's row starts from the bias settled in the operating point
+       and lasts 40 ns, at gear and reltol=1e-3, which gave the figure of
+       1e-4 within 0.03%. The macro's extraction has its fingers merged like
+       the leaves'.
+     - ``signoff/column.toml`` took 112 s, and the pattern at typ 96.7 s of
+       CPU on the macro against 94.9 s on the leaves with the route
+       estimates, run side by side. ``.ci/run`` printed 37.7 CPU minutes
+       (45.5 for 42f2fcd, the same but for the pattern script, 17 minutes
+       earlier), against 120.

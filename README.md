@@ -9,41 +9,49 @@ address, recharges the pixels and frees the bus. Everything but the pixels
 powers down between bursts and wakes within 100 ns.
 
 ```
+ column macro, 149.4 x 596.5 um, layout/column.py
  VDDH 3.3 V                                    bench anode = VDDH - 10 V - 2.5 V
    pixel_array   16 pixel tiles: quench, recharge, sense inverter, 5 open drains
       |  nout, na[3:0], nab[3:0]   nine open-drain lines, 25 um pitch, 400 um of Metal2
       |  nrech_h, vq_h             column-wide recharge gate and quench bias
  -----+-----------------------------------------------------------------------
+   route         lines on Metal2/3/4 into the pull-ups and receivers, pairs side by side
    pullup        nine switched HV PMOS current sources, power-down clamps
    receiver x9   HV Schmitt trigger, output at VDD (out, a[3:0], ab[3:0])
-   delay_line    current-starved inverters, out -> strobe, setting dly[1:0]
-   bias          beta multiplier with start-up and pd: ipu, idl, vq_h
    level_shifter nrech -> nrech_h, pd -> pd_h
-   column_fsm    SystemVerilog: address latch, collision flag, nrech sequence
+   bias          beta multiplier with start-up and pd: ipu, idl, vq_h
+   delay_line    current-starved inverters, out -> strobe, setting dly[1:0]
+   pins          bottom edge on Metal4; spad0 to spad15 on the tiles
+ -----------------------------------------------------------------------------
+ column_fsm      SystemVerilog beside the macro: address latch, collision flag, nrech sequence
 ```
 
 `doc/datasheet.md` describes the column for an integrator: ports, operating
 conditions, the results at the three corners, the timing of an event, the
-modes and the model's predictions.
+modes, the model's predictions and how a chip places the macro.
 
 ## Results
 
 Every block of the IP is drawn: the pixel tile and the array of sixteen with
 the column's tracks, the pull-ups, the receiver, the delay line, the bias and
 the level shifter. Each is a KLayout script that passes the kit's DRC and LVS
-in a configuration of its own. The column configuration simulates all of them
-from their extracted layouts (capacitance only, with coupling between
-neighbouring wires), so signoff notes only the kit's standard cells at the
-logic interface as schematics. The extraction of each block comes from
-`signoff extract` on the block's own configuration, and `make` merges its
-parallel fingers into one device with `m` and leaves out the dummies whose
-four terminals are one net (`tools/merge_fingers.py`), which signoff checks
-against the schematic as the project's own extraction. The SPAD stays a bench model, and each line
-keeps a 10 fF estimate for the route from the array into the column bottom.
+in a configuration of its own. `layout/column.py` assembles them into one hard
+macro, `column`, with every route between them drawn, and the macro passes
+DRC, LVS and the LEF check in `signoff/column.toml`. Every deck that places
+the column simulates the macro's extraction (capacitance only, with coupling
+between neighbouring wires), so no estimate of the route is left, and signoff
+notes only the kit's standard cells at the logic interface as schematics. The
+extraction comes from `signoff extract` on the macro's own configuration, and
+`make` merges its parallel fingers into one device with `m` and leaves out the
+dummies whose four terminals are one net (`tools/merge_fingers.py`), which
+signoff checks against the schematic as the project's own extraction. Decks
+that place a block alone simulate that block's own extraction, merged the same
+way (`doc/notes/column-macro.md` lists what each deck holds). The SPAD stays a
+bench model.
 
-The figures below come from the `.ci/run` on a clean clone of commit 62b21c1
-with an empty HOME, which ended SIGNOFF PASS for the column and for each of
-the seven drawn blocks with exit 0, at the typical (tt, 1.2 V, 3.3 V, 27 C),
+The figures below come from the `.ci/run` on a clean clone of commit 2b30698
+with an empty HOME, which ended SIGNOFF PASS for the column, the macro and
+each of the seven drawn blocks with exit 0, at the typical (tt, 1.2 V, 3.3 V, 27 C),
 slow (ss, 1.08 V, 3.0 V, -40 C, worst-case passives) and fast (ff, 1.32 V,
 3.6 V, 85 C, best-case passives) corners. The block rows come from the blocks'
 own configurations, on their extracted layouts.
@@ -52,20 +60,20 @@ own configurations, on their extracted layouts.
 |---|---|---|---|---|---|---|
 | function, pattern errors | `pattern` | 0 | 0 | 0 | 0 | met |
 | dead time | `pattern` | 50 ns, stretch 30 ns | 29.6 ns | 29.8 ns | 29.5 ns | met, stretch met |
-| avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.73 ns | 0.77 ns | 0.71 ns | met |
-| edge spread over 16 positions, extracted column | `pattern` | 200 ps | 18.6 ps | 18.7 ps | 18.2 ps | met |
-| address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1220 ps | 1371 ps | 1207 ps | met |
-| wake-up to the first correct `event` | `wake` | 100 ns | | 71.1 ns | | met |
-| power-down current, both supplies | `idle` | 1 uA | | | 0.109 uA | met |
+| avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.76 ns | 0.82 ns | 0.73 ns | met |
+| edge spread over 16 positions, extracted macro | `pattern` | 200 ps | 23.3 ps | 26.9 ps | 21.0 ps | met |
+| address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1263 ps | 1438 ps | 1233 ps | met |
+| wake-up to the first correct `event` | `wake` | 100 ns | | 67.1 ns | | met |
+| power-down current, both supplies | `idle` | 1 uA | | | 0.112 uA | met |
 | active power at 1 Mevent/s | `power` | 0.4 mW | 0.250 mW | | | met |
-| bias start-up after both supplies reach 90% | `startup` | 1000 ns | 27 ns | 198 ns | 25 ns | met |
+| bias start-up after both supplies reach 90% | `startup` | 1000 ns | 25 ns | 199 ns | 23 ns | met |
 | added jitter (stretch, estimate) | `noise` | 5 ps | 0.023 ps | 0.024 ps | 0.022 ps | met |
 | mode sequences (project row) | `modes` | 0 | 0 | | | met |
 | `nrech_h` without VDD, share of VDDH (project row) | `startup` | 0.9 min | 0.9997 | 0.9996 | 0.9998 | met |
-| re-arming without VDD (project row) | `startup` | 500 ns | 120 ns | 114 ns | 119 ns | met |
-| overshoot of `ipu` and `idl` after `pd` falls (project row) | `startup` | 10% | 1.3% | 0.0% | 3.7% | met |
-| collision margin at the worst clock phase (project row) | `pattern` | 1 ns min | 3.30 ns | 1.45 ns | 3.28 ns | met |
-| pair's last receiver output to the edge that arms again (project row) | `pattern` | 0.5 ns min | 9.30 ns | 8.64 ns | 9.68 ns | met |
+| re-arming without VDD (project row) | `startup` | 500 ns | 118 ns | 115 ns | 121 ns | met |
+| overshoot of `ipu` and `idl` after `pd` falls (project row) | `startup` | 10% | 2.0% | 0.1% | 4.6% | met |
+| collision margin at the worst clock phase (project row) | `pattern` | 1 ns min | 1.31 ns | 1.49 ns | 1.27 ns | met |
+| pair's last receiver output to the edge that arms again (project row) | `pattern` | 0.5 ns min | 9.31 ns | 8.61 ns | 9.70 ns | met |
 | `nrech_h` falling to the cathode at 90% of excess bias (block row) | `recharge`, `signoff/pixel.toml` | 2 ns | 1.11 ns | 1.38 ns | 0.92 ns | met |
 | lowest quiet line while both neighbours fall (block row) | `crosstalk`, `signoff/pixel_array.toml` | 0.8 VDDH min | 0.893 | 0.894 | 0.895 | met |
 | released line to 90% of VDDH (block row) | `rise`, `signoff/pullup.toml` | 8 ns | 2.40 ns | 2.52 ns | 2.27 ns | met |
@@ -74,8 +82,9 @@ own configurations, on their extracted layouts.
 | `in` to `out_h` falling to 10% of VDDH (block row) | `delay`, `signoff/level_shifter.toml` | 1.5 ns | 1.03 ns | 1.31 ns | 0.92 ns | met |
 | `in` to `out_h` rising to 90% of VDDH (block row) | `delay`, `signoff/level_shifter.toml` | 0.75 ns | 0.43 ns | 0.63 ns | 0.36 ns | met |
 | `ipu` to the pull-ups (block row) | `ipu`, `signoff/bias.toml` | 20 to 50 uA | 31.8 uA | 27.3 uA | 36.9 uA | met |
+| lowest quiet line at its receiver while both neighbours fall, whole route (macro row) | `crosstalk`, `signoff/column.toml` | 0.8 VDDH min | 0.902 | 0.896 | 0.908 | met |
 | model against the column, 40 arrivals (model and column 23, 23, 23) | `model` | 1 event | 0 | 0 | 0 | met |
-| dead time that the model takes from its block runs | `model_timing` | 50 ns | 29.6 ns | 30.0 ns | 29.4 ns | met |
+| dead time that the model takes from its block runs | `model_timing` | 50 ns | 29.6 ns | 30.1 ns | 29.5 ns | met |
 | logic bench failures, RTL | `logic` | 0 | 0 | | | met |
 | unknown outputs after reset, RTL | `logic` | 0 | 0 | | | met |
 | setup slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.054 ns | | | met |
@@ -96,8 +105,11 @@ resistance, about 150 Ohm, drops out of the extracted figures. With the
 estimated line RC (9 Ohm and 5 fF a pitch) and the pixels as schematics, the
 edge spread was 9.0, 8.7 and 9.1 ps at typ, slow and fast in the clean-clone
 `.ci/run` of commit 8b62192, before the array was drawn. The extracted column
-gives 18 to 19 ps, because each position's sense inverter and open drains now
-couple to the lines differently. Both are far inside 200 ps.
+gave 18 to 19 ps with the route as a 10 fF estimate on each line, because each
+position's sense inverter and open drains couple to the lines differently, and
+the extracted macro gives 21 to 27 ps, because each line's route into the
+column bottom has a length and neighbours of its own. All are far inside
+200 ps.
 
 The column decks integrate with the trapezoidal rule at reltol=1e-3, which
 takes about half the CPU time of gear at 1e-4. The setup deck keeps 1e-4 and
@@ -112,26 +124,41 @@ by up to 29 ps, and the least of each corner by 2 to 4 ps
 their fingers merged (see CPU time below), the setup samples are new draws of
 the mismatch, and the least of each corner moved by 7 to 21 ps.
 
-Five faults are planted, each a patch applied to a copy:
+Six faults are planted, each a patch applied to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
 | `receiver_feedback_on_line` | the Schmitt feedback PMOS's gate on the line instead of the trip node | the receiver's hysteresis row, every corner |
 | `delay_line_missing_finger` | one of MF1's four fingers left out of the layout | LVS |
 | `pixel_array_via_wrong_rail` | pixel 5's bit 1 via on `na1` instead of `nab1` | LVS |
+| `column_pair_rails_swapped` | the two rails of pair 0 swapped where the macro's route leaves the array | LVS of the macro |
 | `bias_ipu_mirror_inverted` | the bias's `ipu` mirror sized and drawn 4:1 instead of 1:4, so `ipu` falls to about a fourteenth | `model_dead_time`, at slow |
 | `collision_cleared_early` | the collision window closed on the last COLLECT count instead of when `arm` falls | `logic_bench` |
 
 The column configuration's two faults are caught: the model fault with a
-model dead time of 49.6, 51.0 and 49.4 ns at typ, slow and fast, and the logic
-fault with 226 failures of the logic bench. The model fault now fails the row
-at slow only. With the pull-up sources at twice the current the same slip
-leaves the lines about 24 ns to come back, and the dead time lands just under
-the 50 ns limit at typ and fast.
+model dead time of 49.6, 50.1 and 49.5 ns at typ, slow and fast, and the logic
+fault with 226 failures of the logic bench. The model fault's copy rebuilds
+the macro from the faulty bias, because a column deck now simulates the
+macro's extraction alone, so the faulty mirror moves the dead time by about
+20 ns at every corner. It fails the row at slow only, by 0.08 ns. With the
+pull-up sources at twice the current the same slip leaves the lines about
+22 ns to come back, and the dead time lands just under the 50 ns limit at typ
+and fast. The macro's rail swap is reported by LVS as the four input devices
+of the a0 and ab0 receivers wired to the other rail.
 
 `signoff/pending` is empty: every row of the specification is built and met
 at every corner, the 30 ns dead-time stretch row included, and the CPU budget
 of `.ci/run` is met (see CPU time below).
+
+The collision margin at the worst clock phase is 1.27 to 1.49 ns, where the
+run of 62b21c1 gave 3.30 and 3.28 ns at typ and fast. The pattern script took
+the first clock edge after a pair's strobe as the edge that caught it, but a
+strobe that rises a few ps before an edge is caught only by the next one. On
+the macro at fast both strobes did that, and the script counted a 9 ps wait
+where the strobe waited 2.0 ns. It now counts the catching edge back from the
+edge that closes the window, 10 half cycles, as the RTL has it
+(`doc/notes/collision-margin-catching-edge.md`). The figures of 62b21c1 were
+not recomputed.
 
 The pattern places a lone event right after each pair and prints the time from
 the last receiver output of the pair falling to the clock edge that arms the
@@ -148,27 +175,37 @@ machine once. These include the 1 ns output delay of the co-simulation.
 ### Wake-up
 
 At slow, the time from `pd` falling goes as follows. These figures come from
-one run of the slow wake deck of the clean-clone run of 6161813 (gear at
-reltol=1e-4), with the lines, the level-shifter outputs and the strobe saved
-as well. The steps were not traced again since. In the clean-clone run of
-62b21c1 `ready` rises at 43.1 ns and the wake-up figure is 71.1 ns.
+one rerun of the slow wake deck of commit 76c0936 with the inner nodes saved,
+with the bias and the level shifters extracted and the route still as its
+10 fF estimate (`doc/notes/wake-up-drawn-blocks.md`). On the macro, in the
+clean-clone run of 2b30698, `ready` rises at 39.1 ns and the wake-up figure is
+67.1 ns, the same as in that rerun.
 
 | step | ends at |
 |---|---|
-| `pd_h` falls, the pull-ups and the bias are released | 1.4 ns |
-| recharge pulse at the start of SETTLE (`nrech_h` below VDDH/2, then back above 90%) | 12.5 to 20.2 ns |
-| bias, pull-up gate and lines: every line above 90% of VDDH | 30.7 ns |
-| every receiver output low | 30.2 ns |
-| lines seen idle through the synchroniser, `ready` rises | 43.1 ns |
-| next trigger of the bench's 5 ns train (0 to 5 ns by phase) | 44.9 ns |
-| strobe | 47.1 ns |
-| synchroniser, collision window and `event` with the address | 75.1 ns |
+| `pd_h` falls, the pull-ups and the bias are released | 1.3 ns |
+| bias kick: `pdd` low and `vp` settled | 1.2 to 1.3 ns |
+| recharge pulse at the start of SETTLE, `nrech_h` back above 90% of VDDH | 19.7 ns |
+| `ipu` mirror gate `y` at 90% | 20.0 ns |
+| every line above 90% of VDDH | 27.4 ns |
+| `ipu` (the pull-up sources' gate) at 90% | 29.1 ns |
+| lines seen idle through the synchroniser, `ready` rises | 39.1 ns |
+| next trigger of the bench's 5 ns train | 39.9 ns |
+| strobe | 42.1 ns |
+| synchroniser, collision window and `event` with the address | 67.1 ns |
 
-A trigger that just misses `ready` adds up to 5 ns. Wake-up is about 12 ns
-later than with the bias and the level shifters as schematics (63.1 ns in the
-run of 8b62192). The lines reach 90% of VDDH about 6 ns later, and the train's
-trigger falls later in its 5 ns period. Which extracted block delays the lines
-was not traced.
+A trigger that just misses `ready` adds up to 5 ns. When the bias and the
+level shifters were first drawn, the wake-up went from 59.1 ns (their
+schematics, at f34dd99) to 71.1 ns. The slip was traced to the bias: its kick
+capacitors sat right of the mirror array, and the start-up nets `pdn`, `pdd`
+and `vp` ran across the whole block to them, with 33 to 42 fF of wiring each
+and 14.5 fF between `pdn` and `pdd`. The kick lost its edge and the lines came
+up 7.5 ns late, which `ready` rounds to two clock periods. The capacitors now
+sit over the low-voltage nmos row beside the inverters that drive them, which
+wins back one clock period. The level shifters move `pd_h` and `nrech_h` by
+less than 0.05 ns. The remaining 4.5 ns against the schematic bias lies in the
+wiring of `y`, `vp`, `cc` and `cb`, and a floorplan that shortens it was not
+tried.
 
 ### Model
 
@@ -185,12 +222,14 @@ benches share `moorbus/model_bench.py`. `model_timing` runs the edge run alone
 and gives the model's dead time, which the locked row judges. `model` runs its
 own edge run and the noise deck, then the transistor column with its state
 machine on the 40 Poisson arrivals of `tests/cases/arrivals.csv`, and the
-model on the same arrivals. Both publish 23 events at every corner and agree
-event by event in address and flag. The column's `event` follows the model's
-closing edge by its 1.2 ns output delay, by 2 ns more where the window closes
-on a falling edge (the RTL publishes on the next rising edge), and by 2 ns
-more again where a strobe lands close enough to an edge for the column to
-catch it half a cycle later than the model (one event at slow).
+model on the same arrivals. In the run of 2b30698 both publish 23 events at
+every corner and agree event by event in address and flag. The column's
+`event` follows the model's closing edge by its 1.1 to 1.2 ns output delay,
+and by 2 ns more where the window closes on a falling edge (the RTL publishes
+on the next rising edge). In the run of 62b21c1 one event at slow lagged by
+2 ns more again, where a strobe landed close enough to an edge for the column
+to catch it half a cycle later than the model, and in the run of 2b30698 none
+did.
 `python3 -m moorbus.model rate` and `ppm` give the predictions of
 `doc/datasheet.md`.
 
@@ -228,7 +267,7 @@ checks each output against the clock edge that launched it, with the reasons
 written beside each exception. The flow's report gives the half-cycle paths
 between the two edges a slack of their own, and a report without it fails.
 
-In the clean-clone run of 62b21c1 the bench made 15894 checks with 0 failures
+In the clean-clone run of 2b30698 the bench made 15894 checks with 0 failures
 and 77 events, and the reset test found 0 unknown outputs. Each of ten
 deliberate faults in a copy of the RTL was run through the bench before the
 clash gate lost `arm`, and nine made it fail (from 12 to 351 failures), among
@@ -269,46 +308,58 @@ trapezoidal rule at reltol=1e-3.
 |---|---|---|---|
 | ![pixel](doc/layout_pixel.png) | ![pull-up](doc/layout_pullup.png) | ![receiver](doc/layout_receiver.png) | ![delay line](doc/layout_delay_line.png) |
 
-| pixel array | level shifter | bias |
-|---|---|---|
-| ![pixel array](doc/layout_pixel_array.png) | ![level shifter](doc/layout_level_shifter.png) | ![bias](doc/layout_bias.png) |
+| pixel array | level shifter | bias | column macro |
+|---|---|---|---|
+| ![pixel array](doc/layout_pixel_array.png) | ![level shifter](doc/layout_level_shifter.png) | ![bias](doc/layout_bias.png) | ![column macro](doc/layout_column.png) |
+
+The macro places the array at the top, the pull-up under it, the nine
+receivers in one row, the two level shifters, and the bias along the bottom
+edge with the delay line in its bare upper right corner. Every route between
+the blocks is written out in `layout/column.py`, and `doc/notes/column-macro.md`
+describes it.
 
 ### CPU time
 
 Each simulation uses one core. `signoff run` runs at most five of the column's
-at once, and the drawn blocks' configurations run one after another beside it.
-These are the wall times of single runs in the clean-clone run of 62b21c1, with
-up to six side by side on eight cores, so a run's wall time is close to its CPU
-time. The model benches print their own CPU time for each deck.
+at once, and the drawn blocks' and the macro's configurations run one after
+another beside it. These are the wall times of single runs in the clean-clone
+run of 2b30698, with up to six side by side on eight cores, so a run's wall
+time is close to its CPU time. The model benches print their own CPU time for
+each deck.
 
 | bench | corner | seconds |
 |---|---|---|
-| `pattern` | typ, slow, fast | 100, 96, 106 |
-| `modes` | typ | 114 |
-| `setup` | 60 samples, 9.3 s each | 555 |
-| `wake` | slow | 30 |
-| `startup` | typ, slow, fast | 76, 80, 88 |
-| `power` | typ | 24 |
-| `idle` | fast | 20 |
-| `noise` | typ, slow, fast | 10, 16, 10 |
-| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 180, 189, 191 |
-| `model_timing` (edge run, CPU) | typ, slow, fast | 25, 24, 23 |
-| `model_timing` under the planted `bias_ipu_mirror_inverted` fault (CPU) | typ, slow, fast | 29, 31, 32 |
+| `pattern` | typ, slow, fast | 92, 91, 96 |
+| `modes` | typ | 106 |
+| `setup` | 60 samples, 8.2 s each | 495 |
+| `wake` | slow | 27 |
+| `startup` | typ, slow, fast | 69, 69, 76 |
+| `power` | typ | 20 |
+| `idle` | fast | 17 |
+| `noise` | typ, slow, fast | 11, 16, 11 |
+| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 163, 169, 168 |
+| `model_timing` (edge run, CPU) | typ, slow, fast | 21, 22, 22 |
 | `logic` (bench and reset test) | | 6 |
-| `flow` (stock OpenROAD flow, two threads) | | 74 |
-| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` | DRC, LVS, extraction, row and fault at every corner | 38, 61, 40, 31 |
-| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` | DRC, LVS, extraction, row and fault at every corner | 92, 41, 32 |
+| `flow` (stock OpenROAD flow, two threads) | | 65 |
+| planted faults of `signoff/moorbus.toml` (the logic bench, and the macro rebuilt and `model_timing` at three corners) | | 63 |
+| `signoff/column.toml` (DRC 17, the crosstalk row at typ, slow and fast 36, 87 and 27, extraction, LVS and the rail-swap fault 2 each) | | 112 |
+| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` | DRC, LVS, extraction, row and fault at every corner | 53, 35, 37, 23 |
+| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` | DRC, LVS, extraction, row and fault at every corner | 114, 32, 29 |
 
-The whole `.ci/run` of 62b21c1 took 40.1 CPU minutes and 8.8 minutes on
+The whole `.ci/run` of 2b30698 took 37.7 CPU minutes and 7.9 minutes on
 8 cores, which `.ci/run` prints at its end, against the 120 CPU minutes and
 30 minutes that CI on 2 cores can afford. It ended SIGNOFF PASS on every
-configuration. Runs of the same day with the faster column's decks took 40.6
-CPU minutes (0492dd1), 42.0 (fac3245) and 39.5 CPU minutes and 8.5 minutes
-(bfce91d, the last, which only changes the model's tests), all with the same
-figures, and with the earlier logic and blocks 50.9 (2357136) and 48.9
-(7c2c28a). At twice its time, the widest swing seen here, the last run would
-take 79 CPU minutes. The shorter dead time also shortened the co-simulated
-runs, because each event now takes fewer clock cycles.
+configuration. The run of 42f2fcd, started 17 minutes earlier and the same
+but for the pattern script's fix, took 45.5 CPU minutes and 9.3 minutes, so
+the machine's speed moved by a fifth within the half hour. The runs before the macro took 40.1
+(62b21c1) and 39.5 CPU minutes (bfce91d) on other days. The macro adds its own configuration
+(about 3 CPU minutes) and its extraction in `make` and in the bias fault's
+copy. The column decks themselves cost about the same on the macro as on the
+leaves. Run side by side on this machine, one ngspice thread each, the pattern
+at typ took 94.9 s of CPU on the leaves' extractions with the 10 fF route
+estimates and 96.7 s on the macro's extraction (401 devices and 1315
+capacitors). At twice its time, the widest swing seen here, the last run
+would take 75 CPU minutes, and the slower run of 42f2fcd 91.
 
 Most of the gain over the 120.5 CPU minutes of 5f55481 comes from the
 netlists that the column simulates. Magic
@@ -370,7 +421,9 @@ typical, slow and fast corners, and `signoff/pixel.toml`,
 `signoff/pixel_array.toml`, `signoff/pullup.toml`, `signoff/receiver.toml`,
 `signoff/delay_line.toml`, `signoff/bias.toml` and
 `signoff/level_shifter.toml` judge the drawn blocks (DRC, LVS, extraction,
-their own row and, where they have one, their planted fault). Only a run that ends in SIGNOFF PASS is signed
+their own row and, where they have one, their planted fault).
+`signoff/column.toml` judges the assembled macro the same way, with its LEF
+and its own row, the crosstalk through the whole route. Only a run that ends in SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which lists what is not yet met or not yet built, with the reason and the best
 figure.
@@ -380,17 +433,18 @@ figure.
 | path | contents |
 |---|---|
 | `cells/` | xschem schematics of the six leaf cells, with every device size and its reason |
-| `layout/` | KLayout scripts of the pixel tile and array, pull-up, receiver, delay line, bias and level shifter |
+| `layout/` | KLayout scripts of the pixel tile and array, pull-up, receiver, delay line, bias and level shifter, and of the column macro that places them and draws every route |
+| `tools/write_lef.tcl` | Magic script that writes the macro's LEF from its GDS (`make lef`) |
 | `tools/merge_fingers.py` | merges the parallel fingers of an extracted block for the column's runs (`make merged`) |
 | `tools/plot_layouts.py` | draws the built layouts into `doc/` |
 | `tools/plot_datasheet.py` | draws the datasheet's plots from a sign-off run (`make datasheet-plots`) |
 | `verif/` | the logic bench and the reset test of `column_fsm` |
 | `flow/` | the stock OpenROAD flow script, its configuration and constraints |
-| `column/` | the column (the pixel array, the route estimate and the column bottom) and the array's netlist of sixteen pixels and their straps |
+| `column/` | the column macro's netlist (the pixel array and the column bottom), its LVS schematic, and the array's netlist of sixteen pixels and their straps |
 | `rtl/` | `column_fsm` and its `d_cosim` wrapper |
 | `benches/` | ngspice decks of the benches, the SPAD model, the logic wrapper and the estimated line wire of the pull-up bench |
 | `moorbus/` | measurement scripts that turn waveforms into figures, the model and its bench |
-| `signoff/` | sign-off configurations of the column and the seven drawn blocks, locked limits, open items |
+| `signoff/` | sign-off configurations of the column, the macro and the seven drawn blocks, locked limits, open items |
 | `signoff/crossings/` | the configuration that `make crossings` runs outside CI |
 | `tests/` | tests of the measurement scripts, the finger merge and the SPAD model, and the planted faults |
 | `doc/` | datasheet, design review, notes on design failures and the pictures |

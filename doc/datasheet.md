@@ -3,7 +3,7 @@
 Moorbus is the readout of one column of 16 SPAD pixels for a pulse-position
 modulated free-space optical receiver, on IHP SG13G2. Each avalanche becomes a
 timing edge on `out` within a nanosecond and a 4-bit address with a collision
-flag about 30 ns later. The column recovers in about 40 ns, powers down to
+flag about 25 ns later. The column recovers in about 30 ns, powers down to
 leakage between bursts and wakes within 100 ns.
 
 Every pixel drives nine shared open-drain lines that run the length of the
@@ -62,39 +62,39 @@ best-case passives). Each drives the logic from VDD.
 
 ## Results
 
-Every figure comes from the `.ci/run` on a clean clone of commit 62b21c1. The
-block rows come from the drawn blocks' own configurations in that run. The
-plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from
-that run's `build/signoff/moorbus` folder. The column rows simulate every
-block of the IP from its extracted layout (capacitance only, with coupling
-between neighbouring wires): the pixel array with its tracks, the pull-ups,
-the nine receivers, the delay line, the bias and both level shifters. In
-those netlists the equal parallel fingers of each transistor are one device
-with `m`, and the dummies tied to their own supply are left out. The
-SPAD is a bench model, the logic interface uses the kit's standard cells, and
-each line carries a 10 fF estimate of the route into the column bottom. The
-model rows come from the Python model with parameters from block simulations
-at the same corner.
+Every figure comes from the `.ci/run` on a clean clone of commit 2b30698. The
+block rows come from the drawn blocks' and the macro's own configurations in
+that run. The plots are drawn by `tools/plot_datasheet.py`
+(`make datasheet-plots`) from that run's `build/signoff/moorbus` folder. The
+column rows simulate the extracted layout of the whole macro (capacitance
+only, with coupling between neighbouring wires): the pixel array with its
+tracks, the route into the column bottom, the pull-ups, the nine receivers,
+the delay line, the bias and both level shifters. In that netlist the equal
+parallel fingers of each transistor are one device with `m`, and the dummies
+tied to their own supply are left out. The SPAD is a bench model and the
+logic interface uses the kit's standard cells. The model rows come from the
+Python model with parameters from block simulations at the same corner.
 
 | parameter | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
 | pattern errors (20 avalanches, two pairs) | 0 | 0 | 0 | 0 | `pattern`, extracted |
 | dead time, worst of 16 lone events | 50 ns, stretch 30 ns | 29.6 ns | 29.8 ns | 29.5 ns | `pattern`, extracted |
-| avalanche to `out`, worst position | 2 ns | 0.73 ns | 0.77 ns | 0.71 ns | `pattern`, extracted |
-| spread of that delay over 16 positions | 200 ps | 18.6 ps | 18.7 ps | 18.2 ps | `pattern`, extracted |
+| avalanche to `out`, worst position | 2 ns | 0.76 ns | 0.82 ns | 0.73 ns | `pattern`, extracted |
+| spread of that delay over 16 positions | 200 ps | 23.3 ps | 26.9 ps | 21.0 ps | `pattern`, extracted |
 | the same spread with the estimated line RC | 200 ps | 9.0 ps | 8.7 ps | 9.1 ps | `pattern` of commit 8b62192, schematic pixels and lines |
-| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1220 ps | 1371 ps | 1207 ps | `setup`, extracted |
-| collision margin at the worst clock phase | 1 ns min | 3.30 ns | 1.45 ns | 3.28 ns | `pattern`, extracted |
-| last receiver output of a pair to the edge that arms again | 0.5 ns min | 9.30 ns | 8.64 ns | 9.68 ns | `pattern`, extracted |
-| wake-up to the first correct event | 100 ns | | 71.1 ns | | `wake`, extracted |
-| power-down current, both supplies, 85 C | 1 uA | | | 0.109 uA | `idle`, extracted |
+| address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1263 ps | 1438 ps | 1233 ps | `setup`, extracted |
+| collision margin at the worst clock phase | 1 ns min | 1.31 ns | 1.49 ns | 1.27 ns | `pattern`, extracted |
+| last receiver output of a pair to the edge that arms again | 0.5 ns min | 9.31 ns | 8.61 ns | 9.70 ns | `pattern`, extracted |
+| wake-up to the first correct event | 100 ns | | 67.1 ns | | `wake`, extracted |
+| power-down current, both supplies, 85 C | 1 uA | | | 0.112 uA | `idle`, extracted |
 | active power at 1 Mevent/s | 0.4 mW | 0.250 mW | | | `power`, extracted |
-| bias start-up after both supplies reach 90% | 1000 ns | 27 ns | 198 ns | 25 ns | `startup`, extracted |
-| overshoot of `ipu` and `idl` after `pd` falls | 10% | 1.3% | 0.0% | 3.7% | `startup`, extracted |
-| `nrech_h` with VDD absent, share of VDDH | 0.9 min | 0.9997 | 0.9996 | 0.9998 | `startup`, extracted |
-| added jitter of the timing edge (an estimate from `.noise`) | 5 ps | 0.023 ps | 0.024 ps | 0.022 ps | `noise`, extracted |
+| bias start-up after both supplies reach 90% | 1000 ns | 25 ns | 199 ns | 23 ns | `startup`, extracted |
+| overshoot of `ipu` and `idl` after `pd` falls | 10% | 2.0% | 0.1% | 4.6% | `startup`, extracted |
+| `nrech_h` with VDD absent, share of VDDH | 0.9 min | 0.9997 | 0.9996 | 0.9997 | `startup`, extracted |
+| added jitter of the timing edge (an estimate from `.noise`) | 5 ps | 0.022 ps | 0.023 ps | 0.021 ps | `noise`, extracted |
 | detected events on 40 arrivals in 2 us, model and column | | 23, 23 | 23, 23 | 23, 23 | `model` |
-| dead time of the model, worst phase and position | 50 ns | 29.6 ns | 30.0 ns | 29.4 ns | `model_timing`, from block runs |
+| dead time of the model, worst phase and position | 50 ns | 29.6 ns | 30.1 ns | 29.5 ns | `model_timing`, from block runs |
+| lowest quiet line at its receiver while both neighbours fall, through the whole route | 0.8 VDDH min | 0.902 | 0.896 | 0.908 | `signoff/column.toml`, extracted macro |
 | `nrech_h` falling to the cathode at 90% of excess bias | 2 ns | 1.11 ns | 1.38 ns | 0.92 ns | `signoff/pixel.toml`, extracted |
 | lowest quiet line while both neighbours fall | 0.8 VDDH min | 0.893 | 0.894 | 0.895 | `signoff/pixel_array.toml`, extracted |
 | released line to 90% of VDDH | 8 ns | 2.40 ns | 2.52 ns | 2.27 ns | `signoff/pullup.toml`, extracted |
@@ -115,28 +115,28 @@ flow it has 0.054 ns of setup slack (slow Liberty) and 0.118 ns of hold slack
 ## Timing of one event
 
 The table follows a lone avalanche on pixel 0 at typ in the pattern bench
-(figure below), with times from the avalanche. Its strobe comes 10 ps before
-a falling clock edge, too late for that edge, so the next rising edge catches
-it. This is the worst phase, and the dead time is 29.55 ns.
+(figure below), with times from the avalanche. Its strobe comes 82 ps after a
+falling clock edge, so the next rising edge catches it. This is close to the
+worst phase, and the dead time is 29.57 ns.
 
 | step | time |
 |---|---|
-| timing edge on `out` | 0.73 ns |
-| `strobe` latches the address | 2.01 ns |
-| strobe caught by the first clock edge of either polarity, here rising | 4.02 ns (2.0 to 4.0 ns after the strobe, by phase) |
-| through the two-flop synchroniser, state COLLECT | 12.02 ns |
-| end of the collision window, 10 half cycles after the catching edge | 24.02 ns |
+| timing edge on `out` | 0.76 ns |
+| `strobe` latches the address | 2.08 ns |
+| strobe caught by the first clock edge of either polarity, here rising | 4.0 ns (up to 2.0 ns after the strobe, by phase) |
+| through the two-flop synchroniser, state COLLECT | 12.0 ns |
+| end of the collision window, 10 half cycles after the catching edge | 24.0 ns |
 | `nrech` low, `event_o` with `addr` and `collision` | 25.1 ns |
 | `nrech_h` falls through VDDH/2 | 26.1 ns |
 | `nrech` high after one cycle, latch and flag armed again | 29.1 ns |
 | `nrech_h` rises through VDDH/2 | 29.5 ns |
-| every line and the cathode back, `nrech_h` above 90% of VDDH, end of dead time | 29.55 ns |
+| every line and the cathode back, `nrech_h` above 90% of VDDH, end of dead time | 29.57 ns |
 
 The timing edge on `out` is the one a time-to-digital converter should use.
-Over the sixteen positions its delay from the avalanche moves by 16 to 17 ps
-in the extracted column, between odd and even pixels rather than along the
-column, and by about 9 ps from the bottom pixel to the far one with the
-estimated line RC. The address and the flag change with `event_o` at the edge
+Over the sixteen positions its delay from the avalanche moves by 21 to 27 ps
+on the extracted macro, between odd and even pixels and between pixels whose
+codes pull different rails rather than along the column, and by about 9 ps
+from the bottom pixel to the far one with the estimated line RC. The address and the flag change with `event_o` at the edge
 that closes the window, plus the logic's clock-to-output time, and stay valid
 until the next event. The dead time runs from the avalanche until the cathode
 is back within 0.25 V of VDDH, `nrech_h` is above 90% of VDDH and every line
@@ -198,15 +198,15 @@ agrees with the transistor column on the 40 Poisson arrivals of
 `tests/cases/arrivals.csv` at all three corners (table above).
 
 The model's delays at each corner, from the `model` bench's edge run in the
-same CI run on the extracted column (`model_timing` gives the same figures):
+same CI run on the extracted macro (`model_timing` gives the same figures):
 
 | delay | typ | slow | fast |
 |---|---|---|---|
-| avalanche to `out`, pixel 0 and 15 | 0.731, 0.714 ns | 0.771, 0.752 ns | 0.709, 0.693 ns |
-| avalanche to `strobe`, pixel 0 and 15 | 2.018, 1.988 ns | 2.194, 2.184 ns | 1.978, 1.962 ns |
-| clock edge to `nrech_h` through VDDH/2, falling | 2.10 ns | 2.41 ns | 1.97 ns |
-| clock edge to `nrech_h` above 90% of VDDH | 1.56 ns | 1.80 ns | 1.47 ns |
-| `nrech_h` low to the receivers idle, to the lines at 90% | 2.56, 2.52 ns | 2.93, 2.77 ns | 2.31, 2.32 ns |
+| avalanche to `out`, pixel 0 and 15 | 0.756, 0.748 ns | 0.806, 0.800 ns | 0.728, 0.717 ns |
+| avalanche to `strobe`, pixel 0 and 15 | 2.076, 2.054 ns | 2.290, 2.291 ns | 2.007, 2.000 ns |
+| clock edge to `nrech_h` through VDDH/2, falling | 2.11 ns | 2.43 ns | 1.97 ns |
+| clock edge to `nrech_h` above 90% of VDDH | 1.57 ns | 1.84 ns | 1.48 ns |
+| `nrech_h` low to the receivers idle, to the lines at 90% | 2.54, 2.42 ns | 2.94, 2.68 ns | 2.29, 2.23 ns |
 | MR holds an avalanche that starts this close before `nrech_h` falls | 0.44 ns | 0.41 ns | 0.45 ns |
 
 The clock edges count on either polarity, because a pulse starts and ends on
@@ -224,13 +224,13 @@ shorter dead time pays up to about 30 Mcount/s. With the typ parameters of
 the run above (`python3 -m moorbus.model rate`, 1000 us of arrivals a rate,
 seed 1):
 
-| incident | detected | r/(1 + r tau), tau = 29.57 ns |
+| incident | detected | r/(1 + r tau), tau = 29.65 ns |
 |---|---|---|
 | 1 Mcount/s | 0.98 Mcount/s | 0.97 Mcount/s |
-| 10 Mcount/s | 7.68 Mcount/s | 7.72 Mcount/s |
-| 20 Mcount/s | 12.17 Mcount/s | 12.57 Mcount/s |
-| 50 Mcount/s | 14.82 Mcount/s | 20.17 Mcount/s |
-| 100 Mcount/s | 10.49 Mcount/s | 25.27 Mcount/s |
+| 10 Mcount/s | 7.68 Mcount/s | 7.71 Mcount/s |
+| 20 Mcount/s | 12.17 Mcount/s | 12.56 Mcount/s |
+| 50 Mcount/s | 14.84 Mcount/s | 20.14 Mcount/s |
+| 100 Mcount/s | 10.59 Mcount/s | 25.22 Mcount/s |
 
 For PPM the receiver decides on the slot of the first published event of a
 symbol, by its timing edge. The dead time sets an error floor whenever a
@@ -241,8 +241,8 @@ seed 1):
 
 | slot width | symbol | background 0 | background 1 Mcount/s | background 10 Mcount/s |
 |---|---|---|---|---|
-| 4 ns | 64 ns | 0.140 | 0.168 | 0.352 |
-| 8 ns | 128 ns | 0.040 | 0.095 | |
+| 4 ns | 64 ns | 0.140 | 0.167 | 0.352 |
+| 8 ns | 128 ns | 0.040 | 0.094 | |
 | 16 ns | 256 ns | 0.013 | 0.117 | |
 
 A guard interval longer than the dead time after each symbol would remove
@@ -259,10 +259,12 @@ not a figure from a run.
 
 ## Layout
 
-Every block is drawn with a KLayout script (`layout/`), passes the kit's DRC
-and LVS, and is simulated from its extracted layout. The pixel tile is
-27.4 um by 25 um, so the array of sixteen is 27.4 um by 400 um, with the
-thirteen tracks on Metal2 and the two rails of each address pair side by side.
+Every block is drawn with a KLayout script (`layout/`) and passes the kit's
+DRC and LVS. The pixel tile is 27.4 um by 25 um, so the array of sixteen is
+27.4 um by 400 um, with the thirteen tracks on Metal2 and the two rails of
+each address pair side by side. `layout/column.py` assembles the blocks into
+the column macro with every route between them (see Integration), and the
+column is simulated from the macro's extracted layout.
 
 | pixel tile | pull-up | receiver | delay line |
 |---|---|---|---|
@@ -326,11 +328,11 @@ supply of the chip's own, below ground, at VDDH less the breakdown voltage
 less the excess bias (VDDH - 12.5 V for the bench SPAD).
 
 Bring VDDH up first or together with VDD. The `startup` bench of the
-clean-clone run of 62b21c1 (extracted leaves) shows both supplies rising
+clean-clone run of 2b30698 (extracted macro and leaves) shows both supplies rising
 together in 10 us and in 100 ns, VDDH alone for 4 us before VDD, and VDD
 falling during a recharge pulse. While VDD is absent `nrech_h` stays above
 0.9996 VDDH and `pd_h` stays high, so the recharge devices and the pull-ups
-stay off, and the bias starts 27, 198 and 25 ns (typ, slow, fast) after both
+stay off, and the bias starts 25, 199 and 23 ns (typ, slow, fast) after both
 supplies reach 90%. VDD rising before VDDH was not simulated, and neither was
 VDDH falling before VDD.
 
@@ -359,14 +361,12 @@ therefore enters two budgets.
 
 | limit | rule | present value |
 |---|---|---|
-| round trip: `nrech` from the state machine to the macro, plus the slowest `a` or `ab` back | at most the arming margin at slow less 0.5 ns | 8.64 - 0.5 = 8.14 ns |
-| skew between `a[3:0]`, `ab[3:0]` and `strobe` at the latch, at every corner | at most the lesser of the round-trip limit and the least setup margin less 200 ps | 1207 - 200 = 1007 ps |
+| round trip: `nrech` from the state machine to the macro, plus the slowest `a` or `ab` back | at most the arming margin at slow less 0.5 ns | 8.61 - 0.5 = 8.11 ns |
+| skew between `a[3:0]`, `ab[3:0]` and `strobe` at the latch, at every corner | at most the lesser of the round-trip limit and the least setup margin less 200 ps | 1233 - 200 = 1033 ps |
 
-The present values come from the clean-clone run of 62b21c1, on the extracted
-leaves with a 10 fF estimate for each route from the array into the column
-bottom. The arming margin was 9.30, 8.64 and 9.68 ns and the least setup
-margin of 20 mismatch samples 1220, 1371 and 1207 ps (typ, slow, fast). Both
-are refreshed once the column rows run on the macro's own extraction.
+The present values come from the clean-clone run of 2b30698, on the macro's
+own extraction. The arming margin was 9.31, 8.61 and 9.70 ns and the least
+setup margin of 20 mismatch samples 1263, 1438 and 1233 ps (typ, slow, fast).
 
 The skew limit is the one that binds. With the present state machine the
 round trip takes nothing from the arming margin, for either kind of event.
@@ -378,7 +378,7 @@ round trip takes nothing from the arming margin, for either kind of event.
 - After an unflagged event `arm` rises on the clock edge that ends the
   one-cycle `nrech` pulse, a fixed time after `nrech` falls, whatever the
   lines are doing. In the pattern bench of the same run at typ that edge
-  comes 29.1 ns after the avalanche and the lines are back at 29.55 ns (see
+  comes 29.1 ns after the avalanche and the lines are back at 29.57 ns (see
   Timing of one event), so the event's own rails are still returning when
   the flag is armed. A lone event holds only one rail of each pair, so its
   returning rails cannot give a rising clash, and the route cannot turn that
@@ -394,10 +394,9 @@ with a flag that is set by the clash level rather than its rising edge.
 
 ## Limitations
 
-The column bottom is not assembled with the array into one layout, so each
-line carries a 10 fF estimate of that route, and extraction is capacitance
-only, so the line resistance shows only in the schematic run with estimated
-wires. The SPAD is a bench model with 100 fF of junction, 2.5 V of excess bias
+Extraction is capacitance only, so the line resistance shows only in the
+schematic run with estimated wires, and the macro's route adds none of its
+own. The SPAD is a bench model with 100 fF of junction, 2.5 V of excess bias
 and no dark counts of its own. Jitter is an estimate from the receiver's
 `.noise` over the line slope, because ngspice has no periodic noise analysis.
 `signoff/pending` is empty. Above about 30 Mcount/s the detected rate falls below that of the earlier 40 ns design (see Model predictions).
