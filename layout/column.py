@@ -45,7 +45,11 @@ def stack(x, y, low, high, pad=PAD):
     for metal in range(low, high + 1):
         box(METAL[metal], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
     for via in range(low, high):
-        box(VIA[via], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+        cut(via, x, y)
+
+
+def cut(via, x, y):
+    box(VIA[via], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
 
 def pin(metal, name, x1, y1, x2, y2):
@@ -82,7 +86,7 @@ RECEIVER_X = [1.3 + k * RECEIVER_PITCH for k in range(4)] + [72.9 + k * RECEIVER
 RECEIVER_LINES = ["na1", "nab1", "na0", "nab0", "nout", "nab2", "na2", "nab3", "na3"]
 PULLUP = (37.9, 170.5)
 ARRAY = (66.15, 196.5)
-WIDTH, HEIGHT = 150.6, 596.5
+WIDTH = 150.6
 
 bias, delay, shifter, receiver, pullup, array = (
     leaf(name) for name in ("bias", "delay_line", "level_shifter", "receiver", "pullup", "pixel_array"))
@@ -98,14 +102,6 @@ place(array, *ARRAY)
 
 def in_bias(x, y):
     return BIAS[0] + x, BIAS[1] + y
-
-
-def in_pullup(x, y):
-    return PULLUP[0] + x, PULLUP[1] + y
-
-
-def in_delay(x, y):
-    return DELAY[0] + x, DELAY[1] + y
 
 
 def in_shifter(origin, x, y, mirror=False):
@@ -127,8 +123,8 @@ pullup_x = {name: PULLUP[0] + x for name, x in PULLUP_LINE.items()}
 PULLUP_TAP_Y = PULLUP[1] - 9.6
 
 # Spine through the pull-up gap and the receiver gap
-# The array's four tracks go straight down as c4 to c7. ipu and pd_h come up
-# to the pull-up's bars beside them, each between vss tracks.
+# The array's vq_h, vddh, nrech_h and vss tracks go straight down. ipu and pd_h
+# come up beside them to the pull-up's bars, ipu between two vss tracks.
 SPINE = {"pd_h": array_x["vq_h"] - 4.0, "vss_a": array_x["vq_h"] - 3.0, "ipu": array_x["vq_h"] - 2.0,
          "vss_b": array_x["vq_h"] - 1.0, "vq_h": array_x["vq_h"], "vddh": array_x["vddh"],
          "nrech_h": array_x["nrech_h"], "vss": array_x["vss"]}
@@ -167,33 +163,35 @@ for name in ARRAY_LEVELS:
     horizontal(4, low, lower, target_x)
     stack(target_x, low, 3, 4)
     vertical(3, target_x, low, target_y + 0.05)
-    # The receiver's input pad is a 0.26 um metal1 square on its gate contact
+    # The receiver's input is a 0.26 um metal1 square on its gate contact, just
+    # above its own metal2, so the pads above it reach upwards only
     box(METAL[2], target_x - 0.2, target_y - 0.145, target_x + 0.2, target_y + 0.255)
-    box(VIA[1], target_x - CUT / 2, target_y - CUT / 2, target_x + CUT / 2, target_y + CUT / 2)
-    box(VIA[2], target_x - CUT / 2, target_y - CUT / 2, target_x + CUT / 2, target_y + CUT / 2)
+    cut(1, target_x, target_y)
+    cut(2, target_x, target_y)
     box(METAL[3], target_x - 0.2, target_y - 0.145, target_x + 0.2, target_y + 0.255)
 
 
-# Spine: the array's tracks, and ipu and pd_h beside them between vss tracks
-BAND_J = 132.7                    # the array's tracks turn from metal2 to metal4
+# Spine: the array's tracks on metal2 down to band J, nrech_h to its level shifter
+BAND_J = 132.7                    # vq_h and vddh turn from metal2 to metal4
 for name in ("vq_h", "vddh", "nrech_h", "vss"):
     width = TRACK_WIDTH.get(name, WIRE)
     end = {"vq_h": BAND_J, "vddh": BAND_J, "nrech_h": SHIFT_NRECH[1] + 10.0, "vss": 130.2}[name]
     vertical(2, SPINE[name], ARRAY[1], end, width)
 
 # Pull-up bars: vddh on top, vss at the bottom, ipu and pd_h across the middle
-box(VIA[1], *(value for value in (SPINE["vddh"] - CUT / 2, PULLUP[1] + 1.5 - CUT / 2,
-                                  SPINE["vddh"] + CUT / 2, PULLUP[1] + 1.5 + CUT / 2)))
-box(VIA[1], SPINE["vss"] - CUT / 2, PULLUP[1] - 10.0 - CUT / 2, SPINE["vss"] + CUT / 2, PULLUP[1] - 10.0 + CUT / 2)
+cut(1, SPINE["vddh"], PULLUP[1] + 1.5)
+cut(1, SPINE["vss"], PULLUP[1] - 10.0)
 for name in ("vss_a", "vss_b"):
     stack(SPINE[name], PULLUP[1] - 10.0, 1, 4)
 # The bars are narrower than a pad, so the via1 sits on the bar itself
 for name, y in (("pd_h", PULLUP[1] - 1.25), ("ipu", PULLUP[1] - 0.35)):
-    box(VIA[1], SPINE[name] - CUT / 2, y - CUT / 2, SPINE[name] + CUT / 2, y + CUT / 2)
+    cut(1, SPINE[name], y)
     stack(SPINE[name], y, 2, 4)
 
 # Spine below the pull-up
-BIAS_TAP = {"pd": in_bias(1.4, -6.0), "idl": in_bias(23.2, -21.0), "ipu": in_bias(38.95, 0.6),
+# Each bias port is taken at one end of its metal2 track, pd at its riser. The
+# bias runs the ipu track to a fixed end whichever mirror fingers feed it.
+BIAS_TAP = {"pd": in_bias(1.4, -10.0), "idl": in_bias(23.2, -21.0), "ipu": in_bias(38.95, 0.6),
             "vq_h": in_bias(47.15, 7.2), "pd_h": in_bias(47.55, -9.6)}
 RAIL = {"vss": 2.2, "vdd": 4.8, "vddh": 7.8}
 vertical(4, SPINE["pd_h"], PULLUP[1] - 1.25, BIAS_TAP["pd_h"][1])
@@ -300,7 +298,7 @@ PIN_X = {"pd": BIAS_TAP["pd"][0], "a0": 26.0, "a1": 27.5, "a2": 29.0, "a3": 30.5
 # The pin column lands on the bias's own pd riser below its kick capacitors,
 # whose plates and stacks fill the bias's left corner further up, and pd
 # climbs past them on a column of its own.
-PD_RISER, PD_JOG, PD_COLUMN = (BIAS_TAP["pd"][0], in_bias(0, -10.0)[1], 20.5)
+(PD_RISER, PD_JOG), PD_COLUMN = BIAS_TAP["pd"], 20.5
 vertical(4, PD_RISER, 0, PD_JOG)
 stack(PD_RISER, PD_JOG, 3, 5)
 horizontal(5, PD_JOG, PD_RISER, PD_COLUMN)
@@ -418,7 +416,7 @@ for name, x in PIN_X.items():
     pin(4, name, x - WIRE / 2, 0, x + WIRE / 2, PIN_DEPTH)
 for name, x in (("vss", 100.0), ("vdd", 104.0), ("vddh", 108.0)):
     box(METAL[4], x - 1.0, 0, x + 1.0, RAIL[name] + 1.0)
-    box(VIA[4], x - CUT / 2, RAIL[name] - CUT / 2, x + CUT / 2, RAIL[name] + CUT / 2)
+    cut(4, x, RAIL[name])
     pin(4, name, x - 1.0, 0, x + 1.0, PIN_DEPTH)
 
 # SPAD pins on each tile's spad bar
