@@ -8,7 +8,7 @@ LAYOUTS := pullup receiver delay_line pixel pixel_array level_shifter bias colum
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
 CONFIG := signoff/moorbus.toml
-# Drawn blocks of the column, each extracted by signoff from its own configuration
+# Drawn blocks and the macro, each extracted by signoff from its own configuration
 DRAWN := pixel_array pullup receiver delay_line bias level_shifter column
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
@@ -35,8 +35,9 @@ build/gds/%.gds: layout/%.py
 # The array draws its tiles with the pixel script's own code
 build/gds/pixel_array.gds: layout/pixel.py
 
-# The macro reads every leaf's GDS, so a change in any leaf rebuilds it
-build/gds/column.gds: $(filter-out build/gds/column.gds build/gds/pixel.gds,$(GDS))
+# The macro reads every leaf's GDS, so a change in any leaf rebuilds it, and
+# takes the array's track positions from the pixel script
+build/gds/column.gds: $(filter-out build/gds/column.gds build/gds/pixel.gds,$(GDS)) layout/pixel.py
 
 # The macro's abstract, written by Magic from its GDS
 lef: build/lef/column.lef

@@ -263,7 +263,8 @@ for net, (x, names) in RISERS.items():
 
 # The column macro taps ipu at the right end of its track, so the track reaches
 # there whichever mirror fingers feed it
-reach[("nmos", "ipu")].append(38910)
+IPU_PORT_X = 38910
+reach[("nmos", "ipu")].append(IPU_PORT_X)
 
 for key, xs in reach.items():
     if xs:

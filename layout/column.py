@@ -4,7 +4,9 @@ The leaf GDS files are read from the folder of OUT.gds."""
 import os
 import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pixel  # noqa: E402, the array's track positions and tile pitch
+import pya  # noqa: E402
 
 out = sys.argv[1]
 folder = os.path.dirname(os.path.abspath(out))
@@ -109,12 +111,8 @@ def in_shifter(origin, x, y, mirror=False):
 
 
 # Array tracks, their x in the array
-TRACK = {"vq_h": 0.8, "vddh": 2.3, "nrech_h": 3.8, "vss": 5.3, "nout": 7.2}
-for bit in range(4):
-    TRACK[f"na{bit}"] = 9.6 + 4.8 * bit
-    TRACK[f"nab{bit}"] = 12.0 + 4.8 * bit
-TRACK_WIDTH = {"vddh": 0.8, "vss": 0.8}
-array_x = {name: ARRAY[0] + x for name, x in TRACK.items()}
+TRACK_WIDTH = {name: width / 1000 for name, width in pixel.TRACK_WIDTH.items()}
+array_x = {name: ARRAY[0] + x / 1000 for name, x in pixel.TRACKS.items()}
 
 # Line taps in the pull-up: a via2 on each line's metal2 strip under its clamp
 PULLUP_LINE = {"na1": 4.47, "nab1": 10.45, "na0": 16.43, "nab0": 22.41, "nout": 36.2,
@@ -421,7 +419,7 @@ for name, x in (("vss", 100.0), ("vdd", 104.0), ("vddh", 108.0)):
 
 # SPAD pins on each tile's spad bar
 for k in range(16):
-    x, y = ARRAY[0] + 3.0, ARRAY[1] + 25.0 * k + 9.55
+    x, y = ARRAY[0] + 3.0, ARRAY[1] + (k * pixel.HEIGHT + pixel.SPAD_Y) / 1000
     pin(1, f"spad{k}", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 # The macro's origin at the lower left corner of its outline

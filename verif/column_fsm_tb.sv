@@ -435,21 +435,13 @@ module column_fsm_tb;
 
     // A pair whose lines are still both active when the pulse ends, so arm
     // waits for them to clear, then a lone event that must come out unflagged
-    // with its own address
+    // with its own address. The second avalanche comes `offset` after the
+    // first, or after the closing edge (from_close), as in pair.
     task automatic pair_then_lone(input int first, input int second, input real phase,
+                                  input real offset, input bit from_close,
                                   input int pixel, input real lone_phase);
         line_release = 6.5;
-        pair(first, second, phase, 5.0, 1'b0);
-        line_release = LINE_RELEASE;
-        lone(pixel, lone_phase);
-    endtask
-
-    // The same pair with the second avalanche 0.3 ns before the window closes,
-    // after the pair-clear synchroniser last saw no clash
-    task automatic late_pair_then_lone(input int first, input int second, input real phase,
-                                       input int pixel, input real lone_phase);
-        line_release = 6.5;
-        pair(first, second, phase, -0.3, 1'b1);
+        pair(first, second, phase, offset, from_close);
         line_release = LINE_RELEASE;
         lone(pixel, lone_phase);
     endtask
@@ -619,10 +611,12 @@ module column_fsm_tb;
         // A pair still active as the pulse ends, then a lone event, on either
         // edge, with the clash early or just before the close, and with a
         // strobe while arm waits
-        pair_then_lone(4'b0011, 4'b1100, 0.5, 4'b0110, 2.5);
-        pair_then_lone(4'b1001, 4'b0110, 2.5, 4'b1110, 0.5);
-        late_pair_then_lone(4'b0101, 4'b0100, 0.7, 4'b1011, 2.7);
-        late_pair_then_lone(4'b1110, 4'b0110, 2.7, 4'b0001, 0.7);
+        pair_then_lone(4'b0011, 4'b1100, 0.5, 5.0, 1'b0, 4'b0110, 2.5);
+        pair_then_lone(4'b1001, 4'b0110, 2.5, 5.0, 1'b0, 4'b1110, 0.5);
+        // the second avalanche 0.3 ns before the window closes, after the
+        // pair-clear synchroniser last saw no clash
+        pair_then_lone(4'b0101, 4'b0100, 0.7, -0.3, 1'b1, 4'b1011, 2.7);
+        pair_then_lone(4'b1110, 4'b0110, 2.7, -0.3, 1'b1, 4'b0001, 0.7);
         after_close_then_lone(4'b0011, 4'b1001, 0.5, 4'b0101, 2.5);
         after_close_then_lone(4'b1100, 4'b0110, 2.5, 4'b1010, 0.5);
         pair_then_waiting(4'b0010, 4'b1010, 0.5, 4'b0111, 4'b1100, 2.5);

@@ -361,6 +361,15 @@ estimates and 96.7 s on the macro's extraction (401 devices and 1315
 capacitors). At twice its time, the widest swing seen here, the last run
 would take 75 CPU minutes, and the slower run of 42f2fcd 91.
 
+The macro's own row integrates with gear at reltol=1e-3, where the blocks'
+rows keep 1e-4. Both settings ran side by side on the macro's extraction at
+commit 9bb78ee, one ngspice thread each:
+
+| setting | `quiet_low_vddh` typ, slow, fast | seconds typ, slow, fast | CPU of the three runs |
+|---|---|---|---|
+| gear, reltol=1e-4 | 0.901846, 0.895840, 0.908159 | 23, 49, 53 | 77.9 s |
+| gear, reltol=1e-3 | 0.901855, 0.896085, 0.908208 | 19, 40, 45 | 65.9 s |
+
 Most of the gain over the 120.5 CPU minutes of 5f55481 comes from the
 netlists that the column simulates. Magic
 extracts every finger of a transistor as a device of its own, so a column run
