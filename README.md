@@ -349,7 +349,10 @@ each deck.
 The whole `.ci/run` of 2b30698 took 37.7 CPU minutes and 7.9 minutes on
 8 cores, which `.ci/run` prints at its end, against the 120 CPU minutes and
 30 minutes that CI on 2 cores can afford. It ended SIGNOFF PASS on every
-configuration. The run of 42f2fcd, started 17 minutes earlier and the same
+configuration. The clean-clone run of d7f5073, which only tidies the macro
+script (its GDS is the same shape for shape), the testbench and the docs,
+took 36.4 CPU minutes and 7.6 minutes with every figure the same. The run of
+42f2fcd, started 17 minutes before 2b30698 and the same
 but for the pattern script's fix, took 45.5 CPU minutes and 9.3 minutes, so
 the machine's speed moved by a fifth within the half hour. The runs before the macro took 40.1
 (62b21c1) and 39.5 CPU minutes (bfce91d) on other days. The macro adds its own configuration
