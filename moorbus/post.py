@@ -228,29 +228,45 @@ def setup(waves):
 
 
 def wake(waves):
-    """Release of pd to the first unflagged event that carries the fired address."""
+    """Each release of pd to the first correct event that carries the photon's address; the worst wake-up.
+
+    A wake-up runs from a fall of pd to its next rise, or to the end of the run.
+    A correct event is unflagged and carries the address of a pixel that fired
+    after the release and before it. Events of other pixels may come first; a
+    wrong event, or none, makes that wake-up's figure its whole length.
+    """
     vdd, _ = ev.supply_levels(waves)
-    release = first_crossing_after(waves, "pd", vdd / 2, -1, 0.0, waves.end)
-    if release is None:
+    releases = crossings(waves.time, waves["pd"], vdd / 2, -1)
+    if not releases:
         raise WaveError("pd is never released")
-    expected = WAKE_PIXEL
+    sleeps = crossings(waves.time, waves["pd"], vdd / 2, 1)
+    published = ev.events(waves, vdd)
+    fired = ev.avalanches(waves)
     figures, notes = {}, []
-    wake_time = None
-    for event in ev.events(waves, vdd):
-        if event.time < release:
-            continue
-        if event.address == expected and not event.collision:
-            wake_time = event.time - release
-            break
-        notes.append(f"event {event.address:04b}, collision {int(event.collision)}, before the first correct one")
-        break
-    if wake_time is None:
-        notes.append("no correct event, so the figure is the run's length after release")
-        wake_time = waves.end - release
-    ready = first_crossing_after(waves, "ready", vdd / 2, 1, release, waves.end)
-    if ready is not None:
-        figures["ready_ns"] = (ready - release) * 1e9
-    figures["wake_ns"] = wake_time * 1e9
+    worst = None
+    for number, release in enumerate(releases, 1):
+        stop = min([t for t in sleeps if t > release] + [waves.end])
+        wake_time = None
+        for event in published:
+            if not release <= event.time < stop:
+                continue
+            before = {a.pixel for a in fired if release <= a.time < event.time}
+            if event.collision or event.address not in before:
+                notes.append(f"wake-up {number}: event {event.address:04b}, collision {int(event.collision)}, "
+                             "before the first correct one")
+                break
+            if event.address == WAKE_PIXEL:
+                wake_time = event.time - release
+                break
+        if wake_time is None:
+            notes.append(f"wake-up {number}: no correct event, so its figure is its length")
+            wake_time = stop - release
+        ready = first_crossing_after(waves, "ready", vdd / 2, 1, release, stop)
+        if ready is not None:
+            figures[f"ready{number}_ns"] = (ready - release) * 1e9
+        figures[f"wake{number}_ns"] = wake_time * 1e9
+        worst = wake_time if worst is None else max(worst, wake_time)
+    figures["wake_ns"] = worst * 1e9
     return figures, notes
 
 

@@ -124,7 +124,7 @@ module column_fsm (
     assign idle_seen   = idle_sync[1];
     assign clear_seen  = clear_sync[1];
 
-    // Pair clear after a flagged event
+    // Pair clear on wake-up and after a flagged event
     // clear_sync is held at zero through RECHARGE and the edge that enters it.
     // A clash just before the window closes would otherwise leave a stale
     // "clear" in the chain and arm the column on a pair that is still active.
@@ -148,16 +148,19 @@ module column_fsm (
     assign wait_clear = flagged && !clear_seen && (disarm_rising || late_publish);
 
     // Next state
-    // SETTLE arms nothing until the lines have been seen idle, because the
-    // power-down clamps make every pair read as a collision. Arming comes with
-    // the move to IDLE, so SETTLE itself never sees a strobe.
+    // SETTLE arms nothing while the power-down clamps make every pair read as
+    // a collision, and moves to IDLE once clear_sync has seen no pair active.
+    // It does not wait for all nine lines: a pixel that fired after the
+    // wake-up pulse holds its lines, and IDLE retires it after four cycles of
+    // out, as any pixel that fired without a strobe. Arming comes with the
+    // move to IDLE, so SETTLE itself never sees a strobe.
     always_comb begin
         next = state;
         case (state)
             SLEEP:
                 next = SETTLE;
             SETTLE:
-                if (idle_seen)             next = IDLE;
+                if (clear_seen)            next = IDLE;
                 else if (count == 4'd15)   next = RECHARGE;
             IDLE:
                 if (strobe_seen)           next = COLLECT;
@@ -221,7 +224,8 @@ module column_fsm (
     // closed on the falling edge has it in the falling flop until the rising
     // edge after. last_flag is set on reset and wake-up because the
     // power-down clamps drive every pair, so a SETTLE that times out arms
-    // only once the clamps have let go.
+    // only once the clamps have let go. SETTLE's move to IDLE clears it, as
+    // the clamps have then let go, so a retry that follows arms at once.
     assign flagged = falling_close ? collision_falling : last_flag;
 
     always_ff @(posedge clk or negedge run_n)
@@ -257,6 +261,8 @@ module column_fsm (
                 addr      <= addr_falling;
                 collision <= collision_falling;
                 last_flag <= collision_falling;
+            end else if (state == SETTLE && next == IDLE) begin
+                last_flag <= 1'b0;
             end
 
             ready <= (next == IDLE);

@@ -291,14 +291,25 @@ def test_setup_goes_negative_when_the_strobe_is_early():
     assert figures["setup_ps"] == pytest.approx(-300.0, abs=2.0)
 
 
-def wake_waves(published, cut=None):
-    """cut: a last event pulse that rises then and is still high when the run ends."""
-    wave = Builder(240 * NS)
+def wake_waves(published, cut=None, awake=None, fired=((10, 20 * NS),)):
+    """One wake-up from pd falling at 40 ns, or three of 120 ns each 80 ns apart (awake).
+
+    published: (time, address, flagged) of each event pulse; fired: (pixel, time) of
+    each trigger; cut: a last event pulse that rises then and is still high when the
+    run ends.
+    """
+    stop = 560 * NS if awake else 240 * NS
+    wave = Builder(stop)
     wave.level("vdd", VDD)
     wave.level("vddh", VDDH)
-    wave.pulses("pd", 0.0, VDD, [(-1 * NS, 40 * NS)])
-    wave.pulses("ready", 0.0, VDD, [(110 * NS, 239 * NS)])
-    wave.pulses("trigger10", 0.0, 1.0, [(20 * NS, 20.2 * NS)])
+    if awake:
+        wave.pulses("pd", 0.0, VDD, [(-1 * NS, 40 * NS), (160 * NS, 240 * NS), (360 * NS, 440 * NS)])
+        wave.pulses("ready", 0.0, VDD, [(110 * NS, 159 * NS), (310 * NS, 359 * NS), (510 * NS, 559 * NS)])
+    else:
+        wave.pulses("pd", 0.0, VDD, [(-1 * NS, 40 * NS)])
+        wave.pulses("ready", 0.0, VDD, [(110 * NS, 239 * NS)])
+    for pixel in {p for p, _ in fired}:
+        wave.pulses(f"trigger{pixel}", 0.0, 1.0, [(t, t + 0.2 * NS) for p, t in fired if p == pixel])
     events, collision = [], []
     bits = {b: [] for b in range(4)}
     for t, address, flagged in published:
@@ -310,7 +321,7 @@ def wake_waves(published, cut=None):
             collision.append((t - NS, t + 5 * NS))
     wave.pulses("event", 0.0, VDD, events)
     if cut is not None:
-        wave.signals["event"][-1:] = [(cut - EDGE / 2, 0.0), (cut + EDGE / 2, VDD), (240 * NS, VDD)]
+        wave.signals["event"][-1:] = [(cut - EDGE / 2, 0.0), (cut + EDGE / 2, VDD), (stop, VDD)]
     wave.pulses("collision", 0.0, VDD, collision)
     for b in range(4):
         wave.pulses(f"addr{b}", 0.0, VDD, bits[b])
@@ -318,14 +329,72 @@ def wake_waves(published, cut=None):
 
 
 def test_wake_runs_to_the_first_correct_event():
-    figures, _ = post.wake(wake_waves([(135 * NS, 0b1010, False), (180 * NS, 0b1010, False)]))
+    figures, _ = post.wake(wake_waves([(135 * NS, 0b1010, False), (180 * NS, 0b1010, False)],
+                                      fired=[(10, 20 * NS), (10, 110 * NS)]))
     assert figures["wake_ns"] == pytest.approx(95.0, abs=0.05)
-    assert figures["ready_ns"] == pytest.approx(70.0, abs=0.05)
+    assert figures["ready1_ns"] == pytest.approx(70.0, abs=0.05)
+
+
+def test_wake_pixel_fired_while_asleep_is_not_a_correct_event():
+    figures, notes = post.wake(wake_waves([(135 * NS, 0b1010, False)]))
+    assert figures["wake_ns"] == pytest.approx(200.0, abs=0.05)
+    assert notes
+
+
+THREE_WAKE_UPS = [(10, 20 * NS), (10, 100 * NS), (3, 261 * NS), (10, 306 * NS), (3, 476 * NS), (10, 506 * NS)]
+
+
+@pytest.mark.parametrize("second, third", [(91.0, 85.0), (85.0, 91.0)])
+def test_wake_takes_the_worst_wake_up_in_either_order(second, third):
+    published = [(107 * NS, 0b1010, False), ((240 + second) * NS, 0b1010, False),
+                 ((440 + third) * NS, 0b1010, False)]
+    figures, notes = post.wake(wake_waves(published, awake=True, fired=THREE_WAKE_UPS))
+    assert figures["wake1_ns"] == pytest.approx(67.0, abs=0.05)
+    assert figures["wake2_ns"] == pytest.approx(second, abs=0.05)
+    assert figures["wake3_ns"] == pytest.approx(third, abs=0.05)
+    assert figures["wake_ns"] == pytest.approx(91.0, abs=0.05)
+    assert figures["ready3_ns"] == pytest.approx(70.0, abs=0.05)
+    assert not notes
+
+
+def test_wake_passes_over_the_dark_pixel_but_not_an_address_before_its_photon():
+    published = [(107 * NS, 0b1010, False), (300 * NS, 0b0011, False), (331 * NS, 0b1010, False),
+                 (480 * NS, 0b1010, False), (531 * NS, 0b1010, False)]
+    figures, notes = post.wake(wake_waves(published, awake=True, fired=THREE_WAKE_UPS))
+    assert figures["wake2_ns"] == pytest.approx(91.0, abs=0.05)
+    # 1010 at 480 ns comes before its photon at 506 ns
+    assert figures["wake3_ns"] == pytest.approx(120.0, abs=0.05)
+    assert [note for note in notes if "wake-up 3" in note]
+
+
+@pytest.mark.parametrize("dark", [(300 * NS, 0b0111, False), (300 * NS, 0b0011, True)])
+def test_wake_wrong_event_in_one_wake_up_gives_its_length(dark):
+    published = [(107 * NS, 0b1010, False), dark, (331 * NS, 0b1010, False), (531 * NS, 0b1010, False)]
+    figures, notes = post.wake(wake_waves(published, awake=True, fired=THREE_WAKE_UPS))
+    assert figures["wake2_ns"] == pytest.approx(120.0, abs=0.05)
+    assert figures["wake_ns"] == pytest.approx(120.0, abs=0.05)
+    assert figures["wake3_ns"] == pytest.approx(91.0, abs=0.05)
+    assert any("wake-up 2" in note for note in notes)
+
+
+def test_wake_without_an_event_gives_its_length():
+    figures, notes = post.wake(wake_waves([(107 * NS, 0b1010, False), (331 * NS, 0b1010, False)],
+                                          awake=True, fired=THREE_WAKE_UPS))
+    assert figures["wake3_ns"] == pytest.approx(120.0, abs=0.05)
+    assert figures["wake_ns"] == pytest.approx(120.0, abs=0.05)
+    assert notes
+
+
+def test_wake_without_a_release_fails():
+    waves = wake_waves([(135 * NS, 0b1010, False)])
+    waves.vectors["pd"] = np.full_like(waves.time, VDD)
+    with pytest.raises(WaveError):
+        post.wake(waves)
 
 
 @pytest.mark.parametrize("cut_at, fails", [(236.0, False), (220.0, True)])
 def test_event_cut_by_the_end_of_the_run(cut_at, fails):
-    waves = wake_waves([(135 * NS, 0b1010, False)], cut=cut_at * NS)
+    waves = wake_waves([(135 * NS, 0b1010, False)], cut=cut_at * NS, fired=[(10, 20 * NS), (10, 110 * NS)])
     if fails:
         with pytest.raises(WaveError):
             post.wake(waves)
@@ -336,7 +405,8 @@ def test_event_cut_by_the_end_of_the_run(cut_at, fails):
 
 @pytest.mark.parametrize("first", [(0b1011, False), (0b1010, True)])
 def test_wake_wrong_first_event_gives_the_run_length(first):
-    figures, notes = post.wake(wake_waves([(130 * NS, *first), (170 * NS, 0b1010, False)]))
+    figures, notes = post.wake(wake_waves([(130 * NS, *first), (170 * NS, 0b1010, False)],
+                                          fired=[(10, 20 * NS), (10, 110 * NS)]))
     assert figures["wake_ns"] == pytest.approx(200.0, abs=0.05)
     assert notes
 

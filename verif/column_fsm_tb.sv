@@ -296,8 +296,10 @@ module column_fsm_tb;
     endfunction
 
     // Wake-up: SETTLE opens with a pulse of two cycles two rising edges after
-    // pd falls, goes to IDLE once the lines are seen idle, and times out to
-    // RECHARGE after SETTLE_HALVES. Returns the IDLE edge.
+    // pd falls, goes to IDLE once no pair has been seen active, which clears
+    // the flag that the arming rule reads, and times out to RECHARGE after
+    // SETTLE_HALVES. idle_time is when the clamps let go. Returns the IDLE
+    // edge.
     function automatic int expect_wake(input real pd_fall, input real idle_time);
         int settle;
         int idle;
@@ -307,6 +309,7 @@ module column_fsm_tb;
         if (idle <= settle + SETTLE_HALVES) begin
             set_ready(idle, 1'b1);
             set_arm(idle, 1'b1);
+            flagged = 1'b0;
             return idle;
         end
         expect_recharge(settle + SETTLE_HALVES, RECHARGE_HALVES);
@@ -559,6 +562,40 @@ module column_fsm_tb;
         lone(pixel, 2.3);
     endtask
 
+    // A dark count while SETTLE waits, `delay` after pd falls: before the
+    // clamps let go, where its lines hold out and one rail of each pair, or
+    // after, with its strobe before arm. SETTLE arms once no pair is seen
+    // active, IDLE retires the pixel after OUT_HALVES of out, and the retry
+    // arms at once, so a photon `offset` after the edge that ends its pulse
+    // is published with its own address.
+    task automatic wake_with_dark(input int dark, input real delay, input int photon,
+                                  input real offset);
+        real fall;
+        real photon_time;
+        int idle;
+        int release_edge;
+        fall = cycle_time(4) + 0.7;
+        idle = expect_wake(fall, fall + BIAS_START);
+        if (delay >= BIAS_START && fall + delay + STROBE_DELAY >= edge_time(idle)) begin
+            bench_faults++;
+            $display("bench fault: the dark count %0.1f ns after pd falls strobes after arm", delay);
+        end
+        release_edge = expect_idle_retry(idle, fall + delay);
+        idle = expect_release(release_edge, lines_free(release_edge), 1'b0, 0.0);
+        photon_time = edge_time(release_edge) + offset;
+        release_edge = expect_publish(photon_time + STROBE_DELAY, photon, 1'b0);
+        idle_edge = expect_release(release_edge, lines_free(release_edge), 1'b0, 0.0);
+        fork
+            fire(dark, fall + delay);
+            fire(photon, photon_time);
+        join_none
+        wait_until(fall);
+        pd = 1'b0;
+        wait_until(fall + BIAS_START);
+        clamp = 1'b0;
+        wait_edge(idle_edge + 4);
+    endtask
+
     // Stimulus
     real phases [18] = '{0.1, 0.3, 0.55, 0.8, 1.05, 1.3, 1.55, 1.8, 1.95,
                          2.05, 2.3, 2.55, 2.8, 3.05, 3.3, 3.55, 3.8, 3.9};
@@ -671,6 +708,15 @@ module column_fsm_tb;
             end
             wake_and_fire(4'b1100 + state);
         end
+
+        // A dark count in SETTLE, in and after its recharge pulse and once
+        // the clamps have let go, then a photon just after the retry
+        power_down(cycle_time(2) + 1.0);
+        wake_with_dark(4'b0011, 14.0, 4'b1010, 0.5);
+        power_down(cycle_time(2) + 1.0);
+        wake_with_dark(4'b1100, 21.0, 4'b0101, 2.5);
+        power_down(cycle_time(2) + 1.0);
+        wake_with_dark(4'b0110, BIAS_START + 1.5, 4'b1001, 0.5);
 
         // SETTLE times out while the lines are still clamped
         power_down(cycle_time(2) + 1.0);
