@@ -451,3 +451,21 @@ only), unless it names another run.
        estimates, run side by side. ``.ci/run`` printed 37.7 CPU minutes
        (45.5 for 42f2fcd, the same but for the pattern script, 17 minutes
        earlier), against 120.
+
+Found after the macro
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - DR26
+     - A dark count between the wake-up pulse and ``ready`` left the column disarmed for a photon at 66 ns.
+     - Breaks ``wake_up``
+     - SETTLE arms once no pair reads active, clearing the arming flag.
+     - ``wake`` of d3ba5b6: 91.1 ns, worst of three.

@@ -49,7 +49,7 @@ that place a block alone simulate that block's own extraction, merged the same
 way (`doc/notes/column-macro.md` lists what each deck holds). The SPAD stays a
 bench model.
 
-The figures below come from the `.ci/run` on a clean clone of commit 2b30698
+The figures below come from the `.ci/run` on a clean clone of commit d3ba5b6
 with an empty HOME, which ended SIGNOFF PASS for the column, the macro and
 each of the seven drawn blocks with exit 0, at the typical (tt, 1.2 V, 3.3 V, 27 C),
 slow (ss, 1.08 V, 3.0 V, -40 C, worst-case passives) and fast (ff, 1.32 V,
@@ -63,13 +63,13 @@ own configurations, on their extracted layouts.
 | avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.76 ns | 0.82 ns | 0.73 ns | met |
 | edge spread over 16 positions, extracted macro | `pattern` | 200 ps | 23.3 ps | 26.9 ps | 21.0 ps | met |
 | address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1263 ps | 1438 ps | 1233 ps | met |
-| wake-up to the first correct `event` | `wake` | 100 ns | | 67.1 ns | | met |
+| wake-up to the first correct `event`, worst of three wake-ups | `wake` | 100 ns | | 91.1 ns | | met |
 | power-down current, both supplies | `idle` | 1 uA | | | 0.112 uA | met |
 | active power at 1 Mevent/s | `power` | 0.4 mW | 0.250 mW | | | met |
 | bias start-up after both supplies reach 90% | `startup` | 1000 ns | 25 ns | 199 ns | 23 ns | met |
-| added jitter (stretch, estimate) | `noise` | 5 ps | 0.023 ps | 0.024 ps | 0.022 ps | met |
+| added jitter (stretch, estimate) | `noise` | 5 ps | 0.022 ps | 0.023 ps | 0.021 ps | met |
 | mode sequences (project row) | `modes` | 0 | 0 | | | met |
-| `nrech_h` without VDD, share of VDDH (project row) | `startup` | 0.9 min | 0.9997 | 0.9996 | 0.9998 | met |
+| `nrech_h` without VDD, share of VDDH (project row) | `startup` | 0.9 min | 0.9997 | 0.9996 | 0.9997 | met |
 | re-arming without VDD (project row) | `startup` | 500 ns | 118 ns | 115 ns | 121 ns | met |
 | overshoot of `ipu` and `idl` after `pd` falls (project row) | `startup` | 10% | 2.0% | 0.1% | 4.6% | met |
 | collision margin at the worst clock phase (project row) | `pattern` | 1 ns min | 1.31 ns | 1.49 ns | 1.27 ns | met |
@@ -87,8 +87,8 @@ own configurations, on their extracted layouts.
 | dead time that the model takes from its block runs | `model_timing` | 50 ns | 29.6 ns | 30.1 ns | 29.5 ns | met |
 | logic bench failures, RTL | `logic` | 0 | 0 | | | met |
 | unknown outputs after reset, RTL | `logic` | 0 | 0 | | | met |
-| setup slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.054 ns | | | met |
-| hold slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.118 ns | | | met |
+| setup slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.122 ns | | | met |
+| hold slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.123 ns | | | met |
 | routing violations | `flow` | 0 | 0 | | | met |
 
 The dead time now meets the 30 ns stretch row at every corner. The collision
@@ -174,12 +174,28 @@ machine once. These include the 1 ns output delay of the co-simulation.
 
 ### Wake-up
 
-At slow, the time from `pd` falling goes as follows. These figures come from
-one rerun of the slow wake deck of commit 76c0936 with the inner nodes saved,
-with the bias and the level shifters extracted and the route still as its
-10 fF estimate (`doc/notes/wake-up-drawn-blocks.md`). On the macro, in the
-clean-clone run of 2b30698, `ready` rises at 39.1 ns and the wake-up figure is
-67.1 ns, the same as in that rerun.
+The `wake` deck wakes the column three times at slow, each for 120 ns after
+80 ns of sleep, and its figure is the worst of the three. The first wake-up is
+in the dark: pixel 1010 fires once while asleep and then every 5 ns from the
+rise of `ready`. In the second and third, pixel 0011 fires 21 ns or 36 ns after
+`pd` falls (a dark count after the wake-up pulse has re-armed it, and one once
+the lines are up, before `ready`), and a photon reaches pixel 1010 66 ns after
+`pd` falls. SETTLE arms the column once `clear_sync` has seen no pair with both
+rails active, which is when the power-down clamps let go, and a pixel that
+fired before that is retired by IDLE's four-cycle rule, after which the retry
+arms at once (`doc/notes/wake-dark-count-in-settle.md`).
+
+At slow, the time from `pd` falling in the dark goes as follows. These figures
+come from one rerun of the slow wake deck of commit 76c0936 with the inner
+nodes saved, with the bias and the level shifters extracted and the route
+still as its 10 fF estimate (`doc/notes/wake-up-drawn-blocks.md`), when
+SETTLE still waited for all nine lines. On the macro, in the clean-clone run
+of d3ba5b6, the three wake-ups give 67.1, 91.1 and 91.1 ns, and `ready` rises
+at 39.1, 43.1 and 39.1 ns. In the third, pixel 0011 strobed 0.28 ns after the
+arming edge and was published before the photon. The second and third
+wake-ups follow 80 ns of sleep, and their lines reach the receivers'
+threshold 2.5 ns later than in the first, which starts from the operating
+point.
 
 | step | ends at |
 |---|---|
@@ -222,13 +238,13 @@ benches share `moorbus/model_bench.py`. `model_timing` runs the edge run alone
 and gives the model's dead time, which the locked row judges. `model` runs its
 own edge run and the noise deck, then the transistor column with its state
 machine on the 40 Poisson arrivals of `tests/cases/arrivals.csv`, and the
-model on the same arrivals. In the run of 2b30698 both publish 23 events at
+model on the same arrivals. In the run of d3ba5b6 both publish 23 events at
 every corner and agree event by event in address and flag. The column's
 `event` follows the model's closing edge by its 1.1 to 1.2 ns output delay,
 and by 2 ns more where the window closes on a falling edge (the RTL publishes
 on the next rising edge). In the run of 62b21c1 one event at slow lagged by
 2 ns more again, where a strobe landed close enough to an edge for the column
-to catch it half a cycle later than the model, and in the run of 2b30698 none
+to catch it half a cycle later than the model, and in the run of d3ba5b6 none
 did.
 `python3 -m moorbus.model rate` and `ppm` give the predictions of
 `doc/datasheet.md`.
@@ -243,10 +259,11 @@ the strobe. The one-cycle `nrech` pulse and the disarming of `arm` start and end
 on that edge's polarity, each from one rising and one falling flop joined in a
 NOR that cannot glitch. `addr`, `collision` and `event_o` leave straight from
 rising-edge flops, so a window that closes on a falling edge publishes half a
-cycle later. After a flagged event, and after a wake-up, `arm` comes back only
-once the two-stage synchroniser `clear_sync` has seen no pair with both rails
-active. The chain is held at zero through RECHARGE, so a clash just before the
-window closes cannot leave a stale "clear" in it. Otherwise `arm` rises as the
+cycle later. After a flagged event, and after a SETTLE that timed out, `arm`
+comes back only once the two-stage synchroniser `clear_sync` has seen no pair
+with both rails active, and SETTLE itself arms on the same condition. The
+chain is held at zero through RECHARGE, so a clash just before the window
+closes cannot leave a stale "clear" in it. Otherwise `arm` rises as the
 pulse ends. The clash gate is not gated by `arm`, and its flag flop is held
 clear while `arm` is low, so only a clash that rises while armed sets the flag.
 
@@ -256,8 +273,10 @@ either side of a rising and a falling edge, pairs inside and outside the
 collision window, 20 ns pairs at both ends of the window, pairs still active
 as the pulse ends (with the clash early or 0.3 ns before the close, and with a
 strobe while `arm` waits) followed by a lone event, photons in the recharge
-pulse and just after release, `pd` in every state, the wake-up and the SETTLE
-time-out. It checks `arm` as well as the outputs on every clock edge.
+pulse and just after release, `pd` in every state, the wake-up, a dark count
+in SETTLE before and after the clamps let go followed by a photon just after
+its retry, and the SETTLE time-out. It checks `arm` as well as the outputs on
+every clock edge.
 `verif/column_fsm_reset_tb.sv` applies reset with every input unknown and then
 random, and counts unknown outputs after release. `flow/flow.sh` takes
 `column_fsm` through the kit's stock OpenROAD flow with slow and fast Liberty,
@@ -267,8 +286,10 @@ checks each output against the clock edge that launched it, with the reasons
 written beside each exception. The flow's report gives the half-cycle paths
 between the two edges a slack of their own, and a report without it fails.
 
-In the clean-clone run of 2b30698 the bench made 15894 checks with 0 failures
-and 77 events, and the reset test found 0 unknown outputs. Each of ten
+In the clean-clone run of d3ba5b6 the bench made 17244 checks with 0 failures
+and 80 events, and the reset test found 0 unknown outputs. The state machine
+of 5f7a44a, whose SETTLE waited for all nine lines, gives 155 failures on this
+bench, from its first wake-up with a dark count on. Each of ten
 deliberate faults in a copy of the RTL was run through the bench before the
 clash gate lost `arm`, and nine made it fail (from 12 to 351 failures), among
 them dropping the hold of `clear_sync` in RECHARGE (145). The tenth was the
@@ -279,14 +300,15 @@ with 0 violations and meets at both corners:
 
 | slack | slow | fast |
 |---|---|---|
-| setup, every path | 0.054 ns | 0.427 ns |
-| hold, every path | 0.280 ns | 0.118 ns |
-| setup, half-cycle paths | 0.054 ns | 1.218 ns |
-| hold, half-cycle paths | 2.493 ns | 2.200 ns |
+| setup, every path | 0.122 ns | 0.425 ns |
+| hold, every path | 0.292 ns | 0.123 ns |
+| setup, half-cycle paths | 0.142 ns | 1.256 ns |
+| hold, half-cycle paths | 2.449 ns | 2.183 ns |
 
-The worst setup path at slow is a half-cycle one between the two clock edges.
-The rising-edge outputs meet the 1 ns output budget (see the note "Output gate
-against the 1 ns output budget").
+The worst setup path at slow is the output `nrech` from its rising-edge flop
+against the 1 ns output budget (see the note "Output gate against the 1 ns
+output budget"), and the worst half-cycle path runs from the falling-edge
+flag flop to the rising-edge pulse flop.
 
 ### Crossings
 
@@ -323,46 +345,46 @@ describes it.
 Each simulation uses one core. `signoff run` runs at most five of the column's
 at once, and the drawn blocks' and the macro's configurations run one after
 another beside it. These are the wall times of single runs in the clean-clone
-run of 2b30698, with up to six side by side on eight cores, so a run's wall
+run of d3ba5b6, with up to six side by side on eight cores, so a run's wall
 time is close to its CPU time. The model benches print their own CPU time for
 each deck.
 
 | bench | corner | seconds |
 |---|---|---|
-| `pattern` | typ, slow, fast | 92, 91, 96 |
-| `modes` | typ | 106 |
-| `setup` | 60 samples, 8.2 s each | 495 |
-| `wake` | slow | 27 |
-| `startup` | typ, slow, fast | 69, 69, 76 |
-| `power` | typ | 20 |
-| `idle` | fast | 17 |
-| `noise` | typ, slow, fast | 11, 16, 11 |
-| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 163, 169, 168 |
-| `model_timing` (edge run, CPU) | typ, slow, fast | 21, 22, 22 |
+| `pattern` | typ, slow, fast | 113, 125, 134 |
+| `modes` | typ | 129 |
+| `setup` | 60 samples, 10.3 s each | 616 |
+| `wake` (three wake-ups) | slow | 62 |
+| `startup` | typ, slow, fast | 81, 80, 91 |
+| `power` | typ | 29 |
+| `idle` | fast | 20 |
+| `noise` | typ, slow, fast | 17, 21, 12 |
+| `model` (edge run, noise run and the 40-arrival column, CPU) | typ, slow, fast | 199, 217, 225 |
+| `model_timing` (edge run, CPU) | typ, slow, fast | 23, 24, 30 |
 | `logic` (bench and reset test) | | 6 |
-| `flow` (stock OpenROAD flow, two threads) | | 65 |
-| planted faults of `signoff/moorbus.toml` (the logic bench, and the macro rebuilt and `model_timing` at three corners) | | 63 |
-| `signoff/column.toml` (DRC 17, the crosstalk row at typ, slow and fast 36, 87 and 27, extraction, LVS and the rail-swap fault 2 each) | | 112 |
-| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` | DRC, LVS, extraction, row and fault at every corner | 53, 35, 37, 23 |
-| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` | DRC, LVS, extraction, row and fault at every corner | 114, 32, 29 |
+| `flow` (stock OpenROAD flow, two threads) | | 106 |
+| planted faults of `signoff/moorbus.toml` (the logic bench, and the macro rebuilt and `model_timing` at three corners) | | 94 |
+| `signoff/column.toml` (DRC 29, the crosstalk row at three corners 114, extraction 20, LVS 20 and the rail-swap fault 4) | | 188 |
+| `signoff/bias.toml`, `delay_line.toml`, `level_shifter.toml`, `pixel.toml` | DRC, LVS, extraction, row and fault at every corner | 49, 43, 42, 36 |
+| `signoff/pixel_array.toml`, `pullup.toml`, `receiver.toml` | DRC, LVS, extraction, row and fault at every corner | 135, 50, 36 |
 
-The whole `.ci/run` of 2b30698 took 37.7 CPU minutes and 7.9 minutes on
+The whole `.ci/run` of d3ba5b6 took 49.1 CPU minutes and 10.4 minutes on
 8 cores, which `.ci/run` prints at its end, against the 120 CPU minutes and
 30 minutes that CI on 2 cores can afford. It ended SIGNOFF PASS on every
-configuration. The clean-clone run of d7f5073, which only tidies the macro
-script (its GDS is the same shape for shape), the testbench and the docs,
-took 36.4 CPU minutes and 7.6 minutes with every figure the same. The run of
-42f2fcd, started 17 minutes before 2b30698 and the same
-but for the pattern script's fix, took 45.5 CPU minutes and 9.3 minutes, so
-the machine's speed moved by a fifth within the half hour. The runs before the macro took 40.1
-(62b21c1) and 39.5 CPU minutes (bfce91d) on other days. The macro adds its own configuration
-(about 3 CPU minutes) and its extraction in `make` and in the bias fault's
-copy. The column decks themselves cost about the same on the macro as on the
-leaves. Run side by side on this machine, one ngspice thread each, the pattern
-at typ took 94.9 s of CPU on the leaves' extractions with the 10 fF route
-estimates and 96.7 s on the macro's extraction (401 devices and 1315
-capacitors). At twice its time, the widest swing seen here, the last run
-would take 75 CPU minutes, and the slower run of 42f2fcd 91.
+configuration. The wake deck's three wake-ups took 65.3 s of CPU at slow
+against 27.6 s for the single wake-up of 5f7a44a, run side by side on this
+machine with one ngspice thread each, so they add about 40 s. The rest of the
+rise over the 37.7 CPU minutes of 2b30698 and the 36.4 of d7f5073 is the
+machine's speed: the `pattern`, `modes`, `setup` and `startup` runs took 16 to
+40% longer than in the run of 2b30698, and the speed has been seen to move by a
+fifth within half an hour.
+The macro adds its own configuration (about 3 CPU minutes) and its extraction
+in `make` and in the bias fault's copy. The column decks themselves cost about
+the same on the macro as on the leaves. Run side by side on this machine, one
+ngspice thread each, the pattern at typ took 94.9 s of CPU on the leaves'
+extractions with the 10 fF route estimates and 96.7 s on the macro's
+extraction (401 devices and 1315 capacitors). At twice its time, the widest
+swing seen here, the last run would take 98 CPU minutes.
 
 The macro's own row integrates with gear at reltol=1e-3, where the blocks'
 rows keep 1e-4. Both settings ran side by side on the macro's extraction at

@@ -62,7 +62,7 @@ best-case passives). Each drives the logic from VDD.
 
 ## Results
 
-Every figure comes from the `.ci/run` on a clean clone of commit 2b30698. The
+Every figure comes from the `.ci/run` on a clean clone of commit d3ba5b6. The
 block rows come from the drawn blocks' and the macro's own configurations in
 that run. The plots are drawn by `tools/plot_datasheet.py`
 (`make datasheet-plots`) from that run's `build/signoff/moorbus` folder. The
@@ -85,7 +85,7 @@ Python model with parameters from block simulations at the same corner.
 | address setup before the strobe, least of 20 mismatch samples | 200 ps min | 1263 ps | 1438 ps | 1233 ps | `setup`, extracted |
 | collision margin at the worst clock phase | 1 ns min | 1.31 ns | 1.49 ns | 1.27 ns | `pattern`, extracted |
 | last receiver output of a pair to the edge that arms again | 0.5 ns min | 9.31 ns | 8.61 ns | 9.70 ns | `pattern`, extracted |
-| wake-up to the first correct event | 100 ns | | 67.1 ns | | `wake`, extracted |
+| wake-up to the first correct event, worst of three wake-ups (in the dark, and with a dark count 21 or 36 ns after `pd` falls) | 100 ns | | 91.1 ns | | `wake`, extracted |
 | power-down current, both supplies, 85 C | 1 uA | | | 0.112 uA | `idle`, extracted |
 | active power at 1 Mevent/s | 0.4 mW | 0.250 mW | | | `power`, extracted |
 | bias start-up after both supplies reach 90% | 1000 ns | 25 ns | 199 ns | 23 ns | `startup`, extracted |
@@ -109,7 +109,7 @@ Extraction turns each line into one node, so the line resistance (about
 also given from the last run with the estimated line RC. Dead time meets the
 30 ns stretch goal at every corner. The state machine's RTL passes its
 self-checking bench and the reset test, and after the kit's stock OpenROAD
-flow it has 0.054 ns of setup slack (slow Liberty) and 0.118 ns of hold slack
+flow it has 0.122 ns of setup slack (slow Liberty) and 0.123 ns of hold slack
 (fast Liberty) with a 5% derate and no routing violation.
 
 ## Timing of one event
@@ -180,10 +180,15 @@ a pixel that fires while asleep re-arms through its quench device in about
 120 ns.
 
 **Wake-up.** When `pd` falls, SETTLE opens with a two-cycle recharge pulse that
-re-arms any pixel that fired while asleep. Once all nine receiver outputs have
-been seen low the state machine arms the latch and raises `ready`. An avalanche
-before `ready` may be lost, but it is never published with a wrong address or
-a flag.
+re-arms any pixel that fired while asleep. Once no pair has been seen with
+both rails active, which is when the power-down clamps let go, the state
+machine arms the latch and raises `ready`. A pixel that fired before the
+latch was armed holds its lines, and IDLE retires it with a one-cycle recharge
+pulse after four cycles of `out`, during which `ready` falls; the column is
+armed again as that pulse ends. Such an avalanche is lost, but it is never
+published with a wrong address or a flag. At slow, with pixel 0011 firing 21
+or 36 ns after `pd` falls, a photon on pixel 1010 66 ns after `pd` falls is
+published 91.1 ns after `pd` falls, as it is in the dark (the `wake` row).
 
 **Supplies.** With VDDH up and VDD absent, `nrech_h` and `pd_h` stay high, so
 the recharge devices and the pull-ups stay off, and a pixel that fires quenches
@@ -328,7 +333,7 @@ supply of the chip's own, below ground, at VDDH less the breakdown voltage
 less the excess bias (VDDH - 12.5 V for the bench SPAD).
 
 Bring VDDH up first or together with VDD. The `startup` bench of the
-clean-clone run of 2b30698 (extracted macro and leaves) shows both supplies rising
+clean-clone run of d3ba5b6 (extracted macro and leaves) shows both supplies rising
 together in 10 us and in 100 ns, VDDH alone for 4 us before VDD, and VDD
 falling during a recharge pulse. While VDD is absent `nrech_h` stays above
 0.9996 VDDH and `pd_h` stays high, so the recharge devices and the pull-ups
@@ -364,7 +369,7 @@ therefore enters two budgets.
 | round trip: `nrech` from the state machine to the macro, plus the slowest `a` or `ab` back | at most the arming margin at slow less 0.5 ns | 8.61 - 0.5 = 8.11 ns |
 | skew between `a[3:0]`, `ab[3:0]` and `strobe` at the latch, at every corner | at most the lesser of the round-trip limit and the least setup margin less 200 ps | 1233 - 200 = 1033 ps |
 
-The present values come from the clean-clone run of 2b30698, on the macro's
+The present values come from the clean-clone run of d3ba5b6, on the macro's
 own extraction. The arming margin was 9.31, 8.61 and 9.70 ns and the least
 setup margin of 20 mismatch samples 1263, 1438 and 1233 ps (typ, slow, fast).
 

@@ -10,4 +10,4 @@ The logic bench has three new cases: a dark count in the wake-up pulse, one just
 
 A wake-up after 80 ns of sleep raises `ready` one clock period later than the first, which starts from the operating point: the lines reach the receivers' threshold 2.5 ns later. The pull-up mirror gate `ipu` sat at 2.27 V after the sleep against 2.78 V in the operating point. A run with sleeps of 300 ns and 1.3 us gave the same 43.1 ns.
 
-The deck costs 55 to 57 s of CPU at slow against 37 s for the single wake-up, both run alone on this machine.
+Run side by side on this machine, one ngspice thread each, the three wake-ups took 65.3 s of CPU at slow and the single wake-up of 5f7a44a 27.6 s.
