@@ -59,7 +59,7 @@ own configurations, on their extracted layouts.
 | row | bench | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|---|
 | function, pattern errors | `pattern` | 0 | 0 | 0 | 0 | met |
-| dead time | `pattern` | 50 ns, stretch 30 ns | 29.6 ns | 29.8 ns | 29.5 ns | met, stretch met |
+| dead time | `pattern` | 50 ns, stretch 30 ns | 29.6 ns | 29.8 ns | 29.5 ns | met; stretch met at typ and fast, missed at slow (model, worst phase, 30.1 ns) |
 | avalanche to receiver edge, worst position | `pattern` | 2 ns | 0.76 ns | 0.82 ns | 0.73 ns | met |
 | edge spread over 16 positions, extracted macro | `pattern` | 200 ps | 23.3 ps | 26.9 ps | 21.0 ps | met |
 | address setup, least of 20 mismatch samples | `setup` | 200 ps min | 1263 ps | 1438 ps | 1233 ps | met |
@@ -91,9 +91,14 @@ own configurations, on their extracted layouts.
 | hold slack, worst of slow and fast Liberty, 5% derate | `flow` | 0 ns min | 0.123 ns | | | met |
 | routing violations | `flow` | 0 | 0 | | | met |
 
-The dead time now meets the 30 ns stretch row at every corner. The collision
-window closes 10 half cycles after the first clock edge of either polarity
-that sees the strobe, the recharge pulse lasts one cycle, the pull-up sources
+The 30 ns stretch row is met at typ and fast and missed at slow. The
+pattern's lone events land 61 ns apart, 1 ns of clock phase apart, so the
+strobe meets the 2 ns half cycle at only two phases, and its worst of 16
+(29.8 ns at slow) is not the worst phase. At the worst phase the model's dead
+time (`model_timing`) is 29.6, 30.1 and 29.5 ns at typ, slow and fast, and the
+row stays in `signoff/pending`. The dead time came down from about 40 ns
+because the collision window closes 10 half cycles after the first clock edge
+of either polarity that sees the strobe, the recharge pulse lasts one cycle, the pull-up sources
 carry twice the current through their mirror ratio, and the level shifter
 drives `nrech_h` from the pair's fast side through three inverters (see the
 note "Dead time against the 30 ns stretch row"). At slow the dead time is set
@@ -146,9 +151,10 @@ pull-up sources at twice the current the same slip leaves the lines about
 and fast. The macro's rail swap is reported by LVS as the four input devices
 of the a0 and ab0 receivers wired to the other rail.
 
-`signoff/pending` is empty: every row of the specification is built and met
-at every corner, the 30 ns dead-time stretch row included, and the CPU budget
-of `.ci/run` is met (see CPU time below).
+`signoff/pending` holds one row, the 30 ns dead-time stretch row, which the
+model misses at slow at the worst clock phase (30.1 ns). Every other row of
+the specification is built and met at every corner, and the CPU budget of
+`.ci/run` is met (see CPU time below).
 
 The collision margin at the worst clock phase is 1.27 to 1.49 ns, where the
 run of 62b21c1 gave 3.30 and 3.28 ns at typ and fast. The pattern script took

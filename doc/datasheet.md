@@ -107,8 +107,10 @@ Python model with parameters from block simulations at the same corner.
 Extraction turns each line into one node, so the line resistance (about
 150 Ohm over 400 um) is not in the extracted figures, and the edge spread is
 also given from the last run with the estimated line RC. Dead time meets the
-30 ns stretch goal at every corner. The state machine's RTL passes its
-self-checking bench and the reset test, and after the kit's stock OpenROAD
+30 ns stretch goal at typ and fast and misses it at slow: the pattern's 16
+lone events give 29.8 ns there, but they do not reach the worst clock phase,
+where the model gives 30.1 ns (`model_timing`). The state machine's RTL passes
+its self-checking bench and the reset test, and after the kit's stock OpenROAD
 flow it has 0.122 ns of setup slack (slow Liberty) and 0.123 ns of hold slack
 (fast Liberty) with a 5% derate and no routing violation.
 
@@ -150,9 +152,14 @@ rising edge, 2 ns later.
 ## Operating modes
 
 **Collisions.** A second pixel that fires while the first still holds its lines
-and before the edge that closes the collision window sets the collision flag,
-and the event carries the first pixel's address with `collision` high. The
-window closes with the edge that drops `nrech`, 20 to 22 ns after the strobe.
+and before the edge that closes the collision window sets the collision flag.
+The event carries the first pixel's address with `collision` high when the
+second pixel fires after the first one's strobe, which comes 2.0 to 2.3 ns
+after the first avalanche (the model's edge runs of d3ba5b6). A second pixel
+that fires sooner reaches the latch as well, and the address can then be the
+bitwise OR of both codes. Such an event is flagged: a pair with both rails in
+the latch sets the flag by itself. The window closes with the edge that drops
+`nrech`, 20 to 22 ns after the strobe.
 The collision flag is set asynchronously by a clash that rises while the latch
 is armed, and read at that edge, so a clash within a flop's setup time of the
 edge can leave `collision` to resolve during the next cycle. The next stage
@@ -404,4 +411,7 @@ schematic run with estimated wires, and the macro's route adds none of its
 own. The SPAD is a bench model with 100 fF of junction, 2.5 V of excess bias
 and no dark counts of its own. Jitter is an estimate from the receiver's
 `.noise` over the line slope, because ngspice has no periodic noise analysis.
-`signoff/pending` is empty. Above about 30 Mcount/s the detected rate falls below that of the earlier 40 ns design (see Model predictions).
+`signoff/pending` holds the 30 ns dead-time stretch row, which the model
+misses at slow at the worst clock phase (30.1 ns). Above about 30 Mcount/s the
+detected rate falls below that of the earlier 40 ns design (see Model
+predictions).

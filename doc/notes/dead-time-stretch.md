@@ -1,6 +1,6 @@
 # Dead time against the 30 ns stretch row
 
-The pattern gave 40.0 to 40.3 ns of dead time against the stretch row's 30 ns. Most of it was the logic. The strobe waited up to one period for the synchroniser's first rising edge, then two edges through it and four cycles of collision window passed before `nrech` fell, and the recharge pulse lasted two cycles. We tried the route of the plan's section "Dead time toward 30 ns" through the model first, then on the transistors. In the clean-clone run of 62b21c1 the extracted column gives 29.6, 29.8 and 29.5 ns at typ, slow and fast, so the stretch row is met.
+The pattern gave 40.0 to 40.3 ns of dead time against the stretch row's 30 ns. Most of it was the logic. The strobe waited up to one period for the synchroniser's first rising edge, then two edges through it and four cycles of collision window passed before `nrech` fell, and the recharge pulse lasted two cycles. We tried the route of the plan's section "Dead time toward 30 ns" through the model first, then on the transistors. In the clean-clone run of 62b21c1 the extracted column gives 29.6, 29.8 and 29.5 ns at typ, slow and fast in the pattern, whose lone events do not reach the worst clock phase. At the worst phase the stretch row is met at typ and fast and missed at slow (see the last section).
 
 ## The route in the model
 
@@ -84,3 +84,7 @@ The model reads all of this from the RTL. With the parameters of the clean-clone
 | fast | 29.44 ns | 1.29 ns | 9.72 ns | 0 |
 
 The dead time at slow is 0.01 ns inside the row in the model and 0.21 ns in the pattern, whose strobes do not land on the very worst phase. At slow it is the closing edge 22 ns after the strobe at the worst phase, the strobe 2.19 ns after the avalanche, the one-cycle pulse and 1.80 ns for `nrech_h` to rise.
+
+## On the macro's extraction
+
+With the column on the macro's extraction, `model_timing` in the clean-clone run of d3ba5b6 gives 29.65, 30.13 and 29.48 ns at typ, slow and fast at the worst phase, so the stretch row is met at typ and fast and missed at slow by 0.13 ns. The pattern of that run gives 29.84 ns at slow, but its lone events land 61 ns apart, one nanosecond of clock phase apart, so the strobe meets the 2 ns half cycle at only two phases and its worst of 16 is not the worst phase. The README and the datasheet had said that the row was met at every corner from the pattern alone. The row stands in `signoff/pending` with the model's figure; no change to close the 0.13 ns has been tried.
