@@ -242,8 +242,7 @@ def wake(waves):
     sleeps = crossings(waves.time, waves["pd"], vdd / 2, 1)
     published = ev.events(waves, vdd)
     fired = ev.avalanches(waves)
-    figures, notes = {}, []
-    worst = None
+    figures, notes, times = {}, [], []
     for number, release in enumerate(releases, 1):
         stop = min([t for t in sleeps if t > release] + [waves.end])
         wake_time = None
@@ -265,8 +264,8 @@ def wake(waves):
         if ready is not None:
             figures[f"ready{number}_ns"] = (ready - release) * 1e9
         figures[f"wake{number}_ns"] = wake_time * 1e9
-        worst = wake_time if worst is None else max(worst, wake_time)
-    figures["wake_ns"] = worst * 1e9
+        times.append(wake_time)
+    figures["wake_ns"] = max(times) * 1e9
     return figures, notes
 
 

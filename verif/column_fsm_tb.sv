@@ -548,12 +548,17 @@ module column_fsm_tb;
         #0.1 check_quiet();
     endtask
 
-    task automatic power_up(input real fall, input real lines_busy);
-        idle_edge = expect_wake(fall, fall + lines_busy);
+    // pd falls, and the clamps let go lines_busy later
+    task automatic release_pd(input real fall, input real lines_busy);
         wait_until(fall);
         pd = 1'b0;
         wait_until(fall + lines_busy);
         clamp = 1'b0;
+    endtask
+
+    task automatic power_up(input real fall, input real lines_busy);
+        idle_edge = expect_wake(fall, fall + lines_busy);
+        release_pd(fall, lines_busy);
         wait_edge(idle_edge + 4);
     endtask
 
@@ -589,10 +594,7 @@ module column_fsm_tb;
             fire(dark, fall + delay);
             fire(photon, photon_time);
         join_none
-        wait_until(fall);
-        pd = 1'b0;
-        wait_until(fall + BIAS_START);
-        clamp = 1'b0;
+        release_pd(fall, BIAS_START);
         wait_edge(idle_edge + 4);
     endtask
 
