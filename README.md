@@ -379,7 +379,8 @@ The whole `.ci/run` of d3ba5b6 took 49.1 CPU minutes and 10.4 minutes on
 30 minutes that CI on 2 cores can afford. It ended SIGNOFF PASS on every
 configuration. The clean-clone run of e8d25e7, the same but for the documents
 and `signoff/pending`, took 39.0 CPU minutes and 8.2 minutes with every figure
-the same. The wake deck's three wake-ups took 65.3 s of CPU at slow
+the same, and that of f1a5705, which only tidies the logic bench and the wake
+script, 43.0 CPU minutes and 8.9 minutes with every figure the same. The wake deck's three wake-ups took 65.3 s of CPU at slow
 against 27.6 s for the single wake-up of 5f7a44a, run side by side on this
 machine with one ngspice thread each, so they add about 40 s. The rest of the
 rise over the 37.7 CPU minutes of 2b30698 and the 36.4 of d7f5073 is the
